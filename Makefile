@@ -1,0 +1,62 @@
+# IBACS -- build targets.
+#
+#   make logic   phase logic: d_cosim library, gate netlist, SPICE subcircuit
+#   make clean   remove build/
+#
+# Tools expected on PATH: ngspice (with vlnggen), verilator, yosys (read_slang
+# built in), python3. The kit is taken from $(PDK_ROOT).
+
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIB_TYP  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SC_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+LOGIC     := build/logic
+RTL       := rtl/ibacs_phase.sv
+RTL_COSIM := rtl/ibacs_phase_cosim.sv
+
+.PHONY: logic clean
+
+logic: $(LOGIC)/ibacs_phase.so $(LOGIC)/ibacs_phase_gates.v $(LOGIC)/ibacs_phase_gates.sp
+
+# d_cosim library. vlnggen names its output after the first *.v argument; with
+# SystemVerilog sources only it writes ".so" in the working directory, so it
+# runs in a fresh directory and the result is renamed. vlnggen exits 0 even
+# when Verilator fails, so the library's presence is the test of success.
+# -Wall: every Verilator lint warning stops the build.
+$(LOGIC)/ibacs_phase.so: $(RTL) $(RTL_COSIM)
+	rm -rf $(LOGIC)/vlnggen $@
+	mkdir -p $(LOGIC)/vlnggen
+	cd $(LOGIC)/vlnggen && ngspice vlnggen -- -Wall --top-module ibacs_phase_cosim \
+	  $(abspath $(RTL)) $(abspath $(RTL_COSIM)) > ../vlnggen.log 2>&1 ; \
+	  test -f .so || { tail -n 30 ../vlnggen.log; echo "vlnggen failed, see $(LOGIC)/vlnggen.log"; exit 1; }
+	mv $(LOGIC)/vlnggen/.so $@
+	@echo "built $@"
+
+# Gate netlist on sg13g2_stdcell, typical Liberty. No setundef: an undriven
+# net must fail `check -assert`, not become a silent zero.
+$(LOGIC)/ibacs_phase_gates.v: $(RTL)
+	mkdir -p $(LOGIC)
+	TMPDIR=/tmp yosys -q -l $(LOGIC)/yosys.log -p " \
+	  read_liberty -lib $(LIB_TYP); \
+	  read_slang $(RTL) --top ibacs_phase; \
+	  synth -top ibacs_phase -flatten; \
+	  dfflibmap -liberty $(LIB_TYP); \
+	  abc -liberty $(LIB_TYP); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  opt_clean; \
+	  check -assert; \
+	  tee -q -o $(LOGIC)/ibacs_phase_gates.stat stat -liberty $(LIB_TYP); \
+	  write_verilog -noattr -noexpr $@"
+	@sed -n '/cells$$/,/^$$/p' $(LOGIC)/ibacs_phase_gates.stat
+
+# SPICE subcircuit of kit cells, same name and pins as cells/ibacs_phase_cosim.sp.
+$(LOGIC)/ibacs_phase_gates.sp: $(LOGIC)/ibacs_phase_gates.v tools/vlog2spice.py
+	python3 tools/vlog2spice.py --netlist $< --top ibacs_phase \
+	  --spice $(SC_SPICE) --liberty $(LIB_TYP) --subckt ibacs_phase \
+	  --port ck=CK --port rst_n=RSTN \
+	  --port 'en[0]=EN0' --port 'en[1]=EN1' --port 'en[2]=EN2' --port 'en[3]=EN3' \
+	  -o $@
+
+clean:
+	rm -rf build

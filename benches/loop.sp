@@ -1,0 +1,47 @@
+* loop: phase margin of the two gain-servo loops (review finding R3; row stability)
+*
+* Each ibacs_servo is a two-stage Miller amplifier closing a loop through a replica half-rank. In
+* ibacs_bias its OUT and FB are one net (VBLr). Here two further servo instances, fed by a real
+* ibacs_bias (IREF mirrors, NB1, NB2), are opened between OUT and FB: a 1 GH inductor keeps the
+* DC loop closed, a 1 F capacitor injects the test signal on FB, the replica's gate side. OUT
+* carries the same output capacitor as in ibacs_bias (0.3 pF cap_cmim).
+* T = -v(OUT)/v(FB) is the loop gain; the phase margin is 180 deg + its phase where |T| = 1.
+* .ac of a static point only: the servo has no boosted node.
+vdd VDD 0 {vdd}
+iref VDD IREF 50u
+vrb RB 0 0
+vrst RSTN 0 {vdd}
+xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
+* Rank-1 servo, opened
+xs1 VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo
+XCl1 OUT1 0 cap_cmim w=14u l=14u
+lb1 OUT1 FB1 1G
+ci1 FB1 inj1 1
+vi1 inj1 0 dc 0 ac 1
+* Rank-2 servo, opened
+xs2 VDD 0 IREF NB2 RB OUT2 FB2 ibacs_servo
+XCl2 OUT2 0 cap_cmim w=14u l=14u
+lb2 OUT2 FB2 1G
+ci2 FB2 inj2 1
+vi2 inj2 0 dc 0 ac 1
+.option reltol=1e-4
+.control
+ac dec 40 1k 10g
+let t1 = -v(out1)/v(fb1)
+let t2 = -v(out2)/v(fb2)
+let t1db = db(t1)
+let t2db = db(t2)
+let t1ph = cph(t1)*180/pi
+let t2ph = cph(t2)*180/pi
+meas ac dc_gain1_db find t1db at=1k
+meas ac dc_gain2_db find t2db at=1k
+meas ac ugf1_hz when t1db=0
+meas ac ugf2_hz when t2db=0
+meas ac ph1 find t1ph when t1db=0
+meas ac ph2 find t2ph when t2db=0
+let pm1 = 180 + ph1
+let pm2 = 180 + ph2
+let phase_margin_deg = min(pm1, pm2)
+print pm1 pm2 phase_margin_deg
+.endc
+.end

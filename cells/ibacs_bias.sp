@@ -1,0 +1,41 @@
+* ibacs_bias: reference mirrors, the two replica-gain servos (VBL1, VBL2) and the cascode restore
+* levels (VBC1, VBC2).
+*
+* IREF (50 uA in) sets every current: the Rank-1 tail mirrors NB1 (RC-filtered from the input
+* diode), the Rank-2 tail and its trim units mirror NB2 (its own diode at 100 uA).
+*
+* Gain servos (review finding R3): one ibacs_servo a rank sets VBLr, the loads' on-level, so
+* that a replica half-rank has gain R_t/R_s = 0.85, a ratio of like resistors free of mu_n/mu_p.
+* The main rank's loads are restored to VBLr each cycle, so its gain follows. XCbl1/XCbl2 are the
+* loops' output capacitors and the loads' restore reservoirs. RSTN low pulls VBLr near VSS.
+* VBC1, VBC2: wide diodes near threshold, so the cascode on-level VBC + k*VDD follows Vth; they
+* also sink the charge that the restore switches return each cycle.
+.subckt ibacs_bias VDD VSS IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2
+XMin1 RB RSTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ RSTN inverter for the servo resets
+XMin2 RB RSTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XM0 IREF IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ input diode: the bias unit, 2u/0.5u at 50 uA (Vgs about 0.55 V at tt); tails are multiples of it
+XM1 PB IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 50 uA into the PMOS diode
+XM2 PB PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ PMOS bias diode, 50 uA; PMOS copies feed NB2, the VBC diodes and the servo output stages
+XM3 NB2 PB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ 100 uA into the Rank-2 diode
+XM4 NB2 NB2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ Rank-2 reference diode at the unit's density; 100 uA so the trim units' gate charge moves NB2 little
+XM5 VBC1 PB VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 20 uA
+XM6 VBC1 VBC1 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ VBC1: a wide diode near threshold (0.33 V at tt); follows Vth, so the cascode on-level VBC1 + k*VDD does too; sinks the restore charge
+XM7 VBC2 PB VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 20 uA
+XM8 VBC2 VBC2 VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  $ VBC2 about 0.35 V: Rank-2's input common mode is Rank-1's output, 0.07 V above Rank-1's
+Xs1 VDD VSS IREF NB1 RB VBL1 VBL1 ibacs_servo  $ Rank-1 gain servo: replica tail from NB1
+Xs2 VDD VSS IREF NB2 RB VBL2 VBL2 ibacs_servo  $ Rank-2 gain servo: replica tail from NB2
+XRf IREF NB1 VSS rppd w=0.5u l=19u  $ 10 kohm: with XCnb1, a 6 ns filter between the input diode and the Rank-1 tail
+XCnb1 NB1 VSS cap_cmim w=20u l=20u  $ 0.6 pF
+XCnb2 NB2 VSS cap_cmim w=30u l=30u  $ 1.35 pF: absorbs the trim units' gate charge at each window
+XCbc1 VBC1 VSS cap_cmim w=20u l=20u  $ 0.6 pF restore reservoir
+XCbc2 VBC2 VSS cap_cmim w=20u l=20u  $ 0.6 pF restore reservoir
+XCbl1 VBL1 VSS cap_cmim w=14u l=14u  $ 0.3 pF: the servo follower's load (its pole well above the loop's 25 MHz crossover), and the loads' restore reservoir
+XCbl2 VBL2 VSS cap_cmim w=14u l=14u  $ 0.3 pF
+* Estimated wire loads (schematic only; removed once the block is drawn)
+XCw1 NB1 VSS cparasitic c=20f  $ estimate: NB1 route to Rank-1, about 150 um
+XCw2 NB2 VSS cparasitic c=20f  $ estimate: NB2 route to Rank-2
+XCw3 VBL1 VSS cparasitic c=20f  $ estimate
+XCw4 VBL2 VSS cparasitic c=20f  $ estimate
+XCw5 VBC1 VSS cparasitic c=20f  $ estimate
+XCw6 VBC2 VSS cparasitic c=20f  $ estimate
+.ends ibacs_bias

@@ -1,0 +1,254 @@
+* ibacs_r2_drv: Rank-2 clocking and gate drivers -- retiming flops, blank, four window
+* branches with boosted cascode / load drivers, gap cascode driver, phase outputs.
+*
+* Pins: CK (1 GHz sample clock; Rank-1 tracks while CK is high and samples on its fall),
+* RSTN (asynchronous, active low), EN0..EN3 (one-hot enables from ibacs_phase, one period
+* early, changing shortly after each CK rise), G0..G3 (branch cascode gates, high = on),
+* GL0..GL3 (branch load gates, low = on), GD (gap cascode gates), VBC2 / VBL2 (restore
+* levels of the cascode / load gates, from the bias block), PH0..PH3 (phase outputs,
+* 0..VDD, high while window k is open; OUTk is held from PHk's fall).
+*
+* Timing (each CK rise):
+*   R(k)  = EN(k) retimed on the CK rise by a flop; its clock-to-Q tcq is what the blank covers.
+*   BLB   = low for d from each CK rise (blank), d about 2 x tcq: BLB = !(CK.CKD + RSTB), CKD
+*           = !CK through the local clock buffer and a 5-inverter line of minimum inverters at
+*           the flop's L, so d tracks tcq over corners. RSTN low holds the blank on.
+*   WP(k) = !(R(k).BLB), low while window k is open: window k = R(k) AND NOT blank AND RSTN.
+* A window closes at the CK rise through ONE gate (BLB falls) and the next opens only when the
+* blank ends, after R has settled: no two windows overlap. Window-closing path, CK to the boost's
+* CLK input: 3 stages (BLB, WP, final stage), then 3 inside ibacs_boost = 6 to Gk / GLk. Rank-1's
+* sample cascode gate rises (Rank-1 re-enters track) 8 stages after the same CK rise (5 in its
+* clock buffer, 3 in its boost), so every window is shut at the gates before Rank-1 tracks.
+*
+* Final stage per branch (review finding R4): one node WP drives an inverter (W = !WP, high in
+* the window) and an always-on pass gate (WB = WP, low in the window), both L = 0.16 um, sized so
+* that Gk's fall and GLk's rise cross mid level together at tt. W carries its boost and GB, WB
+* only its boost; the inverter's NMOS width takes up the difference.
+*   Gk  = ibacs_boost(CLK = WB, VREST = VBC2): VBC2 + k*VDD (on) in the window, VBC2 (off) outside.
+*   GLk = ibacs_boost(CLK = W,  VREST = VBL2): VBL2 (on) in the window, VBL2 + k*VDD (off) outside.
+* RSTN low parks every boost (G at VBC2, GL at VBL2) and shuts every window.
+*
+* Gap cascode: GD = VDD while no window is open (and while RSTN is low: a static level, not a
+* boosted one), VBC2 while one is. GD = !Y, a CMOS stage that pulls down to VBC2, not VSS, so
+* no device sees more than VDD; Y = !(BDL + GB0.GB1.GB2.GB3), GB = !W (low in the window).
+*   Close: BDL, the blank three inverters later, pulls Y down and GD up about when the closing
+*   branch's boosted gates switch (GD a little ahead, so the tail always has a path). BDL is
+*   common, so the hand-off is the same for all four branches.
+*   Open: the opening branch's GB lifts Y through its own parallel device, so GD falls after
+*   that branch's cascode is on, again alike for every branch.
+*   The series GB stack holds GD up whenever no window is open, outside the blank too.
+*   BDL rises after the closing branch's GB and falls before the opening one's (its inverters are
+*   skewed for that), so Y's pull-up and pull-down never fight.
+*
+* Phase outputs: PH = !GB through two slow inverters and a driver, so that PH falls only after
+* Gk has fallen (OUTk is held from PHk's fall) and rises only after the window is open.
+*
+* Retiming flop: static master-slave of transmission gates, with a gated keeper on each latch.
+* Static, so the retimed enables hold at any clock rate, a stopped clock included, with no
+* ratioed keeper and no output glitch (a TSPC flop would dip its output on every CK rise with
+* D = 0 and lose its state without the clock), and no stacked clocked devices whose middle node
+* floats and is pumped past the rails by the clock. CKL and CKN come from one node through an
+* inverter and a pass gate, so they switch together and the gates' charge injection cancels.
+* Hold: EN must not move before CKL has risen (two stages after CK).
+* The window gate pulls WP down to the flop's SF = !R (a driven node) rather than through a
+* series stack, for the same reason: no floating middle node.
+*
+* Devices: sg13_lv only, 165 transistors plus the eight boosts: 64 in the static flops, 60 in
+* the branches, 17 in the gap driver, 24 in clock, blank and reset. Logic at L = 0.13 um except
+* the final stages and the phase delay (0.16 um); widths above 1 um carry their reason.
+.subckt ibacs_r2_drv VDD VSS CK RSTN EN0 EN1 EN2 EN3 G0 G1 G2 G3 GL0 GL1 GL2 GL3 GD VBL2 VBC2 PH0 PH1 PH2 PH3
+* Local clock: CKL = CK and CKN = !CK, aligned: an inverter and an always-on pass gate from one node CKX.
+XMc1 CKX CK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ CK input inverter CKX = !CK; with the blank gate the CK pin sees about 15 fF
+XMc2 CKX CK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMc3 CKL CKX VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ CKL = CK: 4 flops (about 8 fF) and the delay line
+XMc4 CKL CKX VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMc5 CKN VDD CKX VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ CKN = CKX through an always-on pass gate, with the inverter's delay: CKL and CKN switch together, so the flops' gates inject equal and opposite charge
+XMc6 CKN VSS CKX VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Retiming flop 0: R0 = EN0 sampled on CK rise.
+XMf0a A0 CKN EN0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ master input gate, on while CK is low; minimum
+XMf0b A0 CKL EN0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf0c AB0 A0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ master inverter AB = !EN: drives the slave gate and S (about 4 fF)
+XMf0d AB0 A0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMf0e AF0 AB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ master keeper inverter and its gate, on while CK is high: static hold; minimum, it only holds
+XMf0f AF0 AB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf0g A0 CKL AF0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf0h A0 CKN AF0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf0i S0 CKL AB0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ slave gate, on while CK is high: S = AB = !EN; 0.6 / 1.2 um, it sets the clock-to-Q
+XMf0j S0 CKN AB0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMf0k R0 S0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ slave inverter, the flop output R = EN: one NAND input (about 3 fF)
+XMf0l R0 S0 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XMf0m SF0 R0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ slave keeper inverter SF = !R, also the source of the window's pull-down (1.5 um: it sinks WP at the opening); its gate below is on while CK is low
+XMf0n SF0 R0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf0o S0 CKN SF0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf0p S0 CKL SF0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* Retiming flop 1: R1 = EN1 sampled on CK rise.
+XMf1a A1 CKN EN1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf1b A1 CKL EN1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf1c AB1 A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf1d AB1 A1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMf1e AF1 AB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf1f AF1 AB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf1g A1 CKL AF1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf1h A1 CKN AF1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf1i S1 CKL AB1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf1j S1 CKN AB1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMf1k R1 S1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMf1l R1 S1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XMf1m SF1 R1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMf1n SF1 R1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf1o S1 CKN SF1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf1p S1 CKL SF1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* Retiming flop 2: R2 = EN2 sampled on CK rise.
+XMf2a A2 CKN EN2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf2b A2 CKL EN2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf2c AB2 A2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf2d AB2 A2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMf2e AF2 AB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf2f AF2 AB2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf2g A2 CKL AF2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf2h A2 CKN AF2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf2i S2 CKL AB2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf2j S2 CKN AB2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMf2k R2 S2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMf2l R2 S2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XMf2m SF2 R2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMf2n SF2 R2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf2o S2 CKN SF2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf2p S2 CKL SF2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* Retiming flop 3: R3 = EN3 sampled on CK rise.
+XMf3a A3 CKN EN3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf3b A3 CKL EN3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf3c AB3 A3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf3d AB3 A3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMf3e AF3 AB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf3f AF3 AB3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf3g A3 CKL AF3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf3h A3 CKN AF3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMf3i S3 CKL AB3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf3j S3 CKN AB3 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMf3k R3 S3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMf3l R3 S3 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XMf3m SF3 R3 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMf3n SF3 R3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMf3o S3 CKN SF3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMf3p S3 CKL SF3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* Blank: BLB low for d from each CK rise, and while RSTN is low; CKD = !CK delayed by the line.
+XMd0n DL1 CKL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ delay line, 3 minimum inverters from CKL (CKD = !CK): the same L and kind of stage as the flop, so d tracks clock-to-Q; the last one drives the blank gate's CKD devices
+XMd0p DL1 CKL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMd1n DL2 DL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMd1p DL2 DL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMd2n CKD DL2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMd2p CKD DL2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMr1 RSTB RSTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ RSTB = !RSTN: static; 0.5 um holds RSTB against the AOI's gate coupling
+XMr2 RSTB RSTN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMb1 BLB CK BL1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ BLB = !(CK.CKD + RSTB): stage 1 of the closing path; CK next to the output, 4 um: it closes all four windows (about 30 fF)
+XMb2 BL1 CKD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMb3 BLB RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ reset holds the blank on: all windows shut while RSTN is low; static, small
+XMb4 BLB CK BL2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ CK pull-up: only while CK is low, when CKD is high anyway; minimum, it keeps the CK pin light
+XMb5 BLB CKD BL2 VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u  $ blank end (window opening): CKD falls, BLB rises through two in series, 6 um each
+XMb6 BL2 RSTB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u  $ reset device on the VDD side: BL2 stays at VDD, so RSTB is not kicked by BLB's swing
+* Branch 0: window 0 = R0 AND NOT blank (RSTN in the blank); final stage; boosts; phase output.
+XMw0a WP0 BLB SF0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ WP = !(R.BLB): pull-down from SF = !R, a driven node, not a series stack, so no middle node floats; on once the blank ends, for R = 1 only
+XMw0b WP0 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u  $ BLB pull-up: the window-closing edge, 3 um into the final stage and, through the pass gate, WB
+XMw0c WP0 R0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ R pull-up: R falls inside the blank, not critical
+XMs0a W0 WP0 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ final stage (R4), inverter: W = !WP, high in the window; L 0.16 as the pass gate; NMOS 2 um sets W's fall (GLk rise) on WB's rise (Gk fall)
+XMs0b W0 WP0 VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMs0c WB0 VDD WP0 VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ final stage (R4), always-on pass gate: WB = WP, low in the window, with about the inverter's delay
+XMs0d WB0 VSS WP0 VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMp0a GB0 W0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ GB = !W, low in the window: input of the gap driver and of the phase delay
+XMp0b GB0 W0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMp0c PX0 GB0 VSS VSS sg13_lv_nmos w=0.3u l=0.16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ phase delay, two minimum inverters at L = 0.16 um: PH falls only after Gk has fallen (OUTk is held from PH's fall)
+XMp0d PX0 GB0 VDD VDD sg13_lv_pmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMp0e PY0 PX0 VSS VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 0.6 um: loads PX, so PX's output does not kick past the rails
+XMp0f PY0 PX0 VDD VDD sg13_lv_pmos w=1.2u l=0.16u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMp0g PH0 PY0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ phase output PH = !GB delayed, high in the window: 30 fF of users, about 60 ps edges
+XMp0h PH0 PY0 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+Xg0 VDD VSS WB0 RSTN G0 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
+Xl0 VDD VSS W0 RSTN GL0 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
+* Branch 1: window 1 = R1 AND NOT blank (RSTN in the blank); final stage; boosts; phase output.
+XMw1a WP1 BLB SF1 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMw1b WP1 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XMw1c WP1 R1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs1a W1 WP1 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMs1b W1 WP1 VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMs1c WB1 VDD WP1 VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs1d WB1 VSS WP1 VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMp1a GB1 W1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp1b GB1 W1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMp1c PX1 GB1 VSS VSS sg13_lv_nmos w=0.3u l=0.16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMp1d PX1 GB1 VDD VDD sg13_lv_pmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMp1e PY1 PX1 VSS VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMp1f PY1 PX1 VDD VDD sg13_lv_pmos w=1.2u l=0.16u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMp1g PH1 PY1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMp1h PH1 PY1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+Xg1 VDD VSS WB1 RSTN G1 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
+Xl1 VDD VSS W1 RSTN GL1 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
+* Branch 2: window 2 = R2 AND NOT blank (RSTN in the blank); final stage; boosts; phase output.
+XMw2a WP2 BLB SF2 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMw2b WP2 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XMw2c WP2 R2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs2a W2 WP2 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMs2b W2 WP2 VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMs2c WB2 VDD WP2 VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs2d WB2 VSS WP2 VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMp2a GB2 W2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp2b GB2 W2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMp2c PX2 GB2 VSS VSS sg13_lv_nmos w=0.3u l=0.16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMp2d PX2 GB2 VDD VDD sg13_lv_pmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMp2e PY2 PX2 VSS VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMp2f PY2 PX2 VDD VDD sg13_lv_pmos w=1.2u l=0.16u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMp2g PH2 PY2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMp2h PH2 PY2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+Xg2 VDD VSS WB2 RSTN G2 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
+Xl2 VDD VSS W2 RSTN GL2 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
+* Branch 3: window 3 = R3 AND NOT blank (RSTN in the blank); final stage; boosts; phase output.
+XMw3a WP3 BLB SF3 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMw3b WP3 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XMw3c WP3 R3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs3a W3 WP3 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMs3b W3 WP3 VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMs3c WB3 VDD WP3 VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs3d WB3 VSS WP3 VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMp3a GB3 W3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp3b GB3 W3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMp3c PX3 GB3 VSS VSS sg13_lv_nmos w=0.3u l=0.16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMp3d PX3 GB3 VDD VDD sg13_lv_pmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMp3e PY3 PX3 VSS VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMp3f PY3 PX3 VDD VDD sg13_lv_pmos w=1.2u l=0.16u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMp3g PH3 PY3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMp3h PH3 PY3 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+Xg3 VDD VSS WB3 RSTN G3 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
+Xl3 VDD VSS W3 RSTN GL3 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
+* Gap cascode driver: GD = VDD while no window is open (and in reset), VBC2 while one is.
+XMe1 BD1 BLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ delayed blank BDL = !BLB, three inverters on, common to all branches; skewed (weak pull-ups in BD1 and BDL, weak pull-down in BD2): BDL rises late, about 45 ps after the closing branch's GB, and falls early, about 80 ps before the opening branch's GB
+XMe2 BD1 BLB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMe3 BD2 BD1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMe4 BD2 BD1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMe5 BDL BD2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ drives Y's two BDL devices (about 12 fF)
+XMe6 BDL BD2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMy1 Y BDL VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u  $ Y = !(BDL + GB0.GB1.GB2.GB3): high while a window is open and the delayed blank is over. BDL's device lifts GD at every close, alike for all branches; 2.2 um into the GD stage (about 35 fF)
+XMy2 Y GB0 YN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ series: holds Y low while no window is open (gap, reset, a stopped clock); only needs to conduct before BDL falls
+XMy3 YN1 GB1 YN2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMy4 YN2 GB2 YN3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMy5 YN3 GB3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMy6 Y GB0 VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u  $ one parallel pull-up a branch: every branch opens GD alike, about 40 ps after its cascode is up. No BDL device in series: the closing branch's GB rises before BDL does and the opening one's falls after BDL has, so the two never fight, and no middle node floats
+XMy7 Y GB1 VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+XMy8 Y GB2 VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+XMy9 Y GB3 VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+XMg1 GD Y VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ GD = !Y between VDD and VBC2: 40 fF of gap cascode gates; 10 um, GD rises as fast as Gk falls
+XMg2 GD Y VBC2 VSS sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u  $ pull-down to VBC2, not VSS: no device sees more than VDD; its Vgs is only VDD - VBC2, hence 12 um
+* Estimated wire loads (schematic only; removed once the block is drawn)
+XCw1 CKN VSS cparasitic c=3f  $ estimate: local clock to four flops, about 40 um of Metal1/Metal2
+XCw2 CKL VSS cparasitic c=3f  $ estimate: local clock to four flops and the delay line
+XCw3 BLB VSS cparasitic c=4f  $ estimate: blank to four branches, about 50 um
+XCw4 W0 VSS cparasitic c=1f  $ estimate: final stage to one boost and one inverter
+XCw5 W1 VSS cparasitic c=1f  $ estimate
+XCw6 W2 VSS cparasitic c=1f  $ estimate
+XCw7 W3 VSS cparasitic c=1f  $ estimate
+XCw8 WB0 VSS cparasitic c=1f  $ estimate: as W, drawn alike
+XCw9 WB1 VSS cparasitic c=1f  $ estimate
+XCw10 WB2 VSS cparasitic c=1f  $ estimate
+XCw11 WB3 VSS cparasitic c=1f  $ estimate
+XCw12 Y VSS cparasitic c=2f  $ estimate: gap logic to the GD stage
+XCw13 GD VSS cparasitic c=5f  $ estimate: gap cascode gate route, about 50 um
+.ends ibacs_r2_drv

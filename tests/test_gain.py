@@ -1,0 +1,46 @@
+import math
+import os
+
+import pytest
+
+from conftest import CASES, figures, run_module
+from ibacs import MeasureError, gain
+
+
+def test_dev_and_drift_formulas():
+    g = [1.1, 1.0, 1.0, 0.9]
+    assert gain.dev_pct(g) == pytest.approx(10.0 * math.sqrt(4 / 3))
+    assert gain.drift_pct(g, [1.0] * 4) == pytest.approx(10.0)
+    assert list(gain.branch_gains([0.5, 0.4], [-0.5, -0.4], 1.0)) == [1.0, 0.8]
+
+
+def test_drift_worst_in_either_order():
+    a, b = [1.02, 0.95, 1.0, 1.0], [0.95, 1.02, 1.0, 1.0]
+    assert gain.drift_pct(a, [1.0] * 4) == pytest.approx(5.0)
+    assert gain.drift_pct(b, [1.0] * 4) == pytest.approx(5.0)
+
+
+def test_gain_cli_from_levels():
+    rc, out, err = run_module("ibacs.gain", [os.path.join(CASES, "gain_levels.txt"),
+                                             "--ref", os.path.join(CASES, "gain_levels_ref.txt")])
+    assert rc == 0, err
+    f = figures(out)
+    g = [1.81, 1.78, 1.80, 1.82]
+    assert [f[f"branch_gain_{k}"] for k in range(4)] == pytest.approx(g, rel=1e-9)
+    assert f["gain_dev_pct"] == pytest.approx(gain.dev_pct(g), rel=1e-9)
+    assert f["gain_drift_pct"] == pytest.approx((1.82 / 1.8 - 1) * 100, rel=1e-9)
+
+
+def test_gain_cli_missing_name_fails(tmp_path):
+    p = tmp_path / "short.txt"
+    p.write_text("".join(open(os.path.join(CASES, "gain_levels.txt")).readlines()[:-1]))
+    rc, out, err = run_module("ibacs.gain", [p])
+    assert rc != 0 and out == "" and "o3n_lo" in err
+
+
+def test_gain_file_bad_value_fails(tmp_path):
+    p = tmp_path / "bad.txt"
+    p.write_text(open(os.path.join(CASES, "gain_levels.txt")).read()
+                 .replace("o1p_hi = 6.445000e-01", "o1p_hi = failed"))
+    with pytest.raises(MeasureError, match="o1p_hi"):
+        gain.gains_from_file(p)

@@ -1,0 +1,69 @@
+# Design failures
+
+Each entry: what failed, where it was seen, its cause and the fix. Figures are from the schematic
+at tt unless a line says otherwise.
+
+## F1 Boosted driver lost its boost to its own restore switch (ibacs_boost)
+- Seen: standalone boost run at tt, 25 fF load, VREST = 0.3 V: the boosted level reached only
+  1.18 V (k = 0.73) and the restored level undershot to 0.19 V, then crept back over the cycle.
+- Cause: the restore gate RS was switched by a copy of the cap driver that was no faster than
+  the driver itself, so the restore switch was still on while the bottom plate rose, and OUT's
+  charge leaked into VREST; on the fall the node landed below VREST.
+- Fix: the drive decision X = NOR(CLK, !RSTN) feeds RS directly and reaches the cap through two
+  more inverters, so RS turns off two stages before the plate rises and turns on only after it
+  has fallen. After: 0.28 V to 1.34 V (k = 0.87).
+
+## F2 Rank-1 third harmonic at -28 to -35 dBc (ibacs_r1 first sizing)
+- Seen: DC transfer of the Rank-1 stack (pair 8u/0.13u, loads 8u/0.13u) over load gate levels
+  0..0.4 V, HD3 of a 400 mVpp tone computed from it: -28 to -35 dBc, against a -50 dBc budget
+  a rank (design review R7).
+- Cause: a wide pair at 0.2 mA runs near moderate inversion (small Vov), so it compresses at
+  200 mV peak; the triode load's expansion was too weak to cancel it.
+- Fix: pair 2u/0.13u (larger Vov) with loads 3u/0.13u; the load's expansion cancels the pair's
+  compression near one load overdrive (VBL1 about 0.12 V), where the gain is 0.82..0.90 and HD3
+  -55 to -58 dBc in the same DC computation. The servo target became gain 0.85 (R_t/R_s = 8.5k/10k),
+  so the ranks sit at that point; Rank-2 uses the same densities.
+
+## F3 Servo error amplifier starved of headroom (ibacs_servo)
+- Seen: servo with the replica's outputs forced: the amplifier's gain was about 5 and the loop
+  balanced 16 % away from the target gain.
+- Cause: the differential-difference pairs take the replica's outputs, near VDD - 0.13 V; with a
+  PMOS mirror load their drains sat 0.04 V above their sources (triode).
+- Fix: long, narrow pair devices (Vgs about 0.75 V), a wide mirror (low Vsg), and a second stage
+  whose PMOS runs at the mirror's current density, so the amplifier rests at balance with no
+  systematic offset. Replica step raised to the full-scale 200 mV, halving the offset's weight.
+
+## F4 Servo output stage in triode at VBL (ibacs_servo)
+- Seen: loop bench, DC loop gain 20 dB.
+- Cause: VBL rests near 0.13 V, where the second stage's NMOS sink has no saturation margin.
+- Fix: the second stage works near 0.7 V and an NMOS source follower drives VBL; the follower
+  also gives VBL a low impedance for the charge that the loads' restore switches return each cycle.
+  Loop gain 30 dB, phase margin 76 deg, crossover 24 MHz (loop bench, tt, schematic).
+
+## F5 Servo second stable state (ibacs_servo; second review of the plan, case 1)
+- Seen: the .op of the loop and noise benches settled with VBL1 = 0.53 V and the replica's
+  outputs near 0.1 V.
+- Cause: the replica's output step rises with VBL to a peak (loads near saturation, VBL about
+  0.35 V) and collapses above about 0.43 V (loads near off). The amplifier reads the collapse as
+  low gain and holds VBL up.
+- Fix: RSTN low pulls VBL near VSS, so every start is on the rising side; and a guard PMOS gated
+  by the replica's low output pulls the amplifier's output toward low gain whenever that output
+  falls far below its normal level. With VBL forced from 0 to 1 V the loop now always drives VBL
+  down above the target (forced-FB sweep at tt). The stress bench fails unless both servos settle
+  on target after a VDD-first and an IREF-first power-up.
+
+## F6 Servo slow out of reset (ibacs_servo)
+- Seen: Rank-1 with the bias, VBL1 took about 40 ns to settle after reset.
+- Cause: in reset the Miller integrator node W was pulled to VSS; after release it had to
+  integrate up to the follower's threshold before VBL moved.
+- Fix: in reset W is parked on a diode of the follower's size; error amplifier at 100 uA a tail;
+  Miller capacitor 0.38 pF with a 3 kohm nulling resistor; VBL capacitor 0.3 pF. VBL settles
+  within about 25 ns of release at tt (with an overshoot to 0.26 V, below the 0.43 V collapse).
+
+## F7 Rank-1's held gain below its servo's target (ibacs_r1) — open
+- Seen: Rank-1 with bias at tt: tracked gain about 0.9, held gain 0.68..0.76, replica 0.85.
+- Cause: when the triode loads turn off, their channel charge, which depends on the output
+  voltage, is shared onto the held node (Design Techniques for 50GS/s ADC, Section V.A): a linear
+  gain error outside the servo's loop.
+- Status: linear, so it costs gain, not SFDR; the branch trim and the chain gain absorb it at
+  27 C. Its move over supply and temperature is what the drift bench measures.

@@ -1,5 +1,8 @@
 # IBACS -- build targets.
 #
+#   make record  the main job: the whole circuit at typical (record bench, tt, schematic)
+#   make test    the tests: measurement unit tests, then `signoff run` on each configuration
+#   make unit    the measurement unit tests alone
 #   make logic   phase logic: d_cosim library, gate netlist, SPICE subcircuit
 #   make clean   remove build/
 #
@@ -15,7 +18,7 @@ LOGIC     := build/logic
 RTL       := rtl/ibacs_phase.sv
 RTL_COSIM := rtl/ibacs_phase_cosim.sv
 
-.PHONY: logic clean
+.PHONY: logic clean record test unit signoff
 
 logic: $(LOGIC)/ibacs_phase.so $(LOGIC)/ibacs_phase_gates.v $(LOGIC)/ibacs_phase_gates.sp
 
@@ -57,6 +60,24 @@ $(LOGIC)/ibacs_phase_gates.sp: $(LOGIC)/ibacs_phase_gates.v tools/vlog2spice.py
 	  --port ck=CK --port rst_n=RSTN \
 	  --port 'en[0]=EN0' --port 'en[1]=EN1' --port 'en[2]=EN2' --port 'en[3]=EN3' \
 	  -o $@
+
+# The whole circuit at typical: every analog block as transistors, the logic in d_cosim.
+record: logic
+	signoff sim signoff/ibacs.toml record --corner tt
+
+unit:
+	python3 -m pytest -q tests
+
+# Every configuration in signoff/, whole; its last line is the verdict (only SIGNOFF PASS is
+# signed off). The open items are printed after it.
+signoff: logic
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run -j $$(nproc) $$config; \
+	done
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+test: unit signoff
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@
 * aliases fall in bins 3, 7, 13, 5, 9; a tone on the grid aliases to DC or Nyquist and reads a
 * phase-dependent amplitude). The held differential output is read 0.5 ns after each CK fall;
 * the post fits each tone's amplitude and a one-pole |H(f)|, and prints f3db_ghz.
-* Reset 3 ns with CK running, then 37 ns for the gain servos, then 32 samples.
+* Reset 3 ns with CK running, then 27 ns for the gain servos, then 32 samples.
 vdd VDD 0 {vdd}
 iref VDD IREF 50u
 vrst RSTN 0 pwl(0 0 3n 0 3.05n {vdd})
@@ -30,7 +30,7 @@ xr1 VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
 xr2 VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
 + 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 ibacs_r2
 .control
-tran 5p 75n
+tran 20p 65n
 set wr_singlescale
 set wr_vecnames
 let ck = v(ck)

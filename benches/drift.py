@@ -43,11 +43,17 @@ def header(temp=None, vdd=None):
 
 def run(name, head, codes):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    body = (ROOT / "benches/mismatch.sp").read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
+    body = (ROOT / "benches/mismatch.sp").read_text().split("\n", 1)[1]
+    # The cosim view names its library by $ROOT, which only the sign-off tool fills in: read it in here.
+    cosim = (ROOT / "cells/ibacs_phase_cosim.sp").read_text().replace("$ROOT", str(ROOT))
+    body = body.replace(".include $ROOT/cells/ibacs_phase_cosim.sp", cosim).replace("$ROOT", str(ROOT))
+    if "$ROOT" in body or "ibacs_phase.so" not in body:
+        fail("the mismatch deck no longer includes the cosim view as expected")
     params = " ".join(f"t{k}{b}={{vdd*{(codes[k] >> b) & 1}}}" for k in range(4) for b in range(5))
     body = body.replace(".control", f".param {params}\n.control", 1)  # the last .param wins
     deck = folder / f"drift_{name}.sp"
-    deck.write_text(f"* drift {name}\n{head}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+    stdcell = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    deck.write_text(f"* drift {name}\n{head}\n.include {os.environ['SIGNOFF_NETLIST']}\n.include {stdcell}\n{body}")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"drift_{name}.log").write_text(log)

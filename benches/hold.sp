@@ -1,11 +1,11 @@
 * hold: Rank-1 hold-mode feedthrough at 480 MHz (row feedthrough; review finding R2)
 *
 * Rank-1 with its bias, loaded by Rank-2's input (held statically, gap branch on). Reset for 3 ns
-* with CK running; CK then runs until 41.5 ns, so the gain servo and every boosted level settle,
+* with CK running; CK then runs until 31.5 ns, so the gain servo and every boosted level settle,
 * and stops low: Rank-1 holds, with its drivers in their real hold state (loads and sample
 * cascodes off, dummies on). A full-scale 480 MHz tone (400 mVpp differential) drives the input
 * through 25 ohm a side throughout. Feedthrough = peak-to-peak held output / peak-to-peak input,
-* from 43 ns to 53 ns. The load, dummy and sample-cascode gate levels in that window are printed.
+* from 33 ns to 43 ns. The load, dummy and sample-cascode gate levels in that window are printed.
 vdd VDD 0 {vdd}
 iref VDD IREF 50u
 vrst RSTN 0 pwl(0 0 3n 0 3.05n {vdd})
@@ -24,12 +24,7 @@ vck ck0 0 pwl(0 0 0.500n 0 0.540n {vdd} 1.000n {vdd} 1.040n 0 1.500n 0 1.540n {v
 + 25.000n {vdd} 25.040n 0 25.500n 0 25.540n {vdd} 26.000n {vdd} 26.040n 0 26.500n 0 26.540n {vdd} 
 + 27.000n {vdd} 27.040n 0 27.500n 0 27.540n {vdd} 28.000n {vdd} 28.040n 0 28.500n 0 28.540n {vdd} 
 + 29.000n {vdd} 29.040n 0 29.500n 0 29.540n {vdd} 30.000n {vdd} 30.040n 0 30.500n 0 30.540n {vdd} 
-+ 31.000n {vdd} 31.040n 0 31.500n 0 31.540n {vdd} 32.000n {vdd} 32.040n 0 32.500n 0 32.540n {vdd} 
-+ 33.000n {vdd} 33.040n 0 33.500n 0 33.540n {vdd} 34.000n {vdd} 34.040n 0 34.500n 0 34.540n {vdd} 
-+ 35.000n {vdd} 35.040n 0 35.500n 0 35.540n {vdd} 36.000n {vdd} 36.040n 0 36.500n 0 36.540n {vdd} 
-+ 37.000n {vdd} 37.040n 0 37.500n 0 37.540n {vdd} 38.000n {vdd} 38.040n 0 38.500n 0 38.540n {vdd} 
-+ 39.000n {vdd} 39.040n 0 39.500n 0 39.540n {vdd} 40.000n {vdd} 40.040n 0 40.500n 0 40.540n {vdd} 
-+ 41.000n {vdd} 41.040n 0)
++ 31.000n {vdd} 31.040n 0)
 rck ck0 CK 50
 vinp inp0 0 dc 1.0 sin(1.0 0.1 480meg)
 vinn inn0 0 dc 1.0 sin(1.0 -0.1 480meg)
@@ -41,17 +36,17 @@ xr1 VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
 xr2 VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
 + 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 ibacs_r2
 .control
-tran 5p 53n
+tran 20p 43n
 let vout = v(v1p) - v(v1n)
 let vin = v(inp) - v(inn)
-meas tran out_pp pp vout from=43n to=53n
-meas tran in_pp pp vin from=43n to=53n
+meas tran out_pp pp vout from=33n to=43n
+meas tran in_pp pp vin from=33n to=43n
 let feedthrough_db = 20*log10(out_pp/in_pp)
 print feedthrough_db
-meas tran load_gate_min min v(xr1.gl) from=43n to=53n
-meas tran dummy_gate_min min v(xr1.gd) from=43n to=53n
-meas tran casc_gate_max max v(xr1.gc) from=43n to=53n
-meas tran vdd_level avg v(vdd) from=43n to=53n
+meas tran load_gate_min min v(xr1.gl) from=33n to=43n
+meas tran dummy_gate_min min v(xr1.gd) from=33n to=43n
+meas tran casc_gate_max max v(xr1.gc) from=33n to=43n
+meas tran vdd_level avg v(vdd) from=33n to=43n
 let load_off_above_vdd = load_gate_min - vdd_level
 print load_off_above_vdd
 .endc

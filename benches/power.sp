@@ -3,7 +3,7 @@
 * ibacs_top with the phase logic as its synthesised netlist of kit standard cells, simulated as
 * their sg13_lv transistors, so the logic's and every clock buffer's power counts. Full-scale
 * 242.1875 MHz tone through 25 ohm a side, CK 1 GHz through 50 ohm, reset for the first 5 ns with
-* CK running. Power = VDD x mean supply current over twelve whole 4 ns frames (48..96 ns) after
+* CK running. Power = VDD x mean supply current over twelve whole 4 ns frames (32..80 ns) after
 * the servos settle. The 50 uA reference is drawn from VDD and counts; the bench's CK and input
 * sources do not.
 vdd VDD 0 {vdd}
@@ -27,9 +27,9 @@ XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .control
 save i(vdd) v(vdd)
-tran 5p 96n
+tran 20p 80n
 let p = -i(vdd) * v(vdd)
-meas tran p_avg avg p from=48n to=96n
+meas tran p_avg avg p from=32n to=80n
 let total_mw = p_avg * 1000
 print total_mw
 .endc

@@ -27,7 +27,10 @@
 *   gd_open_min/max_ps   GD fall (mid) - window open: positive = GD falls after the window is open
 *   ph_hold_min_ps       PHk fall - window k close: positive = OUTk is held when PHk falls
 *   ph_open_min_ps       PHk rise - window k open
-*   g<k>_hi_v, g<k>_lo_v, gl<k>_lo_v, gl<k>_hi_v, gd_hi_v, gd_lo_v: settled levels
+*   open_hold_ps         smallest time from a window's open to Rank-1's next sample (its GC fall
+*                        after the CK fall): positive = the branch is open before Rank-1 holds
+*   g<k>_hi_v, g<k>_lo_v, gl<k>_lo_v, gl<k>_hi_v: levels open (50 ps after the CK rise that
+*                        closes the window) and shut; gd_hi_v (mid-gap), gd_lo_v (in a window)
 *   tail_gate_min_v      lowest, over the run, of the highest Rank-2 cascode gate (G0..G3, GD)
 *   gd_rst_min_v         GD while RSTN is low (start); gd_rst2_min_v from 0.7 ns after RSTN falls again
 *   rst_g_fall_ps        RSTN fall -> G2 fall (mid); g2_rst_v, gl2_rst_v, ph2_rst_v parked levels
@@ -177,6 +180,7 @@ let gdomin = 1
 let gdomax = -1
 let phh = 1
 let pho = 1
+let oh = 1
 while j < 14
   let k = j - 4*floor(j/4)
   let kn = (k + 1) - 4*floor((k + 1)/4)
@@ -186,15 +190,18 @@ while j < 14
   meas tran tck when v(ck)=$&vh rise=1 td=$&tck0
   meas tran tgf when v(g{$k})=$&midg fall=1 td=$&tck0
   meas tran tglr when v(gl{$k})=$&midgl rise=1 td=$&tck0
-  meas tran tgr when v(g{$kn})=$&midg rise=1 td=$&tck0
-  meas tran tglf when v(gl{$kn})=$&midgl fall=1 td=$&tck0
   meas tran tgdr when v(gd)=$&midgd rise=1 td=$&tck0
-  meas tran tgdf when v(gd)=$&midgd fall=1 td=$&tck0
   meas tran tphf when v(ph{$k})=$&vh fall=1 td=$&tck0
-  meas tran tphr when v(ph{$kn})=$&vh rise=1 td=$&tck0
   meas tran tr1c when v(xr1.gc)=$&midr1c rise=1 td=$&tck0
   meas tran tr1l when v(xr1.gl)=$&midr1l fall=1 td=$&tck0
   let tclose = (tgf + tglr - abs(tgf - tglr))/2
+* the next window's edges are searched from this close on
+  meas tran tgr when v(g{$kn})=$&midg rise=1 td=$&tclose
+  meas tran tglf when v(gl{$kn})=$&midgl fall=1 td=$&tclose
+  meas tran tgdf when v(gd)=$&midgd fall=1 td=$&tclose
+  meas tran tphr when v(ph{$kn})=$&vh rise=1 td=$&tclose
+  let tckf = tck0 + 0.6e-9
+  meas tran tr1h when v(xr1.gc)=$&midr1c fall=1 td=$&tckf
   let topen = (tgr + tglf + abs(tgr - tglf))/2
   let ttrack = (tr1c + tr1l - abs(tr1c - tr1l))/2
   let x = topen - tclose
@@ -222,6 +229,8 @@ while j < 14
   let phh = (phh + x - abs(phh - x))/2
   let x = tphr - topen
   let pho = (pho + x - abs(pho - x))/2
+  let x = tr1h - topen
+  let oh = (oh + x - abs(oh - x))/2
   let j = j + 1
 end
 let x = gap*1e12
@@ -248,6 +257,8 @@ let x = phh*1e12
 echo ph_hold_min_ps = $&x
 let x = pho*1e12
 echo ph_open_min_ps = $&x
+let x = oh*1e12
+echo open_hold_ps = $&x
 * RSTN falls at 21.4 ns with window 2 open
 meas tran trst when v(rstn)=$&vh fall=1 td=21.3e-9
 meas tran tg2rst when v(g2)=$&midg fall=1 td=21.3e-9

@@ -4,7 +4,7 @@
 * four sub-ADC loads, and a 30 fF strobe load on each phase output. A coherent full-scale tone,
 * 400 mVpp differential at 31/128 GHz = 242.1875 MHz, drives INP/INN through 25 ohm a side; CK is
 * 1 GHz, 50 %, 40 ps edges, through 50 ohm. RSTN is low for the first 5 ns with CK running
-* (every boosted driver parked), then released; 40 ns more let the gain servos settle. The post
+* (every boosted driver parked), then released; 25 ns more let the gain servos settle. The post
 * reads branch k 1.5 ns after each fall of PHk (the IP's own strobe), de-interleaves 128 samples
 * in branch order, and prints the worst error against a fitted sine in 6-bit LSBs, SFDR, SNDR,
 * branch gains, and the smallest window gap and close-to-track margin measured at the transistor
@@ -29,8 +29,8 @@ XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 .include $ROOT/cells/ibacs_phase_cosim.sp
 .control
 save v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.xr1.gc) v(xdut.xr1.gl) i(vdd)
-tran 5p 180n
-meas tran idd avg i(vdd) from=48n to=176n
+tran 20p 165n
+meas tran idd avg i(vdd) from=32n to=160n
 set wr_singlescale
 set wr_vecnames
 let ck = v(ck)

@@ -9,9 +9,9 @@ that every sg13_lv device of the IP is scanned:
   vdd_first   VDD ramps 0 -> vdd over 0..10 ns, IREF arrives at 15 ns;
   iref_first  IREF is present from t = 0, VDD ramps over 5..15 ns.
 
-Then, in both: CK starts at 12 ns in reset; RSTN releases at 22 ns (full-scale 242 MHz tone);
-RSTN low again at 60 ns, CK stops at 62 ns and restarts at 70 ns, in reset; RSTN releases at
-75 ns; the run ends at 100 ns. From t = 0 every device's |Vgs|, |Vgd| and |Vds| maxima are
+In both CK starts at 12 ns, in reset, and RSTN releases at 20 ns (full-scale 242 MHz tone).
+vdd_first goes on: RSTN low again at 45 ns, CK stops at 47 ns and restarts at 52 ns, in reset;
+RSTN releases at 55 ns; the run ends at 80 ns. iref_first ends at 48 ns. From t = 0 every device's |Vgs|, |Vgd| and |Vds| maxima are
 taken (ibacs.stress). Printed: vmax_v, the worst over both runs, and per run the settled VBL1,
 VBL2 and each servo's replica gain over its target. A run whose servos do not settle on their
 target (replica gain within 3 % of 0.85, VBL below 0.35 V, the rising side of the replica's
@@ -31,7 +31,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TRIM = " ".join(("{vdd}" if b == 4 else "0") for k in range(4) for b in range(5))
 OUTS = " ".join(f"OUT{k}P OUT{k}N" for k in range(4))
 TOP_LINE = f"xdut VDD 0 INP INN CK RSTN IREF {TRIM} {OUTS} PH0 PH1 PH2 PH3 ibacs_top"
-STOP = 100e-9
+RUNS = {"vdd_first": (80, ((12, 47), (52, 80))), "iref_first": (48, ((12, 48),))}  # end (ns), CK bursts (ns)
 
 
 def fail(message):
@@ -39,10 +39,10 @@ def fail(message):
     sys.exit(1)
 
 
-def clock(vdd):
-    """CK: 1 GHz, 40 ps edges, running 12..62 ns and 70..100 ns; a pwl, through 50 ohm."""
+def clock(vdd, bursts):
+    """CK: 1 GHz, 40 ps edges, running in the given bursts (ns); a pwl, through 50 ohm."""
     points = ["0 0"]
-    for start, stop in ((12, 62), (70, 100)):
+    for start, stop in bursts:
         for k in range(start, stop):
             rise = k + 0.5
             points += [f"{rise:.3f}n 0", f"{rise + 0.04:.3f}n {vdd}", f"{rise + 0.5:.3f}n {vdd}", f"{rise + 0.54:.3f}n 0"]
@@ -58,12 +58,15 @@ def clock(vdd):
 def deck(order, vdd, include):
     ramp = "pwl(0 0 10n {vdd})" if order == "vdd_first" else "pwl(0 0 5n 0 15n {vdd})"
     iref = "pwl(0 0 15n 0 15.1n 50u)" if order == "vdd_first" else "pwl(0 0 0.1n 50u)"
+    end, bursts = RUNS[order]
+    reset = ("pwl(0 0 20n 0 20.05n {vdd} 45n {vdd} 45.05n 0 55n 0 55.05n {vdd})" if order == "vdd_first"
+             else "pwl(0 0 20n 0 20.05n {vdd})")
     servo = []
     for r in (1, 2):
         s = f"xdut.xbias.xs{r}"
         servo += [f"let step{r} = v({s}.ob) - v({s}.oa)", f"let target{r} = v({s}.r1) - v({s}.r2)",
-                  f"meas tran st{r} avg step{r} from=95n to=100n", f"meas tran tg{r} avg target{r} from=95n to=100n",
-                  f"meas tran vbl{r}_end avg v(xdut.vbl{r}) from=95n to=100n",
+                  f"meas tran st{r} avg step{r} from={end - 5}n to={end}n", f"meas tran tg{r} avg target{r} from={end - 5}n to={end}n",
+                  f"meas tran vbl{r}_end avg v(xdut.vbl{r}) from={end - 5}n to={end}n",
                   f"let gain_ratio{r} = st{r} / tg{r}", f"print gain_ratio{r} vbl{r}_end"]
     saves = " ".join(f"v(xdut.xbias.xs{r}.{n})" for r in (1, 2) for n in ("oa", "ob", "r1", "r2")) + " v(xdut.vbl1) v(xdut.vbl2)"
     return f"""* stress, {order}
@@ -74,8 +77,8 @@ def deck(order, vdd, include):
 .include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vdd VDD 0 {ramp}
 iref 0 IREF {iref}
-vrst RSTN 0 pwl(0 0 22n 0 22.05n {{vdd}} 60n {{vdd}} 60.05n 0 75n 0 75.05n {{vdd}})
-{clock('{vdd}')}
+vrst RSTN 0 {reset}
+{clock('{vdd}', bursts)}
 rck ck0 CK 50
 vinp inp0 0 dc 1.0 sin(1.0 0.1 242.1875meg)
 vinn inn0 0 dc 1.0 sin(1.0 -0.1 242.1875meg)
@@ -88,7 +91,7 @@ XCph2 PH2 0 cap_cmim w=4.5u l=4.5u
 XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 .save {saves}
 .control
-tran 5p {STOP * 1e9:g}n
+tran 20p {end}n
 {chr(10).join(servo)}
 .endc
 .include {include}

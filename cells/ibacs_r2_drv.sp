@@ -10,9 +10,11 @@
 *
 * Timing (each CK rise):
 *   R(k)  = EN(k) retimed on the CK rise by a flop; its clock-to-Q tcq is what the blank covers.
-*   BLB   = low for d from each CK rise (blank), d about 2 x tcq: BLB = !(CK.CKD + RSTB), CKD
-*           = !CK through the local clock buffer and a 5-inverter line of minimum inverters at
-*           the flop's L, so d tracks tcq over corners. RSTN low holds the blank on.
+*   BLB   = low for d from each CK rise (blank): BLB = !(CK.CKD + RSTB), CKD = !CK through the
+*           local clock buffer and a 3-inverter line at the flop's L, so d tracks tcq over
+*           corners. d is about 1.6 x tcq, not 2 x: at 2 x the windows did not open before the
+*           next close at ss, 1.08 V (the open edge also runs through the boost's three slow
+*           stages). RSTN low holds the blank on.
 *   WP(k) = !(R(k).BLB), low while window k is open: window k = R(k) AND NOT blank AND RSTN.
 * A window closes at the CK rise through ONE gate (BLB falls) and the next opens only when the
 * blank ends, after R has settled: no two windows overlap. Window-closing path, CK to the boost's
@@ -53,31 +55,31 @@
 * The window gate pulls WP down to the flop's SF = !R (a driven node) rather than through a
 * series stack, for the same reason: no floating middle node.
 *
-* Devices: sg13_lv only, 165 transistors plus the eight boosts: 64 in the static flops, 60 in
-* the branches, 17 in the gap driver, 24 in clock, blank and reset. Logic at L = 0.13 um except
+* Devices: sg13_lv only, 161 transistors plus the eight boosts: 64 in the static flops, 60 in
+* the branches, 17 in the gap driver, 20 in clock, blank and reset. Logic at L = 0.13 um except
 * the final stages and the phase delay (0.16 um); widths above 1 um carry their reason.
 .subckt ibacs_r2_drv VDD VSS CK RSTN EN0 EN1 EN2 EN3 G0 G1 G2 G3 GL0 GL1 GL2 GL3 GD VBL2 VBC2 PH0 PH1 PH2 PH3
 * Local clock: CKL = CK and CKN = !CK, aligned: an inverter and an always-on pass gate from one node CKX.
-XMc1 CKX CK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ CK input inverter CKX = !CK; with the blank gate the CK pin sees about 15 fF
+XMc1 CKX CK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ CK input inverter CKX = !CK; with the blank gate the CK pin sees about 20 fF
 XMc2 CKX CK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMc3 CKL CKX VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ CKL = CK: 4 flops (about 8 fF) and the delay line
+XMc3 CKL CKX VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ CKL = CK: 4 flops (about 12 fF) and the delay line
 XMc4 CKL CKX VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMc5 CKN VDD CKX VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ CKN = CKX through an always-on pass gate, with the inverter's delay: CKL and CKN switch together, so the flops' gates inject equal and opposite charge
 XMc6 CKN VSS CKX VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * Retiming flop 0: R0 = EN0 sampled on CK rise.
 XMf0a A0 CKN EN0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ master input gate, on while CK is low; minimum
 XMf0b A0 CKL EN0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf0c AB0 A0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ master inverter AB = !EN: drives the slave gate and S (about 4 fF)
+XMf0c AB0 A0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ master inverter AB = !EN: drives the slave gate and S (about 5 fF)
 XMf0d AB0 A0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMf0e AF0 AB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ master keeper inverter and its gate, on while CK is high: static hold; minimum, it only holds
 XMf0f AF0 AB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMf0g A0 CKL AF0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMf0h A0 CKN AF0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMf0i S0 CKL AB0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ slave gate, on while CK is high: S = AB = !EN; 0.6 / 1.2 um, it sets the clock-to-Q
+XMf0i S0 CKL AB0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ slave gate, on while CK is high: S = AB = !EN; 1 / 2 um, it sets the clock-to-Q
 XMf0j S0 CKN AB0 VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMf0k R0 S0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ slave inverter, the flop output R = EN: one NAND input (about 3 fF)
 XMf0l R0 S0 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMf0m SF0 R0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ slave keeper inverter SF = !R, also the source of the window's pull-down (1.5 um: it sinks WP at the opening); its gate below is on while CK is low
+XMf0m SF0 R0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ slave keeper inverter SF = !R, also the source of the window's pull-down (2.5 um: it sinks WP at the opening); its gate below is on while CK is low
 XMf0n SF0 R0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMf0o S0 CKN SF0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMf0p S0 CKL SF0 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -133,7 +135,7 @@ XMf3n SF3 R3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XMf3o S3 CKN SF3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMf3p S3 CKL SF3 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * Blank: BLB low for d from each CK rise, and while RSTN is low; CKD = !CK delayed by the line.
-XMd0n DL1 CKL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ delay line, 3 minimum inverters from CKL (CKD = !CK): the same L and kind of stage as the flop, so d tracks clock-to-Q; the last one drives the blank gate's CKD devices
+XMd0n DL1 CKL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ delay line, 3 inverters from CKL (CKD = !CK): the same L and kind of stage as the flop, so d tracks clock-to-Q; minimum but the last, which drives the blank gate's 16 um of CKD devices
 XMd0p DL1 CKL VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMd1n DL2 DL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMd1p DL2 DL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -141,17 +143,17 @@ XMd2n CKD DL2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMd2p CKD DL2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMr1 RSTB RSTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ RSTB = !RSTN: static; 0.5 um holds RSTB against the AOI's gate coupling
 XMr2 RSTB RSTN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMb1 BLB CK BL1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ BLB = !(CK.CKD + RSTB): stage 1 of the closing path; CK next to the output, 4 um: it closes all four windows (about 30 fF)
-XMb2 BL1 CKD VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMb1 BLB CK BL1 VSS sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u  $ BLB = !(CK.CKD + RSTB): stage 1 of the closing path; CK next to the output, 6 um: it closes all four windows (about 35 fF)
+XMb2 BL1 CKD VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
 XMb3 BLB RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ reset holds the blank on: all windows shut while RSTN is low; static, small
 XMb4 BLB CK BL2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ CK pull-up: only while CK is low, when CKD is high anyway; minimum, it keeps the CK pin light
-XMb5 BLB CKD BL2 VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u  $ blank end (window opening): CKD falls, BLB rises through two in series, 6 um each
+XMb5 BLB CKD BL2 VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u  $ blank end (window opening): CKD falls, BLB rises through two in series, 10 um each
 XMb6 BL2 RSTB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u  $ reset device on the VDD side: BL2 stays at VDD, so RSTB is not kicked by BLB's swing
 * Branch 0: window 0 = R0 AND NOT blank (RSTN in the blank); final stage; boosts; phase output.
-XMw0a WP0 BLB SF0 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ WP = !(R.BLB): pull-down from SF = !R, a driven node, not a series stack, so no middle node floats; on once the blank ends, for R = 1 only
+XMw0a WP0 BLB SF0 VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u  $ WP = !(R.BLB): pull-down from SF = !R, a driven node, not a series stack, so no middle node floats; on once the blank ends, for R = 1 only; 1.8 um for the opening edge
 XMw0b WP0 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u  $ BLB pull-up: the window-closing edge, 3 um into the final stage and, through the pass gate, WB
 XMw0c WP0 R0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ R pull-up: R falls inside the blank, not critical
-XMs0a W0 WP0 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ final stage (R4), inverter: W = !WP, high in the window; L 0.16 as the pass gate; NMOS 2 um sets W's fall (GLk rise) on WB's rise (Gk fall)
+XMs0a W0 WP0 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ final stage (R4), inverter: W = !WP, high in the window; L 0.16 as the pass gate; NMOS 2 um sets W's fall (GLk rise) on WB's rise (Gk fall), PMOS 3 um W's rise (window opening)
 XMs0b W0 WP0 VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMs0c WB0 VDD WP0 VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ final stage (R4), always-on pass gate: WB = WP, low in the window, with about the inverter's delay
 XMs0d WB0 VSS WP0 VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -166,7 +168,7 @@ XMp0h PH0 PY0 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.
 Xg0 VDD VSS WB0 RSTN G0 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
 Xl0 VDD VSS W0 RSTN GL0 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
 * Branch 1: window 1 = R1 AND NOT blank (RSTN in the blank); final stage; boosts; phase output.
-XMw1a WP1 BLB SF1 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMw1a WP1 BLB SF1 VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 XMw1b WP1 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 XMw1c WP1 R1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMs1a W1 WP1 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -184,7 +186,7 @@ XMp1h PH1 PY1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.
 Xg1 VDD VSS WB1 RSTN G1 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
 Xl1 VDD VSS W1 RSTN GL1 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
 * Branch 2: window 2 = R2 AND NOT blank (RSTN in the blank); final stage; boosts; phase output.
-XMw2a WP2 BLB SF2 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMw2a WP2 BLB SF2 VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 XMw2b WP2 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 XMw2c WP2 R2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMs2a W2 WP2 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -202,7 +204,7 @@ XMp2h PH2 PY2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.
 Xg2 VDD VSS WB2 RSTN G2 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
 Xl2 VDD VSS W2 RSTN GL2 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
 * Branch 3: window 3 = R3 AND NOT blank (RSTN in the blank); final stage; boosts; phase output.
-XMw3a WP3 BLB SF3 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMw3a WP3 BLB SF3 VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 XMw3b WP3 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 XMw3c WP3 R3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMs3a W3 WP3 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -10,7 +10,7 @@
 * so the loop holds the mean slope over full scale. The main rank's loads are restored to VBLr
 * each cycle, so its gain follows the replica's.
 * Loop: OUT -> FB (replica load gates) -> OA, OB -> pair 1 -> Y -> second stage W -> follower -> OUT.
-* Two-stage Miller amplifier: Cc = 0.38 pF (with a 3 kohm nulling resistor) across the second stage sets the dominant pole; the
+* Two-stage Miller amplifier: Cc = 0.30 pF (with a 3 kohm nulling resistor) across the second stage sets the dominant pole; the
 * follower's pole is gm_sf / C_VBL, with C_VBL about 0.3 pF in ibacs_bias. In the product OUT and FB are one net;
 * the loop bench opens it between them.
 * The replica's step rises with VBL to a peak (loads near saturation) and then collapses (loads near
@@ -38,6 +38,7 @@ XMcl W IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XMsf VDD W OUT VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ source follower to OUT = VBLr near 0.13 V: no device of the gain stage has to work at that level, and OUT is low-impedance for the loads' restore charge
 XMsk OUT IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ follower's sink, about 40 uA (triode at 0.13 V: it only has to pull)
 XMrw W RB WR VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ RSTN low: W parked on a diode at about the follower's threshold, not at VSS, so VBL moves as soon as reset releases
+XMyx Y RB X VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ RSTN low: Y tied to X, so the second stage rests at the mirror's balance and W on the diode at the follower's own current: no wind-up after release
 XMwd WR WR VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ the diode: the follower's size, carrying the second stage's current in reset
 XMrs OUT RB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * String: VDD -Ra- N1 -Rs- N2 -Rx- R1 -Rt- R2 - XMs (20 uA)
@@ -45,7 +46,7 @@ XRa VDD N1 VSS rppd w=0.5u l=4.6u  $ 2.5 kohm: replica input common mode VDD - 0
 XRs N1 N2 VSS rppd w=0.5u l=19.3u  $ 10 kohm: the 200 mV step
 XRx N2 R1 VSS rppd w=0.5u l=0.8u  $ 0.5 kohm: keeps the reference below the inputs
 XRt R1 R2 VSS rppd w=0.5u l=16.4u  $ 8.5 kohm: 0.85 x Rs, the target gain
-XCc WZ Y cap_cmim w=16u l=16u  $ 0.38 pF Miller capacitor across the second stage: dominant pole at Y
+XCc WZ Y cap_cmim w=14u l=14u  $ 0.30 pF Miller capacitor across the second stage: dominant pole at Y, crossover about 30 MHz, phase margin about 71 deg at tt
 XRz W WZ VSS rppd w=0.5u l=5.7u  $ 3 kohm nulling resistor, above 1/gm of the second stage: moves the Miller zero into the left half-plane
 * Estimated wire loads (schematic only; removed once the block is drawn)
 XCw1 OA VSS cparasitic c=2f  $ estimate

@@ -151,13 +151,19 @@ def parse(text):
             if len(head) < 2:
                 raise MeasureError(f"line {no}: .subckt without a name")
             name = head[1]
-            if name in subckts:
-                raise MeasureError(f"line {no}: subckt {name} defined twice")
             cur = _Subckt(name, head[2:], [])
+            start = no
         elif key == ".ends":
             if cur is None:
                 raise MeasureError(f"line {no}: .ends without .subckt")
-            subckts[cur.name] = cur
+            if cur.name in subckts:
+                # ngspice keeps the first definition of a subcircuit; a second, equal one (a
+                # netlist that lists a block and its parent) is the same circuit.
+                old = subckts[cur.name]
+                if old.ports != cur.ports or [t for _, t in old.lines] != [t for _, t in cur.lines]:
+                    raise MeasureError(f"line {start}: subckt {cur.name} defined twice, differently")
+            else:
+                subckts[cur.name] = cur
             cur = None
         elif key == ".global":
             globs.update(toks[1:])

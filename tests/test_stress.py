@@ -116,3 +116,15 @@ run
     rc, out, err = run_module("ibacs.stress", ["scan", log, "--devices", lst])
     assert rc == 0, err
     assert 1.0 < figures(out)["vmax_v"] < 1.3
+
+
+def test_equal_duplicate_subckt_is_one_circuit_and_unequal_fails():
+    from ibacs import stress, MeasureError
+    block = ".subckt inv a y vdd vss\nXM1 y a vss vss sg13_lv_nmos w=1u l=0.13u\nXM2 y a vdd vdd sg13_lv_pmos w=1u l=0.13u\n.ends inv\n"
+    top = "xi in out vdd 0 inv"
+    devices = stress.flatten(block + block, top)
+    assert len(devices) == 2
+    other = block.replace("w=1u l=0.13u\nXM2", "w=2u l=0.13u\nXM2")
+    import pytest
+    with pytest.raises(MeasureError):
+        stress.flatten(block + other, top)

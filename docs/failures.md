@@ -57,7 +57,7 @@ at tt unless a line says otherwise.
 - Cause: in reset the Miller integrator node W was pulled to VSS; after release it had to
   integrate up to the follower's threshold before VBL moved.
 - Fix: in reset W is parked on a diode of the follower's size; error amplifier at 100 uA a tail;
-  Miller capacitor 0.38 pF with a 3 kohm nulling resistor; VBL capacitor 0.3 pF. VBL settles
+  Miller capacitor 0.30 pF with a 3 kohm nulling resistor; VBL capacitor 0.3 pF. VBL settles
   within about 25 ns of release at tt (with an overshoot to 0.26 V, below the 0.43 V collapse).
 
 ## F7 Rank-1's held gain below its servo's target (ibacs_r1) — open
@@ -67,3 +67,30 @@ at tt unless a line says otherwise.
   gain error outside the servo's loop.
 - Status: linear, so it costs gain, not SFDR; the branch trim and the chain gain absorb it at
   27 C. Its move over supply and temperature is what the drift bench measures.
+
+## F8 Windows closed after Rank-1 re-entered track (ibacs_r2_drv first sizing)
+- Seen: the driver's own bench (benches/r2drv_tb.sp, with a Rank-1 on the same CK), tt: the
+  close-to-track margin at the gates was negative in the first sizing.
+- Cause: too many stages and weak devices between the CK rise and the boosts' inputs.
+- Fix: the closing edge takes three stages to the boost input (blank gate, window NAND pulling
+  down to a driven flop node, final stage), six to the gates, against Rank-1's eight. Margin
+  81 ps at tt, 45 ps at ff_cold, 1.32 V (that bench).
+
+## F9 Gap hand-off differed between branches (ibacs_r2_drv)
+- Seen: the same bench: the gap cascode took the tail at a different time for each branch,
+  spread over 27 ps.
+- Cause: the first gap logic took its closing edge from each branch's own window signal.
+- Fix: GD's closing edge comes from the blank delayed by three inverters, common to all branches.
+
+## F10 Floating middle nodes pumped beyond the supply (ibacs_r2_drv)
+- Seen: the same bench, device voltages: internal nodes of series stacks reached 1.44 V and
+  -0.22 V.
+- Cause: middle nodes of clocked series stacks left floating, coupled by the clock.
+- Fix: static master-slave flops of transmission gates with gated keepers; no floating stacks.
+
+## F11 Blank of 2 x tcq too long at the slow corner (ibacs_r2_drv)
+- Seen: the same bench at ss, 1.08 V: with a blank of twice the flop's tcq, a window did not
+  open before the next close.
+- Cause: the blank's inverter line and the flop slow together, and the window is one period
+  less the blank.
+- Fix: blank about 1.6 x tcq (263 ps at tt, 415 ps at ss_hot).

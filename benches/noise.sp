@@ -7,7 +7,8 @@
 *   VBC1 + 0.87*VDD by a source (k = 0.87 is the boost ratio seen in the tt record run).
 *   Rank-2 branch 0 tracking: G0 = VBC2 + 0.87*VDD, GL0 = VBL2, other branches off (their
 *   cascodes at VBC2, loads at VDD + 0.1 V), gap cascode off (at VBC2), PH0 high (trim on).
-* Integrated output noise over 100 kHz..100 GHz equals the sampled noise of a one-pole stage.
+* Integrated output noise over 100 kHz..100 GHz (onoise_total, in V rms) equals the sampled
+* noise of a one-pole stage.
 * sigma1^2 at Rank-1's output, sigma12^2 at branch 0's output; the estimate
 *     vin_rms = sqrt(A2^2 sigma1^2 + sigma12^2) / (A1 A2)
 * counts Rank-1's noise once fully sampled and again through Rank-2 (an upper estimate).
@@ -44,7 +45,7 @@ setplot noise4
 let sig12 = onoise_total
 setplot ac1
 let a2 = ac1.gain12/ac1.gain1
-let vin_rms_mv = 1000*sqrt(a2*a2*noise2.sig1 + noise4.sig12)/ac1.gain12
+let vin_rms_mv = 1000*sqrt(a2*a2*noise2.sig1*noise2.sig1 + noise4.sig12*noise4.sig12)/ac1.gain12
 print vin_rms_mv
 .endc
 .end

@@ -57,7 +57,7 @@ at tt unless a line says otherwise.
 - Cause: in reset the Miller integrator node W was pulled to VSS; after release it had to
   integrate up to the follower's threshold before VBL moved.
 - Fix: in reset W is parked on a diode of the follower's size; error amplifier at 100 uA a tail;
-  Miller capacitor 0.30 pF with a 3 kohm nulling resistor; VBL capacitor 0.3 pF. VBL settles
+  Miller capacitor 0.19 pF with a 3 kohm nulling resistor; VBL capacitor 0.3 pF. VBL settles
   within about 25 ns of release at tt (with an overshoot to 0.26 V, below the 0.43 V collapse).
 
 ## F7 Rank-1's held gain below its servo's target (ibacs_r1) — open
@@ -94,3 +94,16 @@ at tt unless a line says otherwise.
 - Cause: the blank's inverter line and the flop slow together, and the window is one period
   less the blank.
 - Fix: blank about 1.6 x tcq (263 ps at tt, 415 ps at ss_hot).
+
+## F12 Servos rested 8 % above their target gain (ibacs_servo)
+- Seen: bench stress at tt, power-up check: both servos settled with the replica's step 1.08 x
+  the reference step (the check allows 3 %); the same in a static .op of the bias block.
+- Cause: the amplifier's two input pairs sat at different common modes (replica outputs near
+  1.04 V, reference taps near 0.86 V), so body effect gave them different gm; and under the PMOS
+  mirror both ran near triode (saturation margin X - VCM + Vth about 0.05 V), so the amplifier's
+  gain was about 2 and its rest point mattered.
+- Fix: the reference step is nested inside the input step in one rppd string
+  (N1 -Rp- R1 -Rt- R2 -Rq- N2, target Rt / (Rp + Rt + Rq) = 0.85), so both pairs sit near
+  VDD - 0.15 V on one current; the mirror is 80u/0.5u, near weak inversion, which lifts X to about
+  0.73 V; the second stage keeps the mirror's current density. Static error 0.5 % at tt (.op of
+  the bias block); loop phase margin 75 deg, crossover 38 MHz (loop bench, tt).

@@ -107,3 +107,25 @@ at tt unless a line says otherwise.
   VDD - 0.15 V on one current; the mirror is 80u/0.5u, near weak inversion, which lifts X to about
   0.73 V; the second stage keeps the mirror's current density. Static error 0.5 % at tt (.op of
   the bias block); loop phase margin 75 deg, crossover 38 MHz (loop bench, tt).
+
+## F13 Rank-2 branches turn their cascodes off well before their loads (ibacs_r2_drv) — open
+- Seen: benches mismatch and drift at tt: from the cascode gate's mid-level fall to the load
+  gate's mid-level rise, 11 ps on every branch (the driver's own bench, which times both edges
+  at their own switching points, gives 0.7 ps); the chain's held gain is 0.41 against about 0.8
+  from the two ranks' tracked gains.
+- Cause: the cascode stops conducting near the top of its gate's fall (its source sits near
+  0.8 V, so it is off below about 1.25 V), while the PMOS load stops near the middle of its gate's
+  rise. Between the two the held node relaxes toward VDD with tau2 (about 60 ps): a gain loss of
+  dt/tau2 (review R4), and one that moves with supply, temperature and device mismatch.
+- Next: align the two turn-off instants, not the mid-level crossings (delay the cascode's
+  off-edge in the shared final stage by its share of the swing), and hold that over corners.
+
+## F14 Device stress above 1.32 V at tt (stress bench) — open
+- Seen: bench stress at tt, 1.2 V: 1.59 V |Vds| inside a kit flip-flop of the synthesised phase
+  logic (sg13g2_dfrbpq_1, an inner node of its latch), 1.44 V |Vds| across the series PMOS of
+  the fast NOR in Rank-1's cascode driver, and a few nodes of ibacs_r2_drv near 1.4 V.
+- Cause: fast edges couple into small internal nodes of series stacks and latches (in the
+  schematic, with no wiring on those nodes) and push them past the rails for some picoseconds.
+- Next: bound the overshoot in ibacs_boost and ibacs_r2_drv (stack order, a little node
+  capacitance, slower edges where the timing allows); for the logic, a flop whose inner nodes
+  stay within the rails, or a slower clock edge into it.

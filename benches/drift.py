@@ -19,10 +19,12 @@ At the trim condition itself (27 C, 1.2 V) the corner run is the reference run.
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from ibacs import MeasureError, ngspice  # noqa: E402
+
 STEP_GUESS = 0.005  # gain per code, used only to decide whether a branch needs a trim solve
 
 
@@ -54,12 +56,10 @@ def run(name, head, codes):
     deck = folder / f"drift_{name}.sp"
     stdcell = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     deck.write_text(f"* drift {name}\n{head}\n.include {os.environ['SIGNOFF_NETLIST']}\n.include {stdcell}\n{body}")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"drift_{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted|.*failed!?$", line)]
-    if done.returncode or bad:
-        fail(f"ngspice failed in run {name}: {(bad or ['exit ' + str(done.returncode)])[0]}")
+    try:
+        log = ngspice.run(deck, folder)
+    except MeasureError as error:
+        fail(f"run {name}: {error}")
     values = {}
     for key in [f"gain{k}" for k in range(4)] + [f"skew{k}_ps" for k in range(4)]:
         found = re.findall(rf"(?m)^{key}\s*=\s*(\S+)", log)

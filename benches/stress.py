@@ -21,11 +21,10 @@ gain curve) fails the bench: a gain servo must never rest with its loads off.
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from ibacs import stress  # noqa: E402
+from ibacs import ngspice, stress  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TRIM = " ".join(("{vdd}" if b == 4 else "0") for k in range(4) for b in range(5))
@@ -117,12 +116,10 @@ def main():
     for order in ("vdd_first", "iref_first"):
         path = folder / f"stress_{order}.sp"
         path.write_text(deck(order, vdd, include))
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"stress_{order}.log").write_text(log)
-        errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-        if done.returncode or errors:
-            fail(f"ngspice failed in {order}: {(errors or ['exit ' + str(done.returncode)])[0]}")
+        try:
+            log = ngspice.run(path, folder)
+        except stress.MeasureError as error:
+            fail(f"{order}: {error}")
         maxima = stress.read_maxima(log)
         try:
             value, device, pair = stress.worst(maxima, [d.name for d in devices])

@@ -31,7 +31,36 @@ OUTk holds its sample for 3 ns from the fall of PHk; a sub-ADC takes its strobe 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no layout is drawn yet), from one CI run of `make test`
+on this tree: `signoff run signoff/ibacs.toml` at the specification's five corners (tt 1.2 V
+27 C; ss 1.08 V -40 C and 105 C; ff 1.32 V -40 C and 105 C). That run ended SIGNOFF FAIL:
+the rows below that miss were not yet on `signoff/pending`, which was then written from its
+figures. "-" means the bench gave no figure there (reason in
+`signoff/pending`).
+
+| row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
+|---|---|---|---|---|---|---|
+| function_tt: worst error of 128 samples (<= 1 LSB) | 0.33 LSB | | | | | met |
+| function (<= 1 LSB) | 0.33 | - | - | 0.27 | 0.36 | open (ss: no figure) |
+| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 41.85 | - | - | 44.22 | 40.84 | open |
+| bandwidth, Rank-1, 25 ohm source (>= 1.0 GHz) | 5.80 | - | 3.69 | 7.04 | 6.11 | open (ss_cold; layout) |
+| feedthrough at 480 MHz (<= -40 dB) | -94.1 | - | -67.7 | -100.0 | -101.5 | open (ss_cold; layout) |
+| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | - | - | 5.07 | 31.7 | open |
+| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 4.67 | | | | | open |
+| device stress (<= 1.32 V) | 1.59 | - | - | 1.72 | 1.63 | open |
+| servo phase margin (>= 60 deg) | 74.5 | - | 82.5 | 57.0 | 64.3 | open |
+| power, clocks and logic cells included (<= 5 mW) | 3.72 mW | | | | | met |
+| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.44 | 1.05 | 1.49 | 1.33 | 1.86 | stretch, unmet |
+
+Other figures of the same run at tt: chain gain 0.40 (held), SNDR 41.7 dB, HD3 -41.85 dBc,
+smallest window gap 295 ps and close-to-track margin 89 ps at the transistor gates, each branch's
+cascode-off to load-off skew 11.1 ps (drift bench, no mismatch), both gain servos settled
+within 1.1 % of their target after a VDD-first and an IREF-first power-up.
+
+Step-size and tolerance study (mismatch bench at tt, one 64 ns run each): a 20 ps maximum step
+moved the branch gains by at most 0.11 % against 5 ps; reltol 1e-3 moved them by 5.6 % and
+trapezoidal integration by 0.9 % against gear at reltol 1e-4, which the benches use.
+CI's sign-off took 62 minutes on 8 cores (its aim is 30): see `signoff/pending`.
 
 ## Commands
 
@@ -39,7 +68,9 @@ RESULTS_TABLE
     make test      # the tests: measurement unit tests, then signoff run on each configuration
 
 `make test` runs `python3 -m pytest -q tests` and then `signoff run` on `signoff/ibacs.toml`,
-and prints `signoff/pending`, the open items with their reasons. `.ci/run` installs what the
+and prints `signoff/pending`, the open items with their reasons. `benches/logic_smoke.sh`
+runs the phase logic in both views (d_cosim and standard-cell transistors) and compares them;
+`benches/r2drv_tb.sp` is the Rank-2 driver's own timing bench. `.ci/run` installs what the
 project uses, builds the logic from source (`make logic`) and calls `make test`.
 
 ## Tools

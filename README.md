@@ -35,7 +35,8 @@ All figures below are from the schematic (no layout is drawn yet), from one CI r
 on this tree: `signoff run signoff/ibacs.toml` at the specification's five corners (tt 1.2 V
 27 C; ss 1.08 V -40 C and 105 C; ff 1.32 V -40 C and 105 C). That run ended SIGNOFF FAIL:
 the rows below that miss were not yet on `signoff/pending`, which was then written from its
-figures. "-" means the bench gave no figure there (reason in
+figures; a second clean-clone run of `.ci/run` gave the same figures and ended SIGNOFF OPEN
+(exit 0, 64 minutes). "-" means the bench gave no figure there (reason in
 `signoff/pending`).
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |

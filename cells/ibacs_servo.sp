@@ -17,13 +17,13 @@
 * off): read alone, the collapse looks like low gain and would hold VBL high for good. Two things
 * keep the loop on the rising side: RB high (RSTN low) pulls OUT near VSS, so the loop starts from
 * low gain, with W parked near the follower's threshold; and XMgd pulls Y up (VBL down) whenever OA falls far below its normal level.
-.subckt ibacs_servo VDD VSS IREF NBT RB OUT FB
+.subckt ibacs_servo VDD VSS IREF NBT RB OUT FB wpair=0.5u lpair=0.13u wload=0.75u lload=0.13u
 XMs N2 IREF VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ string current 20 uA, mirrored from the input diode (2u/0.5u at 50 uA)
 XMrt RT NBT VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ replica tail 100 uA: the main tail at 1/4 (Rank-1) or 1/8 (Rank-2)
-XMra OA N1 RT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ replica pair: the main pair at the same current density
-XMrb OB N2 RT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMla OA FB VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ replica loads, gates on FB (= VBLr): the main load at the same scale
-XMlb OB FB VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMra OA N1 RT VSS sg13_lv_nmos w={wpair} l={lpair} ng=1 ad={wpair*0.34u} as={wpair*0.34u} pd={2*wpair+0.68u} ps={2*wpair+0.68u}  $ replica pair: the main pair at the same current density
+XMrb OB N2 RT VSS sg13_lv_nmos w={wpair} l={lpair} ng=1 ad={wpair*0.34u} as={wpair*0.34u} pd={2*wpair+0.68u} ps={2*wpair+0.68u}
+XMla OA FB VDD VDD sg13_lv_pmos w={wload} l={lload} ng=1 ad={wload*0.34u} as={wload*0.34u} pd={2*wload+0.68u} ps={2*wload+0.68u}  $ replica loads, gates on FB (= VBLr): the main load at the same scale
+XMlb OB FB VDD VDD sg13_lv_pmos w={wload} l={lload} ng=1 ad={wload*0.34u} as={wload*0.34u} pd={2*wload+0.68u} ps={2*wload+0.68u}
 XMt1 T1 IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ error amplifier: a differential-difference pair, 100 uA a tail (its gm sets how fast the loop settles after reset)
 XMt2 T2 IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMp1a X OB T1 VSS sg13_lv_nmos w=3u l=2u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u  $ I(X) - I(Y) = gm((OB-OA) - (R1-R2)) = gm(A - 0.85) * dV: positive when the replica gain is high

@@ -1,13 +1,8 @@
-# IBACS -- build targets.
-#
-#   make record  the main job: the whole circuit at typical (record bench, tt, schematic)
-#   make test    the tests: measurement unit tests, then `signoff run` on each configuration
-#   make unit    the measurement unit tests alone
-#   make logic   phase logic: d_cosim library, gate netlist, SPICE subcircuit
-#   make clean   remove build/
-#
-# Tools expected on PATH: ngspice (with vlnggen), verilator, yosys (read_slang
-# built in), python3. The kit is taken from $(PDK_ROOT).
+#-------------------------------------------------------------------------------------------
+# Makefile                  IBACS build, record and sign-off targets
+#-------------------------------------------------------------------------------------------
+# Tools expected on PATH: ngspice (with vlnggen), verilator, yosys (read_slang built in),
+# python3, signoff. The kit is taken from $(PDK_ROOT).
 
 PDK_ROOT ?= /opt/pdk
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -18,8 +13,14 @@ LOGIC     := build/logic
 RTL       := rtl/ibacs_phase.sv
 RTL_COSIM := rtl/ibacs_phase_cosim.sv
 
-.PHONY: logic clean record test unit signoff
+.PHONY: setup logic clean record test unit signoff
 
+#---- Python packages ----------------------------------------------------------------------
+# The measurement code and its tests import these; both README commands install them first.
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+#---- phase logic --------------------------------------------------------------------------
 logic: $(LOGIC)/ibacs_phase.so $(LOGIC)/ibacs_phase_gates.v $(LOGIC)/ibacs_phase_gates.sp
 
 # d_cosim library. vlnggen names its output after the first *.v argument; with
@@ -61,23 +62,30 @@ $(LOGIC)/ibacs_phase_gates.sp: $(LOGIC)/ibacs_phase_gates.v tools/vlog2spice.py
 	  --port 'en[0]=EN0' --port 'en[1]=EN1' --port 'en[2]=EN2' --port 'en[3]=EN3' \
 	  -o $@
 
+#---- main job and tests -------------------------------------------------------------------
 # The whole circuit at typical: every analog block as transistors, the logic in d_cosim.
-record: logic
+record: setup logic
 	signoff sim signoff/ibacs.toml record --corner tt
 
-unit:
+unit: setup
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/, whole; its last line is the verdict (only SIGNOFF PASS is
-# signed off). The open items are printed after it.
+# signed off). Each configuration's bench times follow its verdict, pass or fail, and the
+# open items are printed last.
 signoff: logic
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run -j $$(nproc) $$config; \
-	done
-	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  signoff run -j $$(nproc) $$config || status=1; \
+	  echo "== bench times of $$config (one core a run)"; \
+	  python3 tools/bench_times.py build/signoff/$$name || status=1; \
+	done; \
+	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; \
+	exit $$status
 
-test: unit signoff
+test: setup unit signoff
 
 clean:
 	rm -rf build

@@ -137,15 +137,16 @@ def window_gap(wins, settle, t_end):
     return worst
 
 
-def close_track(wins, ph_falls, ck_falls, starts, settle, period):
+def close_track(wins, ph_falls, ck_falls, starts, settle, period, t_end=None):
     """Smallest (track start ending the held sample - window close).
 
     ``ph_falls[k]`` are branch k's PHk falls. For each window closing after
     settle, the PHk fall of the same branch nearest the close (within two
     periods) gives the sample; its ck fall is the last one before that PHk
-    fall; the track start is the first after that ck fall. Returns
-    (margin, window, track_start) or None when no close after settle has a
-    later track start.
+    fall; the track start is the first after that ck fall. A window closing
+    within two periods of ``t_end`` with no PHk fall near it is skipped: its
+    PHk fall lies past the end of the run. Returns (margin, window,
+    track_start) or None when no close after settle has a later track start.
     """
     worst = None
     for w in wins:
@@ -157,6 +158,8 @@ def close_track(wins, ph_falls, ck_falls, starts, settle, period):
                                f"{w.close * 1e9:.4f} ns but PH{w.branch} never falls")
         j = int(np.argmin(np.abs(pf - w.close)))
         if abs(pf[j] - w.close) > 2 * period:
+            if t_end is not None and t_end - w.close < 2 * period:
+                continue
             raise MeasureError(f"window of branch {w.branch} closing at "
                                f"{w.close * 1e9:.4f} ns has no PH{w.branch} fall "
                                f"within two periods")
@@ -296,7 +299,7 @@ def measure(path, fin, fs, settle, nsamples, read_delay, amp_in, full_scale=None
             raise MeasureError(f"branch {s.branch} has no window closing near its "
                                f"PH{s.branch} fall at {s.t_ph * 1e9:.4f} ns")
     gap = window_gap(wins, settle, float(t[-1]))
-    ct = close_track(wins, ph_falls, ck_falls, starts, settle, 1 / fs)
+    ct = close_track(wins, ph_falls, ck_falls, starts, settle, 1 / fs, float(t[-1]))
     if gap is None:
         raise MeasureError("window_gap: no window close after settle is followed "
                            "by another window")

@@ -51,7 +51,7 @@ def record(path, *, fs=1e9, nsamples=128, cycles=31, amp=0.2, hd3_dbc=None,
            settle_n=10, extra_n=6, gains=(1, 1, 1, 1), offsets=(0, 0, 0, 0),
            order=(0, 1, 2, 3), c=0, g_on=50e-12, gl_on=60e-12, g_off=450e-12,
            gl_off=460e-12, ph_off=450e-12, track=520e-12, t_end=None,
-           phase=0.3):
+           phase=0.3, drop_ph=None):
     """A four-branch track-and-hold record.
 
     Sample n is taken at the ck fall ``t_n = (n + 1/2)/fs`` and held by
@@ -59,6 +59,7 @@ def record(path, *, fs=1e9, nsamples=128, cycles=31, amp=0.2, hd3_dbc=None,
     offsets from ``t_n``; Rank-1 re-enters track ``track`` after ``t_n``.
     The held differential value is ``gain_k * amp * (cos th + h3 cos 3th)
     + offset_k`` with ``th = 2 pi cycles n / nsamples + phase``.
+    ``drop_ph``: sample index whose PHk pulse is left out (a lost strobe).
     Returns (fin, settle).
     """
     T = 1 / fs
@@ -81,7 +82,8 @@ def record(path, *, fs=1e9, nsamples=128, cycles=31, amp=0.2, hd3_dbc=None,
         x = gains[k] * amp * (math.cos(th) + h3 * math.cos(3 * th)) + offsets[k]
         ev[f"g{k}"] += [(tn + g_on - EDGE / 2, VDD), (tn + g_off - EDGE / 2, 0.0)]
         ev[f"gl{k}"] += [(tn + gl_on - EDGE / 2, 0.0), (tn + gl_off - EDGE / 2, VDD)]
-        ev[f"ph{k}"] += [(tn + 60e-12 - EDGE / 2, VDD), (tn + ph_off - EDGE / 2, 0.0)]
+        if n != drop_ph:
+            ev[f"ph{k}"] += [(tn + 60e-12 - EDGE / 2, VDD), (tn + ph_off - EDGE / 2, 0.0)]
         ev[f"out{k}"] += [(tn + 60e-12, x)]
     cols = {"time": t,
             "ck": ramps(t, 0.0, ev["ck"], VDD),

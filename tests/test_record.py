@@ -22,6 +22,8 @@ def recs(tmp_path_factory):
         "truncated": dict(t_end=100e-9),
         "late_close": dict(g_off=540e-12, gl_off=550e-12),
         "overlap": dict(g_on=-600e-12, gl_on=-590e-12),
+        "last_ph_past_end": dict(ph_off=470e-12, t_end=143.96e-9),
+        "lost_ph": dict(ph_off=470e-12, t_end=143.96e-9, drop_ph=140),
     }.items():
         p = d / f"{name}.txt"
         fin, settle = synth.record(p, fs=FS, nsamples=N, cycles=CYC, **kw)
@@ -108,6 +110,22 @@ def test_overlapping_windows_fail(recs):
     assert rc != 0 and out == ""
     assert "window_gap_ps" in err and "overlap" in err
     assert "close_track_ps" not in err
+
+
+def test_last_phase_fall_past_the_end_is_skipped(recs, run_main):
+    # The run ends after the last window closes and before its PH fall (slow corner).
+    rc, out, err = run_main(record, args(recs["last_ph_past_end"]))
+    assert rc == 0, err
+    f = figures(out)
+    assert f["close_track_ps"] == pytest.approx(70.0, abs=1e-3)
+    assert f["max_err_lsb"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_phase_fall_missing_inside_the_run_fails(recs):
+    # Strobe of sample 140 lost: after the record, three periods before the end.
+    rc, out, err = run_module("ibacs.record", args(recs["lost_ph"]))
+    assert rc != 0 and out == ""
+    assert "no PH" in err
 
 
 def test_incoherent_or_shared_factor_refused(recs, run_main):

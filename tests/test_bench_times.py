@@ -1,0 +1,45 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+
+def make_run(folder, start, end):
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (folder / "run.log").write_text("done\n")
+    os.utime(folder / "run.log.cmd", (start, start))
+    os.utime(folder / "run.log", (end, end))
+
+
+def run_tool(folder):
+    p = subprocess.run([sys.executable, "tools/bench_times.py", str(folder)],
+                       capture_output=True, text=True)
+    return p.returncode, p.stdout, p.stderr
+
+
+def test_core_minutes_and_longest_run(tmp_path):
+    spec = tmp_path / "spec"
+    make_run(spec / "record" / "tt", 1000, 1600)        # 10 min
+    make_run(spec / "record" / "ss_cold", 1000, 2200)   # 20 min
+    make_run(spec / "loop" / "tt", 5000, 5060)          # 1 min
+    rc, out, err = run_tool(tmp_path)
+    assert rc == 0, err
+    rows = {line.split()[0]: line.split()[1:] for line in out.splitlines()[1:]}
+    assert rows["record"] == ["2", "30.0", "20.0", "20.0"]
+    assert rows["loop"] == ["1", "1.0", "1.0", "1.0"]
+    assert rows["total"] == ["3", "31.0"]
+
+
+def test_run_without_end_fails(tmp_path):
+    spec = tmp_path / "spec" / "record" / "tt"
+    make_run(spec, 1000, 1600)
+    (spec / "run.log").unlink()
+    rc, out, err = run_tool(tmp_path)
+    assert rc != 0 and "did not end" in err
+
+
+def test_missing_folder_fails(tmp_path):
+    rc, out, err = run_tool(tmp_path / "nothing")
+    assert rc != 0 and "no spec folder" in err

@@ -14,8 +14,10 @@ vdd_first goes on: RSTN low again at 45 ns, CK stops at 47 ns and restarts at 52
 RSTN releases at 55 ns; the run ends at 80 ns. iref_first ends at 48 ns. From t = 0 every device's |Vgs|, |Vgd| and |Vds| maxima are
 taken (ibacs.stress). Printed: vmax_v, the worst over both runs, and per run the settled VBL1,
 VBL2 and each servo's replica gain over its target. A run whose servos do not settle on their
-target (replica gain within 3 % of 0.85, VBL below 0.35 V, the rising side of the replica's
-gain curve) fails the bench: a gain servo must never rest with its loads off.
+target (replica gain within 3 % of 0.85, VBL at least 0.6 V below VDD, the rising side of
+the replica's gain curve) fails the bench: a gain servo must never rest with its loads off.
+vmax_own_v and vmax_kit_cells_v split vmax_v between the IP's own devices and those inside
+the phase logic's kit standard cells.
 """
 
 import os
@@ -30,6 +32,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TRIM = " ".join(("{vdd}" if b == 4 else "0") for k in range(4) for b in range(5))
 OUTS = " ".join(f"OUT{k}P OUT{k}N" for k in range(4))
 TOP_LINE = f"xdut VDD 0 INP INN CK RSTN IREF {TRIM} {OUTS} PH0 PH1 PH2 PH3 ibacs_top"
+# A servo on its target has its replica loads well on: VBL at least this far below VDD, more
+# than |Vtp| at every corner. The second stable state has the loads near off.
+VBL_DRIVE = 0.6
 RUNS = {"vdd_first": (80, ((12, 47), (52, 80))), "iref_first": (48, ((12, 48),))}  # end (ns), CK bursts (ns)
 
 
@@ -112,22 +117,31 @@ def main():
         fail(f"only {len(devices)} devices found under ibacs_top")
     include = folder / "stress.inc"
     include.write_text(stress.include_text(devices))
-    worst_all, fails = 0.0, []
+    # The phase logic is kit standard cells (instance xph of ibacs_top); their own overshoot
+    # is printed apart from the IP's devices, and both count in the row's figure.
+    kit_cells = [d.name for d in devices if d.name.startswith("xdut.xph.")]
+    own = [d.name for d in devices if not d.name.startswith("xdut.xph.")]
+    if not kit_cells:
+        fail("no device of the phase logic (xdut.xph) found")
+    worst_all, worst_own, worst_kit, fails = 0.0, 0.0, 0.0, []
     for order in ("vdd_first", "iref_first"):
         path = folder / f"stress_{order}.sp"
         path.write_text(deck(order, vdd, include))
         try:
             log = ngspice.run(path, folder)
-        except stress.MeasureError as error:
-            fail(f"{order}: {error}")
-        maxima = stress.read_maxima(log)
-        try:
-            value, device, pair = stress.worst(maxima, [d.name for d in devices])
+            maxima = stress.read_maxima(log)
+            value, device, pair = stress.worst(maxima, own + kit_cells)
+            value_own, device_own, pair_own = stress.worst(maxima, own)
+            value_kit, device_kit, pair_kit = stress.worst(maxima, kit_cells)
         except stress.MeasureError as error:
             fail(f"{order}: {error}")
         print(f"vmax_{order}_v = {value:.6g}")
         print(f"worst device in {order}: {device} |V{pair}|", file=sys.stderr)
+        print(f"worst own device in {order}: {device_own} |V{pair_own}| = {value_own:.4g} V", file=sys.stderr)
+        print(f"worst kit-cell device in {order}: {device_kit} |V{pair_kit}| = {value_kit:.4g} V", file=sys.stderr)
         worst_all = max(worst_all, value)
+        worst_own = max(worst_own, value_own)
+        worst_kit = max(worst_kit, value_kit)
         for r in (1, 2):
             ratio = re.search(rf"(?m)^gain_ratio{r}\s*=\s*(\S+)", log)
             vbl = re.search(rf"(?m)^vbl{r}_end\s*=\s*(\S+)", log)
@@ -136,10 +150,12 @@ def main():
             ratio, vbl = float(ratio[1]), float(vbl[1])
             print(f"{order}_gain_ratio{r} = {ratio:.6g}")
             print(f"{order}_vbl{r}_v = {vbl:.6g}")
-            if not (abs(ratio - 1) <= 0.03 and vbl < 0.35):
+            if not (abs(ratio - 1) <= 0.03 and vbl < vdd - VBL_DRIVE):
                 fails.append(f"{order}: servo {r} settled at gain ratio {ratio:.4g}, VBL {vbl:.4g} V")
     if fails:
         fail("power-up: " + "; ".join(fails))
+    print(f"vmax_own_v = {worst_own:.6g}")
+    print(f"vmax_kit_cells_v = {worst_kit:.6g}")
     print(f"vmax_v = {worst_all:.6g}")
 
 

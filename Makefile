@@ -13,7 +13,7 @@ LOGIC     := build/logic
 RTL       := rtl/ibacs_phase.sv
 RTL_COSIM := rtl/ibacs_phase_cosim.sv
 
-.PHONY: setup logic clean record test unit signoff
+.PHONY: setup logic clean record test unit signoff crossed
 
 #---- Python packages ----------------------------------------------------------------------
 # The measurement code and its tests import these; both README commands install them first.
@@ -86,6 +86,11 @@ signoff: logic
 	exit $$status
 
 test: setup unit signoff
+
+# Each block's short bench at the crossed corners; recorded in doc/failures.md, not in CI.
+CROSSED := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_passives_bcs,ff_passives_wcs,sf,fs
+crossed: setup logic
+	signoff sim -j 4 signoff/crossed/ibacs_crossed.toml loop hold bw mismatch --samples 0 --corner $(CROSSED)
 
 clean:
 	rm -rf build

@@ -1,41 +1,10 @@
-"""The sampled record of the whole track-and-hold and its window margins.
-
-Rank-1 samples on the falling edge of ``ck``. Rank-2 branch k holds a
-sample from the fall of its phase ``PHk``; the value read is
-``outkp - outkn`` at that fall plus a read delay. The held value belongs
-to the sample taken at the last ``ck`` fall before the ``PHk`` fall, and
-``n`` counts ``ck`` falls from the start of the waveform.
-
-The first ``nsamples`` consecutive samples whose ``ck`` fall lies after
-the settling time form the record. Each index must be held exactly once,
-and the branches must take turns in one fixed order: the branch of
-sample n is ``(n + c) mod 4`` for one c.
-
-Window margins are taken at the transistor gates. Branch k is open while
-its cascode gate ``gk`` is above its mid level and its load gate ``glk``
-is below its mid level; the window opens when both are on and closes when
-the first turns off. Rank-1 enters track when the first of its sample
-cascode gate ``r1c`` rises through mid or its load gate ``r1l`` falls
-through mid. ``window_gap`` is the smallest time from a window's close to
-the next window's open (windows taken in order of opening). ``close_track``
-is the smallest time from a window's close to the Rank-1 track start that
-ends the hold of the sample that window takes: the first track start after
-the ``ck`` fall of that sample, the sample being found from the ``PHk``
-fall of the same branch nearest the close. Both are over all closes after
-the settling time; a margin that is not positive is an error.
-
-Command line::
-
-    python3 -m ibacs.record WAVE --fin F --fs 1e9 --settle T
-        --nsamples 128 --read-delay 1.5e-9 --amp-in 0.2 [--full-scale V]
-
-Figures: ``sfdr_dbc``, ``sndr_db``, ``hd3_dbc`` (third harmonic relative
-to the carrier, negative), ``max_err_lsb`` (6-bit LSBs of the full scale,
-by default twice the fitted amplitude), ``gain`` (fitted amplitude over
-``--amp-in``), ``offset_mv``, ``branch_gain_<k>``, ``branch_gain_dev_pct``,
-``branch_offset_mv_max`` (largest |DC level| of one branch's samples),
-``branch_offset_spread_mv`` (largest less smallest branch DC level),
-``window_gap_ps``, ``close_track_ps``.
+#-------------------------------------------------------------------------------------------
+# record.py                 Whole-circuit record: samples, spectrum, window margins
+#-------------------------------------------------------------------------------------------
+"""Figures: sfdr_dbc, sndr_db, hd3_dbc (negative, against the carrier), max_err_lsb (6-bit
+LSBs of the full scale, by default twice the fitted amplitude), gain, offset_mv,
+branch_gain_<k>, branch_gain_dev_pct, branch_offset_mv_max, branch_offset_spread_mv,
+window_gap_ps, close_track_ps.
 """
 
 import math
@@ -84,7 +53,11 @@ def _state_changes(t, sigs):
 
 
 def windows(t, g, gl, branch=0):
-    """Windows of one branch from its cascode gate ``g`` and load gate ``gl``."""
+    """Windows of one branch from its cascode gate ``g`` and load gate ``gl``.
+
+    A branch is open while g is above its mid level and gl below its own; the window opens
+    when both are on and closes when the first turns off.
+    """
     init, events = _state_changes(t, {"cascode": (g, True), "load": (gl, False)})
     state = dict(init)
     is_open = state["cascode"] and state["load"]
@@ -176,7 +149,12 @@ def close_track(wins, ph_falls, ck_falls, starts, settle, period, t_end=None):
 
 
 def collect(t, ck, ph, outs, read_delay):
-    """All readable samples: one per PHk fall that has a ck fall before it."""
+    """All readable samples: one per PHk fall that has a ck fall before it.
+
+    Rank-1 samples on the fall of ck; branch k holds from the fall of PHk, and the value
+    read is outkp - outkn at that fall plus the read delay. The sample held is the one of
+    the last ck fall before the PHk fall; n counts ck falls from the start.
+    """
     ck_falls = edges.edges_at_mid(t, ck, "fall")
     samples = []
     for k in range(NBRANCH):
@@ -191,7 +169,11 @@ def collect(t, ck, ph, outs, read_delay):
 
 
 def select(ck_falls, samples, settle, nsamples):
-    """The first ``nsamples`` consecutive samples after settle, in index order."""
+    """The first ``nsamples`` consecutive samples after settle, in index order.
+
+    Each index must be held exactly once, and the branches take turns in one fixed order:
+    the branch of sample n is (n + c) mod 4 for one c.
+    """
     after = np.nonzero(ck_falls > settle)[0]
     if after.size == 0:
         raise MeasureError(f"no ck fall after settle = {settle:g} s "

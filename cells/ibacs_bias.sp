@@ -18,16 +18,12 @@ XM1 PB IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XM2 PB PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ PMOS bias diode, 50 uA; PMOS copies feed NB2, the VBC diodes and the servo output stages
 XM3 NB2 PB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ 100 uA into the Rank-2 diode
 XM4 NB2 NB2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ Rank-2 reference diode at the unit's density; 100 uA so the trim units' gate charge moves NB2 little
-XM5 VBC1 PB VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 20 uA
-XM6 VBC1 VBC1 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ VBC1: a wide diode near threshold (0.33 V at tt); follows Vth, so the cascode on-level VBC1 + k*VDD does too; sinks the restore charge
 XM7 VBC2 PB VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 20 uA
 XM8 VBC2 VBC2 VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  $ VBC2 about 0.35 V: Rank-2's input common mode is Rank-1's output, 0.07 V above Rank-1's
-Xs1 VDD VSS IREF NB1 RB VBL1 VBL1 ibacs_servo wpair=0.5u lpair=0.13u wload=0.75u lload=0.13u  $ Rank-1 gain servo: replica tail from NB1, a quarter of Rank-1
 Xs2 VDD VSS IREF NB2 RB VBL2 VBL2 ibacs_servo wpair=0.5u lpair=0.13u wload=0.75u lload=0.13u  $ Rank-2 gain servo: replica tail from NB2, an eighth of Rank-2
 XRf IREF NB1 VSS rppd w=0.5u l=19u  $ 10 kohm: with XCnb1, a 6 ns filter between the input diode and the Rank-1 tail
 XCnb1 NB1 VSS cap_cmim w=20u l=20u  $ 0.6 pF
 XCnb2 NB2 VSS cap_cmim w=30u l=30u  $ 1.35 pF: absorbs the trim units' gate charge at each window
-XCbc1 VBC1 VSS cap_cmim w=20u l=20u  $ 0.6 pF restore reservoir
 XCbc2 VBC2 VSS cap_cmim w=20u l=20u  $ 0.6 pF restore reservoir
 XCbl1 VBL1 VSS cap_cmim w=14u l=14u  $ 0.3 pF: the servo follower's load (its pole well above the loop's 25 MHz crossover), and the loads' restore reservoir
 XCbl2 VBL2 VSS cap_cmim w=14u l=14u  $ 0.3 pF
@@ -36,6 +32,14 @@ XCw1 NB1 VSS cparasitic c=20f  $ estimate: NB1 route to Rank-1, about 150 um
 XCw2 NB2 VSS cparasitic c=20f  $ estimate: NB2 route to Rank-2
 XCw3 VBL1 VSS cparasitic c=20f  $ estimate
 XCw4 VBL2 VSS cparasitic c=20f  $ estimate
-XCw5 VBC1 VSS cparasitic c=20f  $ estimate
 XCw6 VBC2 VSS cparasitic c=20f  $ estimate
+*---- Rank-1: gain servo and cascode restore level ------------------------------------------
+* Replica at a quarter of Rank-1: pair 2u, loads 2 x 3u a side. VBC1 is 20 uA into a kit rppd,
+* about 0.27 V: the cascode on-level VBC1 + k*VDD keeps the pair saturated at ss_cold, and the
+* restore switch (gate at VDD) still reaches it there; a diode near threshold did not.
+Xs1    VDD   VSS   IREF  NB1  RB  VBL1  VBL1  ibacs_servo  wpair=0.5u  lpair=0.13u  wload=1.5u  lload=0.13u
+XM5    VBC1  PB    VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.5u  ng=1  ad=0.544p  as=0.544p  pd=3.88u  ps=3.88u  $ 20 uA
+XRbc1  VBC1  VSS   VSS   rppd  w=0.5u  l=26u                                                                 $ 13.5 kohm
+XCbc1  VBC1  VSS   cap_cmim  w=20u  l=20u                                                                    $ 0.6 pF restore reservoir
+XCw5   VBC1  VSS   cparasitic  c=20f                                                                         $ estimate
 .ends ibacs_bias

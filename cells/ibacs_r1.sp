@@ -1,51 +1,64 @@
-* ibacs_r1: Rank-1 cascode sampler, its clock buffer and its three boosted drivers.
-*
-* Telescopic differential stage (Design Techniques for 50GS/s ADC, Section III and Section V.A):
-* NMOS tail, NMOS input pair, two cascode pairs on the pair's drains (sample, dummy), PMOS triode
-* loads. Track (CK high): sample cascodes and loads on; the output pole is
-*     p1 = g_ds,load / (C_L + C_d,casc + C_d,load + C_g,load/2)          (report, eq. 1)
-* with g_ds,load = g_m,pair / A. Hold (CK low): sample cascodes and loads off (their
-* gates boosted to and above VDD, restored from VBC1 / VBL1), the dummy cascodes take the tail
-* current to VDD, so the pair stays biased, its input capacitance constant and the supply steady.
-* There is no series switch: the held node is the output.
-* Gain: A = g_m,pair * R_load, R_load = 1 / (mu_p Cox W/L (VDD - VBL1 - |Vtp|)); the gain servo
-* in ibacs_bias sets VBL1 so that a replica half-rank has gain 0.85, where the load's triode
-* expansion cancels most of the pair's compression (HD3 a rank below -50 dBc at 400 mVpp).
-* The sample cascode's off-edge and the load's off-edge come from one final stage with matched
-* complementary outputs (an inverter and a pass gate, L above minimum), see review finding R4.
-* RSTN low parks the three drivers: cascodes at VBC1 (off), loads at VBL1 (on).
+*------------------------------------------------------------------------------------------
+* ibacs_r1.sp               Rank-1 cascode sampler with clock buffer and drivers
+*------------------------------------------------------------------------------------------
 .subckt ibacs_r1 VDD VSS INP INN CK RSTN VOP VON VBL1 VBC1 NB1
-XMi0 CKI CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ input inverter: the CK pin sees about 1.5 fF
-XMi1 CKI CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMt TAIL NB1 VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u  $ tail: 0.4 mA, 8x the bias unit (2u/0.5u at 50 uA); L 0.5 for output resistance and matching
-XM1 D1 INP TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ input pair: 0.2 mA a side, Vov about 0.3 V; W chosen with the load so that the load's triode expansion cancels the pair's compression (HD3 below -50 dBc near gain 0.85)
-XM2 D2 INN TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMc1 VON GC D1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=5.52u ps=10.72u  $ sample cascodes: on in track (GC boosted above VDD), off in hold; output is the held node
-XMc2 VOP GC D2 VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=5.52u ps=10.72u
-XMd1 VDD GD D1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=5.52u ps=10.72u  $ dummy cascodes: take the tail current to VDD in hold, so the pair stays biased and its input capacitance constant
-XMd2 VDD GD D2 VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=5.52u ps=10.72u
-XMl1 VON GL VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ triode loads: about 700 ohm at VBL1 near 0.12 V, set by the gain servo for gain 0.85; off in hold (GL boosted to VBL1 + k*VDD)
-XMl2 VOP GL VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMk1 K1 CKI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ clock buffer stage 1: small load on the CK input
-XMk2 K1 CKI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMk3 K2 K1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ stages 2-3: taper x2
-XMk4 K2 K1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMk5 K3 K2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMk6 K3 K2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMk7 CKB K3 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ final stage, inverting output CKB = !CK: the sample cascodes' driver; L above minimum so the two outputs match (R4)
-XMk8 CKB K3 VDD VDD sg13_lv_pmos w=4u l=0.16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMk9 CKP VDD K3 VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ final stage, CKP = CK: a pass gate from K3 with the inverter's delay; loads and dummies
-XMk10 CKP VSS K3 VDD sg13_lv_pmos w=4u l=0.16u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Five stages from CK: CKI = !CK, K1 = CK, K2 = !CK, K3 = CK; CKB = !CK (inverter), CKP = CK (pass gate).
-Xbc VDD VSS CKB RSTN GC VBC1 ibacs_boost  $ sample cascodes: high (on) while CKB is low, i.e. in track
-Xbd VDD VSS CKP RSTN GD VBC1 ibacs_boost  $ dummy cascodes: high (on) while CKP is low, i.e. in hold
-Xbl VDD VSS CKP RSTN GL VBL1 ibacs_boost  $ loads: restored to VBL1 (on) while CKP is high; above VDD in hold
-* Estimated wire loads (schematic only; removed once the block is drawn)
-XCw1 VOP VSS cparasitic c=10f  $ estimate: output route to Rank-2, about 80 um
-XCw2 VON VSS cparasitic c=10f  $ estimate: output route to Rank-2, about 80 um
-XCw3 D1 VSS cparasitic c=2f  $ estimate: pair drain to three devices
-XCw4 D2 VSS cparasitic c=2f  $ estimate: pair drain to three devices
-XCw5 TAIL VSS cparasitic c=2f  $ estimate: common source
-XCw6 CKB VSS cparasitic c=2f  $ estimate: clock to one driver
-XCw7 CKP VSS cparasitic c=4f  $ estimate: clock to two drivers
+
+*---- clock buffer -------------------------------------------------------------------------
+XMi0   CKI   CK    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ CK pin sees about 1.5 fF
+XMi1   CKI   CK    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u
+XMk1   K1    CKI   VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u   ps=1.68u
+XMk2   K1    CKI   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+XMk3   K2    K1    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u   $ taper x2
+XMk4   K2    K1    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+XMk5   K3    K2    VSS   VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+XMk6   K3    K2    VDD   VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=1  ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u
+
+*---- matched final stage ------------------------------------------------------------------
+* CKB (inverter) drives the cascode driver, CKP (pass gate, the inverter's delay) the load
+* driver; L above minimum so the two outputs match.
+XMk7   CKB   K3    VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+XMk8   CKB   K3    VDD   VDD  sg13_lv_pmos  w=4u    l=0.16u  ng=1  ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u
+XMk9   CKP   VDD   K3    VSS  sg13_lv_nmos  w=2u    l=0.16u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+XMk10  CKP   VSS   K3    VDD  sg13_lv_pmos  w=4u    l=0.16u  ng=1  ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u
+
+*---- boosted drivers ----------------------------------------------------------------------
+* One edge on GL turns the loads off and the dummies on, so the tail current leaves the
+* sample cascodes as the loads stop; GC falls on the complementary edge.
+Xbc    VDD   VSS   CKB   RSTN  GC    VBC1  ibacs_boost                                         $ sample cascodes, on in track
+Xbl    VDD   VSS   CKP   RSTN  GL    VBL1  ibacs_boost                                         $ loads and dummies
+
+*---- tail and input pair ------------------------------------------------------------------
+XMt    TAIL  NB1   VSS   VSS  sg13_lv_nmos  w=16u   l=0.5u   ng=8  ad=3.04p   as=3.64p   pd=19.04u  ps=23.64u  $ 0.4 mA, 8 bias units
+XM1    D1    INP   TAIL  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u   $ Vov about 0.3 V
+XM2    D2    INN   TAIL  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+
+*---- sample and dummy cascodes ------------------------------------------------------------
+XMc1   VON   GC    D1    VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2  ad=0.76p   as=1.36p   pd=5.52u   ps=10.72u  $ held node on the drain
+XMc2   VOP   GC    D2    VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2  ad=0.76p   as=1.36p   pd=5.52u   ps=10.72u
+XMd1   VDD   GL    D1    VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2  ad=0.76p   as=1.36p   pd=5.52u   ps=10.72u  $ tail current in hold
+XMd2   VDD   GL    D2    VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2  ad=0.76p   as=1.36p   pd=5.52u   ps=10.72u
+
+*---- triode loads -------------------------------------------------------------------------
+* Two instances a side: the kit draws one length error per instance. The width puts VBL1
+* near 0.2 V at ss_cold, so the hold level VBL1 + k*VDD clears VDD at every corner.
+XMl1a  VON   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
+XMl1b  VON   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
+XMl2a  VOP   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
+XMl2b  VOP   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
+
+*---- hold capacitors ----------------------------------------------------------------------
+* 55 fF a side halves the held gain's sensitivity to the skew between the two stops.
+XCo1   VOP   VSS   cap_cmim  w=6u  l=6u
+XCo2   VON   VSS   cap_cmim  w=6u  l=6u
+
+*---- estimated wire loads (schematic only) ------------------------------------------------
+XCw1   VOP   VSS   cparasitic  c=10f                                                           $ route to Rank-2
+XCw2   VON   VSS   cparasitic  c=10f
+XCw3   D1    VSS   cparasitic  c=2f
+XCw4   D2    VSS   cparasitic  c=2f
+XCw5   TAIL  VSS   cparasitic  c=2f
+XCw6   CKB   VSS   cparasitic  c=2f
+XCw7   CKP   VSS   cparasitic  c=2f
+XCw8   GC    VSS   cparasitic  c=3f                                                            $ boosted gate routes
+XCw9   GL    VSS   cparasitic  c=5f
 .ends ibacs_r1

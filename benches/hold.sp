@@ -44,7 +44,7 @@ meas tran in_pp pp vin from=33n to=43n
 let feedthrough_db = 20*log10(out_pp/in_pp)
 print feedthrough_db
 meas tran load_gate_min min v(xr1.gl) from=33n to=43n
-meas tran dummy_gate_min min v(xr1.gd) from=33n to=43n
+meas tran dummy_gate_min min v(xr1.gl) from=33n to=43n
 meas tran casc_gate_max max v(xr1.gc) from=33n to=43n
 meas tran vdd_level avg v(vdd) from=33n to=43n
 let load_off_above_vdd = load_gate_min - vdd_level

@@ -13,7 +13,7 @@ vrb RB 0 0
 vrst RSTN 0 {vdd}
 xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
 * Rank-1 servo, opened
-xs1 VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo
+xs1 VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo wpair=0.75u lpair=0.13u wload=1.5u lload=0.13u
 XCl1 OUT1 0 cap_cmim w=14u l=14u
 lb1 OUT1 FB1 1G
 ci1 FB1 inj1 1

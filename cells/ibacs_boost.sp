@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------------------
 * ibacs_boost.sp            AC-coupled boosted gate driver
 *------------------------------------------------------------------------------------------
-.subckt ibacs_boost VDD VSS CLK RSTN OUT VREST
+.subckt ibacs_boost VDD VSS CLK RSTN OUT VREST  wcap=10u  wdrive=3u
 
 *---- reset inverter -----------------------------------------------------------------------
 XMri1  RB    RSTN  VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
@@ -18,8 +18,8 @@ XMx4   X     CLK   X1     VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p   a
 *---- predriver and cap driver -------------------------------------------------------------
 XMb1   XB    X     VSS    VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ fanout about 4
 XMb2   XB    X     VDD    VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
-XMd1   D     XB    VSS    VSS  sg13_lv_nmos  w=3u    l=0.13u  ng=2  ad=0.57p   as=1.02p   pd=3.76u  ps=7.36u  $ about 60 ps into 150 fF
-XMd2   D     XB    VDD    VDD  sg13_lv_pmos  w=6u    l=0.13u  ng=2  ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u $ equal rise and fall
+XMd1   D     XB    VSS    VSS  sg13_lv_nmos  w={wdrive}    l=0.13u  ng=2  ad={0.19e-6*wdrive}  as={0.34e-6*wdrive}  pd={1.2533*wdrive}  ps={2.4533*wdrive}  $ about 60 ps into 150 fF
+XMd2   D     XB    VDD    VDD  sg13_lv_pmos  w={2*wdrive}  l=0.13u  ng=2  ad={0.38e-6*wdrive}  as={0.68e-6*wdrive}  pd={2.2533*wdrive}  ps={4.4533*wdrive}  $ equal rise and fall
 
 *---- restore gate RS = NOR(X, D) between VDD and VREST ------------------------------------
 * RS swings VREST..VDD, so the restore switch sees at most k*VDD. It falls before D rises
@@ -31,5 +31,5 @@ XMr4   RS    D     R1     VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  a
 
 *---- restore switch and coupling capacitor ------------------------------------------------
 XMs    OUT   RS    VREST  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ about 1 kohm
-XCc    OUT   D     cap_cmim  w=10u  l=10u                                                                      $ 150 fF, top plate on OUT
+XCc    OUT   D     cap_cmim  w={wcap}  l={wcap}                                                                  $ 150 fF at 10u, top plate on OUT
 .ends ibacs_boost

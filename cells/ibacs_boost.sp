@@ -8,12 +8,10 @@ XMri1  RB    RSTN  VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  a
 XMri2  RB    RSTN  VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 
 *---- drive decision X = NOR(CLK, RB) ------------------------------------------------------
-* The static reset input sits at the top of the PMOS stack, so the middle node X1 is held at
-* VDD while the driver runs; with CLK at the top it floated and was coupled below VSS.
 XMx1   X     CLK   VSS    VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u
 XMx2   X     RB    VSS    VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u
-XMx3   X1    RB    VDD    VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ 3x: mobility and stack
-XMx4   X     CLK   X1     VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
+XMx3   X1    CLK   VDD    VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ 3x: mobility and stack
+XMx4   X     RB    X1     VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
 
 *---- predriver and cap driver -------------------------------------------------------------
 XMb1   XB    X     VSS    VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ fanout about 4

@@ -47,6 +47,10 @@ XMl1b  VON   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as
 XMl2a  VOP   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
 XMl2b  VOP   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
 
+*---- gate load match -----------------------------------------------------------------------
+* GC carries about the gate load of GL, so the two drivers' edges keep pace at every corner.
+XCgm   GC    VSS   cap_cmim  w=4u  l=4u
+
 *---- hold capacitors ----------------------------------------------------------------------
 * 55 fF a side halves the held gain's sensitivity to the skew between the two stops.
 XCo1   VOP   VSS   cap_cmim  w=6u  l=6u

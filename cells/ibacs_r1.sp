@@ -40,8 +40,8 @@ XMd1   VDD   GL    D1    VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2  ad=0.76p   as
 XMd2   VDD   GL    D2    VSS  sg13_lv_nmos  w=4u    l=0.13u  ng=2  ad=0.76p   as=1.36p   pd=5.52u   ps=10.72u
 
 *---- triode loads -------------------------------------------------------------------------
-* Two instances a side: the kit draws one length error per instance. The width puts VBL1
-* near 0.2 V at ss_cold, so the hold level VBL1 + k*VDD clears VDD at every corner.
+* Two instances a side: the kit draws one length error per instance. The width keeps VBL1 at
+* 0.15 V or more at ss_cold, so the hold level VBL1 + k*VDD clears VDD at every corner.
 XMl1a  VON   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
 XMl1b  VON   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
 XMl2a  VOP   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
@@ -52,7 +52,7 @@ XMl2b  VOP   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as
 XCgm   GC    VSS   cap_cmim  w=4u  l=4u
 
 *---- hold capacitors ----------------------------------------------------------------------
-* 55 fF a side halves the held gain's sensitivity to the skew between the two stops.
+* 55 fF a side lowers the held gain's sensitivity to the skew between the two stops.
 XCo1   VOP   VSS   cap_cmim  w=6u  l=6u
 XCo2   VON   VSS   cap_cmim  w=6u  l=6u
 

@@ -17,7 +17,7 @@
 XMt TAIL NB2 VSS VSS sg13_lv_nmos w=27.4u l=0.5u ng=8 ad=5.206p as=6.234p pd=30.44u ps=37.89u  $ main tail, 0.685 mA: 0.8 mA at trim code 16 with the units; one wide device, the only one under the pair (headroom at ss_cold, review finding R5)
 XM1 D1 VIP TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ input pair: Rank-1's pair at twice the current, same density, so the same HD3 sweet spot near gain 0.85
 XM2 D2 VIN TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMcg1 VDD GD D1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ gap cascodes: on whenever no window is open (blank, reset), so the tail always has a path
+XMcg1 VDD GD D1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ gap cascodes, as the branch cascodes: GD boosted like Gk, so the hand-off is a mid-swing crossing of Gk and GD
 XMcg2 VDD GD D2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 * branch 0
 XMc01 OUT0N G0 D1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u  $ branch 0 cascodes: on during window 0 only (G0 boosted above VDD)

@@ -155,8 +155,8 @@ XMw0b WP0 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u 
 XMw0c WP0 R0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ R pull-up: R falls inside the blank, not critical
 XMs0a W0 WP0 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ final stage (R4), inverter: W = !WP, high in the window; L 0.16 as the pass gate; NMOS 2 um sets W's fall (GLk rise) on WB's rise (Gk fall), PMOS 3 um W's rise (window opening)
 XMs0b W0 WP0 VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMs0c WB0 VDD WP0 VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ final stage (R4), always-on pass gate: WB = WP, low in the window, with about the inverter's delay
-XMs0d WB0 VSS WP0 VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMs0c WB0 VDD WP0 VSS sg13_lv_nmos w=0.45u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ final stage (R4), always-on pass gate: WB = WP, low in the window, with about the inverter's delay
+XMs0d WB0 VSS WP0 VDD sg13_lv_pmos w=1.05u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMp0a GB0 W0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ GB = !W, low in the window: input of the gap driver and of the phase delay
 XMp0b GB0 W0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMp0c PX0 GB0 VSS VSS sg13_lv_nmos w=0.3u l=0.16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ phase delay, two minimum inverters at L = 0.16 um: PH falls only after Gk has fallen (OUTk is held from PH's fall)
@@ -173,8 +173,8 @@ XMw1b WP1 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u 
 XMw1c WP1 R1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMs1a W1 WP1 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMs1b W1 WP1 VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMs1c WB1 VDD WP1 VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMs1d WB1 VSS WP1 VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMs1c WB1 VDD WP1 VSS sg13_lv_nmos w=0.45u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs1d WB1 VSS WP1 VDD sg13_lv_pmos w=1.05u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMp1a GB1 W1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMp1b GB1 W1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMp1c PX1 GB1 VSS VSS sg13_lv_nmos w=0.3u l=0.16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -191,8 +191,8 @@ XMw2b WP2 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u 
 XMw2c WP2 R2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMs2a W2 WP2 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMs2b W2 WP2 VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMs2c WB2 VDD WP2 VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMs2d WB2 VSS WP2 VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMs2c WB2 VDD WP2 VSS sg13_lv_nmos w=0.45u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs2d WB2 VSS WP2 VDD sg13_lv_pmos w=1.05u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMp2a GB2 W2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMp2b GB2 W2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMp2c PX2 GB2 VSS VSS sg13_lv_nmos w=0.3u l=0.16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -209,8 +209,8 @@ XMw3b WP3 BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u 
 XMw3c WP3 R3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMs3a W3 WP3 VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMs3b W3 WP3 VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMs3c WB3 VDD WP3 VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMs3d WB3 VSS WP3 VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMs3c WB3 VDD WP3 VSS sg13_lv_nmos w=0.45u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMs3d WB3 VSS WP3 VDD sg13_lv_pmos w=1.05u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMp3a GB3 W3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMp3b GB3 W3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMp3c PX3 GB3 VSS VSS sg13_lv_nmos w=0.3u l=0.16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -221,24 +221,34 @@ XMp3g PH3 PY3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.
 XMp3h PH3 PY3 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 Xg3 VDD VSS WB3 RSTN G3 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
 Xl3 VDD VSS W3 RSTN GL3 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
-* Gap cascode driver: GD = VDD while no window is open (and in reset), VBC2 while one is.
-XMe1 BD1 BLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ delayed blank BDL = !BLB, three inverters on, common to all branches; skewed (weak pull-ups in BD1 and BDL, weak pull-down in BD2): BDL rises late, about 45 ps after the closing branch's GB, and falls early, about 80 ps before the opening branch's GB
-XMe2 BD1 BLB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XMe3 BD2 BD1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-XMe4 BD2 BD1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMe5 BDL BD2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ drives Y's two BDL devices (about 12 fF)
-XMe6 BDL BD2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMy1 Y BDL VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u  $ Y = !(BDL + GB0.GB1.GB2.GB3): high while a window is open and the delayed blank is over. BDL's device lifts GD at every close, alike for all branches; 2.2 um into the GD stage (about 35 fF)
-XMy2 Y GB0 YN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ series: holds Y low while no window is open (gap, reset, a stopped clock); only needs to conduct before BDL falls
-XMy3 YN1 GB1 YN2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMy4 YN2 GB2 YN3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMy5 YN3 GB3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMy6 Y GB0 VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u  $ one parallel pull-up a branch: every branch opens GD alike, about 40 ps after its cascode is up. No BDL device in series: the closing branch's GB rises before BDL does and the opening one's falls after BDL has, so the two never fight, and no middle node floats
-XMy7 Y GB1 VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-XMy8 Y GB2 VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-XMy9 Y GB3 VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-XMg1 GD Y VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ GD = !Y between VDD and VBC2: 40 fF of gap cascode gates; 10 um, GD rises as fast as Gk falls
-XMg2 GD Y VBC2 VSS sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u  $ pull-down to VBC2, not VSS: no device sees more than VDD; its Vgs is only VDD - VBC2, hence 12 um
+* Gap cascode driver: GD takes the tail current on the closing branch's own edge.
+* GD is a fifth window, "any window open", built as each branch's stages with R(k) replaced by
+* their OR, and boosted to the cascode on-level like Gk. GD rises with GLk from one final-stage
+* edge, and crosses the falling Gk at mid-swing, so the current's steering and the load's
+* turn-off are one stop, timed by the same stages at every corner.
+XMo0 SFA R0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ SFA = NOR(R0..R3): static low once the ring runs; sinks the ANYWP pull-down
+XMo1 SFA R1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMo2 SFA R2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMo3 SFA R3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMo4 SFA R0 SO1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ series pull-up, static: only while no R is set (reset, ring start)
+XMo5 SO1 R1 SO2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMo6 SO2 R2 SO3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMo7 SO3 R3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMo8 RA SFA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ RA = R0 + R1 + R2 + R3
+XMo9 RA SFA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMwaa WPA BLB SFA VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u  $ WPA = !(RA.BLB): the branches' WP stage
+XMwab WPA BLB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+XMwac WPA RA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMsaa WA WPA VSS VSS sg13_lv_nmos w=2u l=0.16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ WA = !WPA: the branches' W inverter, so GD rises with GLk
+XMsab WA WPA VDD VDD sg13_lv_pmos w=3u l=0.16u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMsac WBA VDD WPA VSS sg13_lv_nmos w=0.6u l=0.16u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ dummy pass gate: WPA loaded as WP
+XMsad WBA VSS WPA VDD sg13_lv_pmos w=1.5u l=0.16u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMpaa GBA WA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ dummy GB inverter: WA loaded as W
+XMpab GBA WA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xgd VDD VSS WA RSTN GD VBC2 ibacs_boost  $ gap cascode gate: VBC2 + k*VDD (on) while no window is open, VBC2 (off) in a window and in reset
+XMba VSS WBA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ dummy boost input: WBA loaded as WB
+XMbb VDD WBA VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
 * Estimated wire loads (schematic only; removed once the block is drawn)
 XCw1 CKN VSS cparasitic c=3f  $ estimate: local clock to four flops, about 40 um of Metal1/Metal2
 XCw2 CKL VSS cparasitic c=3f  $ estimate: local clock to four flops and the delay line
@@ -251,6 +261,14 @@ XCw8 WB0 VSS cparasitic c=1f  $ estimate: as W, drawn alike
 XCw9 WB1 VSS cparasitic c=1f  $ estimate
 XCw10 WB2 VSS cparasitic c=1f  $ estimate
 XCw11 WB3 VSS cparasitic c=1f  $ estimate
-XCw12 Y VSS cparasitic c=2f  $ estimate: gap logic to the GD stage
+XCw12 WA VSS cparasitic c=1f  $ estimate: as W
 XCw13 GD VSS cparasitic c=5f  $ estimate: gap cascode gate route, about 50 um
+XCw14 G0 VSS cparasitic c=3f  $ estimate: boosted gate route
+XCw15 G1 VSS cparasitic c=3f
+XCw16 G2 VSS cparasitic c=3f
+XCw17 G3 VSS cparasitic c=3f
+XCw18 GL0 VSS cparasitic c=3f
+XCw19 GL1 VSS cparasitic c=3f
+XCw20 GL2 VSS cparasitic c=3f
+XCw21 GL3 VSS cparasitic c=3f
 .ends ibacs_r2_drv

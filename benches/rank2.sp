@@ -128,10 +128,10 @@ meas tran hd0 find d0 at=$&rd0
 meas tran gon0 find gq0 at=$&ob0
 let gon0_10 = 0.1*gon0
 meas tran tg0 when gq0=$&gon0_10 fall=1 td=$&wb0
-let hc = fb0 + 0.2n
-let he = fb0 + 2.5n
-meas tran hc0 find d0 at=$&hc
-meas tran he0 find d0 at=$&he
+let hq = fb0 + 0.2n
+let hz = fb0 + 2.5n
+meas tran dq0 find d0 at=$&hq
+meas tran dz0 find d0 at=$&hz
 meas tran ma0 find c0 at=$&qb0
 meas tran mb0 find c0 at=$&rb0
 meas tran fa1 when v(ph1)=$&ph_mid fall=1 td=12.4n
@@ -329,7 +329,7 @@ let stop2_ps = (tg2 - tib2) * 1e12
 let stop3_ps = (tg3 - tib3) * 1e12
 let istop0_ps = (tib0 - kb0) * 1e12
 let gstop0_ps = (tg0 - kb0) * 1e12
-let droop_pct = 100 * (he0 - hc0) / hc0
+let droop_pct = 100 * (dz0 - dq0) / dq0
 let cm_step_mv = 1000 * (mb0 - ma0)
 let branch_gain_dev_pct = 100 * (gain0 - gain_mean) / gain_mean * sqrt(4/3)
 print track0 track1 track2 track3 track_mean

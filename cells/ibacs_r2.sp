@@ -8,8 +8,8 @@
 *---- tail and input pair ----------------------------------------------------------------------
 * One device under the pair in any path: headroom at ss_cold, Rank-1's output common mode.
 XMt    TAIL   NB2    VSS    VSS  sg13_lv_nmos  w=27.4u  l=0.5u   ng=8  ad=5.206p  as=6.234p  pd=30.44u  ps=37.89u  $ 0.685 mA; 0.8 mA at code 16
-XM1    D1     VIP    TAIL   VSS  sg13_lv_nmos  w=4u     l=0.13u  ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u  $ Rank-1's density
-XM2    D2     VIN    TAIL   VSS  sg13_lv_nmos  w=4u     l=0.13u  ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
+XM1    D1     VIP    TAIL   VSS  sg13_lv_nmos  w=6.5u   l=0.13u  ng=2  ad=1.105p  as=2.21p  pd=7.26u  ps=14.36u  $ with the loads: HD3 flat over corners
+XM2    D2     VIN    TAIL   VSS  sg13_lv_nmos  w=6.5u   l=0.13u  ng=2  ad=1.105p  as=2.21p  pd=7.26u  ps=14.36u
 
 *---- gap cascodes -----------------------------------------------------------------------------
 * GD is boosted as Gk and rises with GLk: the hand-off is a mid-swing crossing of Gk and GD.
@@ -19,37 +19,37 @@ XMcg2  VDD    GD     D2     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p 
 *---- branch 0 ---------------------------------------------------------------------------------
 XMc01  OUT0N  G0     D1     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u  $ cascode, on in window
 XMc02  OUT0P  G0     D2     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u
-XMl01a OUT0N  GL0    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u  $ triode load, 2 instances a side
-XMl01b OUT0N  GL0    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl02a OUT0P  GL0    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl02b OUT0P  GL0    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
+XMl01a OUT0N  GL0    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u  $ triode load, 2 instances a side
+XMl01b OUT0N  GL0    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl02a OUT0P  GL0    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl02b OUT0P  GL0    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
 Xt0    VDD    VSS    TAIL   NB2    PH0   TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM0_4 ibacs_r2_trim  $ gain trim, code 16 nominal
 
 *---- branch 1 ---------------------------------------------------------------------------------
 XMc11  OUT1N  G1     D1     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u
 XMc12  OUT1P  G1     D2     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u
-XMl11a OUT1N  GL1    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl11b OUT1N  GL1    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl12a OUT1P  GL1    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl12b OUT1P  GL1    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
+XMl11a OUT1N  GL1    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl11b OUT1N  GL1    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl12a OUT1P  GL1    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl12b OUT1P  GL1    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
 Xt1    VDD    VSS    TAIL   NB2    PH1   TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 ibacs_r2_trim
 
 *---- branch 2 ---------------------------------------------------------------------------------
 XMc21  OUT2N  G2     D1     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u
 XMc22  OUT2P  G2     D2     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u
-XMl21a OUT2N  GL2    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl21b OUT2N  GL2    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl22a OUT2P  GL2    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl22b OUT2P  GL2    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
+XMl21a OUT2N  GL2    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl21b OUT2N  GL2    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl22a OUT2P  GL2    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl22b OUT2P  GL2    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
 Xt2    VDD    VSS    TAIL   NB2    PH2   TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 ibacs_r2_trim
 
 *---- branch 3 ---------------------------------------------------------------------------------
 XMc31  OUT3N  G3     D1     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u
 XMc32  OUT3P  G3     D2     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u
-XMl31a OUT3N  GL3    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl31b OUT3N  GL3    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl32a OUT3P  GL3    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
-XMl32b OUT3P  GL3    VDD    VDD  sg13_lv_pmos  w=6.5u   l=0.2u   ng=1  ad=2.21p  as=2.21p  pd=13.7u  ps=13.7u
+XMl31a OUT3N  GL3    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl31b OUT3N  GL3    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl32a OUT3P  GL3    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
+XMl32b OUT3P  GL3    VDD    VDD  sg13_lv_pmos  w=8.5u   l=0.2u   ng=1  ad=2.89p  as=2.89p  pd=17.7u  ps=17.7u
 Xt3    VDD    VSS    TAIL   NB2    PH3   TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 ibacs_r2_trim
 
 *---- estimated wire loads (schematic only) ----------------------------------------------------

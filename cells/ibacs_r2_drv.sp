@@ -107,8 +107,8 @@ XMw0b  WP0   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=
 XMw0c  WP0   R0    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u  $ R pull-up: R falls inside the blank, not critical
 XMs0a  W0    WP0   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ final stage (R4), inverter: W = !WP, high in the window; L 0.16 as the pass gate; NMOS 2 um sets W's fall (GLk rise) on WB's rise (Gk fall), PMOS 3 um W's rise (window opening)
 XMs0b  W0    WP0   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
-XMs0c  WB0   VDD   WP0   VSS  sg13_lv_nmos  w=0.45u l=0.16u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u  $ final stage (R4), always-on pass gate: WB = WP, low in the window, with about the inverter's delay
-XMs0d  WB0   VSS   WP0   VDD  sg13_lv_pmos  w=1.05u l=0.16u ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
+XMs0c  WB0   VDD   WP0   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u  $ final stage (R4), always-on pass gate: WB = WP, low in the window, with about the inverter's delay
+XMs0d  WB0   VSS   WP0   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMp0a  GB0   W0    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ GB = !W, low in the window: input of the gap driver and of the phase delay
 XMp0b  GB0   W0    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMp0c  PX0   GB0   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.16u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ phase delay, two minimum inverters at L = 0.16 um: PH falls only after Gk has fallen (OUTk is held from PH's fall)
@@ -127,8 +127,8 @@ XMw1b  WP1   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=
 XMw1c  WP1   R1    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 XMs1a  W1    WP1   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMs1b  W1    WP1   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
-XMs1c  WB1   VDD   WP1   VSS  sg13_lv_nmos  w=0.45u l=0.16u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMs1d  WB1   VSS   WP1   VDD  sg13_lv_pmos  w=1.05u l=0.16u ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
+XMs1c  WB1   VDD   WP1   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
+XMs1d  WB1   VSS   WP1   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMp1a  GB1   W1    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMp1b  GB1   W1    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMp1c  PX1   GB1   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.16u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
@@ -147,8 +147,8 @@ XMw2b  WP2   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=
 XMw2c  WP2   R2    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 XMs2a  W2    WP2   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMs2b  W2    WP2   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
-XMs2c  WB2   VDD   WP2   VSS  sg13_lv_nmos  w=0.45u l=0.16u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMs2d  WB2   VSS   WP2   VDD  sg13_lv_pmos  w=1.05u l=0.16u ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
+XMs2c  WB2   VDD   WP2   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
+XMs2d  WB2   VSS   WP2   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMp2a  GB2   W2    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMp2b  GB2   W2    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMp2c  PX2   GB2   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.16u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
@@ -167,8 +167,8 @@ XMw3b  WP3   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=
 XMw3c  WP3   R3    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 XMs3a  W3    WP3   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMs3b  W3    WP3   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
-XMs3c  WB3   VDD   WP3   VSS  sg13_lv_nmos  w=0.45u l=0.16u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMs3d  WB3   VSS   WP3   VDD  sg13_lv_pmos  w=1.05u l=0.16u ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
+XMs3c  WB3   VDD   WP3   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
+XMs3d  WB3   VSS   WP3   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMp3a  GB3   W3    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMp3b  GB3   W3    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMp3c  PX3   GB3   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.16u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
@@ -198,8 +198,8 @@ XMwab  WPA   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=
 XMwac  WPA   RA    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 XMsaa  WA    WPA   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ WA = !WPA: the branches' W inverter, so GD rises with GLk
 XMsab  WA    WPA   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
-XMsac  WBA   VDD   WPA   VSS  sg13_lv_nmos  w=0.6u  l=0.16u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u  $ dummy pass gate: WPA loaded as WP
-XMsad  WBA   VSS   WPA   VDD  sg13_lv_pmos  w=1.5u  l=0.16u ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
+XMsac  WBA   VDD   WPA   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u  $ dummy pass gate: WPA loaded as WP
+XMsad  WBA   VSS   WPA   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMpaa  GBA   WA    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ dummy GB inverter: WA loaded as W
 XMpab  GBA   WA    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 Xgd VDD VSS WA RSTN GD VBC2 ibacs_boost  $ gap cascode gate: VBC2 + k*VDD (on) while no window is open, VBC2 (off) in a window and in reset

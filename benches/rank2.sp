@@ -306,6 +306,8 @@ let s_all = s_all * (s_all ge abs(s_load_gs)) + abs(s_load_gs) * (s_all lt abs(s
 let s_all = s_all * (s_all ge abs(s_pair_gd)) + abs(s_pair_gd) * (s_all lt abs(s_pair_gd))
 let s_all = s_all * (s_all ge abs(s_pair_ds)) + abs(s_pair_ds) * (s_all lt abs(s_pair_ds))
 let s_all = s_all * (s_all ge abs(s_casc_ds)) + abs(s_casc_ds) * (s_all lt abs(s_casc_ds))
+meas tran idd_a avg i(vdd) from=20.5n to=28.5n
+let power_mw = -1000 * idd_a * v(vdd)[0]
 meas tran stress_core_v max s_all from=2n to=29.8n
 meas tran gl_off_v max v(gl1) from=8n to=29.8n
 meas tran gd_hi_v max v(gd) from=8n to=29.8n
@@ -336,6 +338,6 @@ print track0 track1 track2 track3 track_mean
 print gain0 gain1 gain2 gain3 gain_mean held_to_track
 print istop0_ps gstop0_ps stop0_ps stop1_ps stop2_ps stop3_ps
 print droop_pct cm_step_mv vbl2_v vbc2_v branch_gain_dev_pct
-print stress_core_v gl_off_above_vdd_mv gd_hi_v g_hi_v
+print stress_core_v gl_off_above_vdd_mv gd_hi_v g_hi_v power_mw
 .endc
 .end

@@ -105,9 +105,9 @@ XMb6   BL2   RSTB  VDD   VDD  sg13_lv_pmos  w=10u   l=0.13u ng=5  ad=2.2p    as=
 XMw0a  WP0   BLB   SF0   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u  $ WP = !(R.BLB): pull-down from SF = !R, a driven node, not a series stack, so no middle node floats; on once the blank ends, for R = 1 only; 1.8 um for the opening edge
 XMw0b  WP0   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=1.02p   pd=3.76u  ps=7.36u  $ BLB pull-up: the window-closing edge, 3 um into the final stage and, through the pass gate, WB
 XMw0c  WP0   R0    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u  $ R pull-up: R falls inside the blank, not critical
-XMs0a  W0    WP0   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ final stage (R4), inverter: W = !WP, high in the window; L 0.16 as the pass gate; NMOS 2 um sets W's fall (GLk rise) on WB's rise (Gk fall), PMOS 3 um W's rise (window opening)
+XMs0a  W0    WP0   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ W = !WP: edge of the two load boosts
 XMs0b  W0    WP0   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
-XMs0c  WB0   VDD   WP0   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u  $ final stage (R4), always-on pass gate: WB = WP, low in the window, with about the inverter's delay
+XMs0c  WB0   VDD   WP0   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u  $ WB = WP through a weak pass gate: Gk falls after GD starts up, so the two cross at mid-swing at every corner
 XMs0d  WB0   VSS   WP0   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMp0a  GB0   W0    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ GB = !W, low in the window: input of the gap driver and of the phase delay
 XMp0b  GB0   W0    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u

@@ -40,12 +40,4 @@ XMk10 CKP VSS K3 VDD sg13_lv_pmos w=4u l=0.16u ng=1 ad=1.36p as=1.36p pd=8.68u p
 Xbc VDD VSS CKB RSTN GC VBC1 ibacs_boost  $ sample cascodes: high (on) while CKB is low, i.e. in track
 Xbd VDD VSS CKP RSTN GD VBC1 ibacs_boost  $ dummy cascodes: high (on) while CKP is low, i.e. in hold
 Xbl VDD VSS CKP RSTN GL VBL1 ibacs_boost  $ loads: restored to VBL1 (on) while CKP is high; above VDD in hold
-* Estimated wire loads (schematic only; removed once the block is drawn)
-XCw1 VOP VSS cparasitic c=10f  $ estimate: output route to Rank-2, about 80 um
-XCw2 VON VSS cparasitic c=10f  $ estimate: output route to Rank-2, about 80 um
-XCw3 D1 VSS cparasitic c=2f  $ estimate: pair drain to three devices
-XCw4 D2 VSS cparasitic c=2f  $ estimate: pair drain to three devices
-XCw5 TAIL VSS cparasitic c=2f  $ estimate: common source
-XCw6 CKB VSS cparasitic c=2f  $ estimate: clock to one driver
-XCw7 CKP VSS cparasitic c=4f  $ estimate: clock to two drivers
 .ends ibacs_r1

@@ -1,0 +1,335 @@
+#-------------------------------------------------------------------------------------------
+# ibacs_r1.py               Rank-1 core layout with its boosted drivers
+#-------------------------------------------------------------------------------------------
+import os
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ibacs_r1.gds"
+
+#---- device table -------------------------------------------------------------------------
+# Sizes and nets as in cells/ibacs_r1.sp and cells/ibacs_boost.sp. units: drawn copies of
+# w/units each (common centroid); split: source and drain contacts over the top part only.
+# Rows are listed bottom to top; devices left to right.
+#   name    type  w      l     ng  units  drain   gate    source  split  flip
+RANK1 = {
+    "tail": [
+        ("Mt",   "n", 16.0,  0.50, 8,  1,  "TAIL", "NB1",  "VSS",  False, False),
+    ],
+    "pair": [
+        ("M1",   "n", 2.0,   0.13, 1,  2,  "D1",   "INP",  "TAIL", False, False),
+        ("M2",   "n", 2.0,   0.13, 1,  2,  "D2",   "INN",  "TAIL", False, False),
+        ("M2",   "n", 2.0,   0.13, 1,  2,  "D2",   "INN",  "TAIL", False, True),
+        ("M1",   "n", 2.0,   0.13, 1,  2,  "D1",   "INP",  "TAIL", False, True),
+    ],
+    "cascode": [
+        ("Mc1",  "n", 4.0,   0.13, 2,  1,  "VON",  "GC",   "D1",   True,  False),
+        ("Md1",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GD",   "D1",   True,  False),
+        ("Md2",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GD",   "D2",   True,  True),
+        ("Mc2",  "n", 4.0,   0.13, 2,  1,  "VOP",  "GC",   "D2",   True,  True),
+    ],
+    "load": [
+        ("Ml1",  "p", 3.0,   0.13, 1,  1,  "VON",  "GL",   "VDD",  False, False),
+        ("Ml2",  "p", 3.0,   0.13, 1,  1,  "VOP",  "GL",   "VDD",  False, True),
+    ],
+    "clock_n": [
+        ("Mi0",  "n", 0.3,   0.13, 1,  1,  "CKI",  "CK",   "VSS",  False, False),
+        ("Mk1",  "n", 0.5,   0.13, 1,  1,  "K1",   "CKI",  "VSS",  False, False),
+        ("Mk3",  "n", 1.0,   0.13, 1,  1,  "K2",   "K1",   "VSS",  False, False),
+        ("Mk5",  "n", 2.0,   0.13, 1,  1,  "K3",   "K2",   "VSS",  False, False),
+        ("Mk7",  "n", 2.0,   0.16, 1,  1,  "CKB",  "K3",   "VSS",  False, False),
+        ("Mk9",  "n", 2.0,   0.16, 1,  1,  "CKP",  "VDD",  "K3",   False, False),
+    ],
+    "clock_p": [
+        ("Mi1",  "p", 0.6,   0.13, 1,  1,  "CKI",  "CK",   "VDD",  False, False),
+        ("Mk2",  "p", 1.0,   0.13, 1,  1,  "K1",   "CKI",  "VDD",  False, False),
+        ("Mk4",  "p", 2.0,   0.13, 1,  1,  "K2",   "K1",   "VDD",  False, False),
+        ("Mk6",  "p", 4.0,   0.13, 1,  1,  "K3",   "K2",   "VDD",  False, False),
+        ("Mk8",  "p", 4.0,   0.16, 1,  1,  "CKB",  "K3",   "VDD",  False, False),
+        ("Mk10", "p", 4.0,   0.16, 1,  1,  "CKP",  "VSS",  "K3",   False, False),
+    ],
+}
+
+# Boosted driver: local nets in lower case, ports CLK RSTN OUT VREST VDD VSS.
+BOOST = {
+    "n": [
+        ("Mri1", "n", 0.3,   0.13, 1,  1,  "rb",   "RSTN", "VSS",  False, False),
+        ("Mx1",  "n", 0.5,   0.13, 1,  1,  "x",    "CLK",  "VSS",  False, False),
+        ("Mx2",  "n", 0.5,   0.13, 1,  1,  "x",    "rb",   "VSS",  False, False),
+        ("Mb1",  "n", 1.0,   0.13, 1,  1,  "xb",   "x",    "VSS",  False, False),
+        ("Md1",  "n", 3.0,   0.13, 2,  1,  "d",    "xb",   "VSS",  False, False),
+        ("Mr1",  "n", 1.0,   0.13, 1,  1,  "rs",   "x",    "VREST", False, False),
+        ("Mr2",  "n", 1.0,   0.13, 1,  1,  "rs",   "d",    "VREST", False, False),
+        ("Ms",   "n", 1.0,   0.13, 1,  1,  "OUT",  "rs",   "VREST", False, False),
+    ],
+    "p": [
+        ("Mri2", "p", 0.6,   0.13, 1,  1,  "rb",   "RSTN", "VDD",  False, False),
+        ("Mx3",  "p", 1.5,   0.13, 1,  1,  "x1",   "CLK",  "VDD",  False, False),
+        ("Mx4",  "p", 1.5,   0.13, 1,  1,  "x",    "rb",   "x1",   False, False),
+        ("Mb2",  "p", 2.0,   0.13, 1,  1,  "xb",   "x",    "VDD",  False, False),
+        ("Md2",  "p", 6.0,   0.13, 2,  1,  "d",    "xb",   "VDD",  False, False),
+        ("Mr3",  "p", 0.6,   0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
+        ("Mr4",  "p", 0.6,   0.13, 1,  1,  "rs",   "d",    "r1",   False, False),
+    ],
+}
+BOOST_CAP = ("Cc", 10.0, 10.0, "OUT", "d")  # cap_cmim w, l; top plate, bottom plate
+
+#   instance  CLK    OUT   VREST   n row        p row
+DRIVERS = [
+    ("Xbc",   "CKB", "GC", "VBC1", "clock_n",   "clock_p"),
+    ("Xbd",   "CKP", "GD", "VBC1", "driver_n",  "driver_p"),
+    ("Xbl",   "CKP", "GL", "VBL1", "driver_n",  "driver_p"),
+]
+
+ROWS = ["clock_n", "clock_p", "driver_n", "driver_p", "tail", "pair", "cascode", "load"]
+CENTRED = {"tail", "pair", "cascode", "load"}
+PORTS = ["VDD", "VSS", "INP", "INN", "CK", "RSTN", "VOP", "VON", "VBL1", "VBC1", "NB1"]
+
+#---- drawing rules (um) -------------------------------------------------------------------
+GAP        = {"n": 0.60, "p": 0.70}   # active to active; PMOS for pSD.b
+TRACK      = 0.45   # Metal3 track pitch
+SPINE      = 0.60   # Metal4 spine pitch
+WIRE       = 0.20   # Metal2 to Metal4 width
+SPLIT_KEEP = 0.50   # contacted part of a split finger
+TAP_PITCH  = 18.0   # latch-up: every active within 20 um of a tap
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "Metal3.text": (30, 25), "Metal1.text": (8, 25),
+}
+
+#---- kit cells ----------------------------------------------------------------------------
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ibacs_r1")
+library = db.Library.library_by_name("SG13_dev")
+assert library is not None, "library SG13_dev not found"
+known = {name: {p.name for p in library.layout().pcell_declaration(name).get_parameters()}
+         for name in ("nmos", "pmos", "cmim", "ptap1", "ntap1", "via_stack")}
+cache = {}
+
+
+def pcell(name, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in cache:
+        assert set(parameters) <= known[name], f"{name}: unknown {set(parameters) - known[name]}"
+        cell = layout.create_cell(name, "SG13_dev", parameters)
+        assert cell is not None, f"PCell {name} not made"
+        cache[key] = cell
+    return cache[key]
+
+
+def layer(name):
+    return layout.layer(*LAYER[name])
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def place(cell, x, y, rotate=False):
+    transform = db.DCplxTrans(1, 90 if rotate else 0, False, x, y)
+    top.insert(db.DCellInstArray(cell.cell_index(), transform))
+
+
+def via(bottom, top_layer, x, y, rotate=False):
+    place(pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=1,
+                vt1_columns=1, vt1_rows=1), x, y, rotate)
+
+
+def shapes_of(cell, name):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYER[name])))
+    return [p.bbox().to_dtype(layout.dbu) for p in region.merged().each()]
+
+
+#---- devices ------------------------------------------------------------------------------
+# A device is placed with its active's lower left at (x, y). Its strips alternate source and
+# drain from the left (flip: from the right); each strip and the gate get a stub terminal.
+def device(entry, x, y):
+    name, kind, w, l, ng, units, drain, gate, source, split, flip = entry
+    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+    cell = pcell("nmos" if kind == "n" else "pmos", model=model, w=f"{w / units:.2f}u",
+                 l=f"{l:.2f}u", ng=str(ng))
+    strips = sorted(shapes_of(cell, "Metal1"), key=lambda b: b.left)
+    gates = sorted(shapes_of(cell, "GatPoly"), key=lambda b: b.left)
+    active = db.Region(cell.begin_shapes_rec(layer("Activ"))).bbox().to_dtype(layout.dbu)
+    finger = w / units / ng
+    assert len(strips) == ng + 1 and len(gates) == ng, f"{name}: PCell drew no contacts"
+
+    if split:
+        # The PCell contacts the whole finger. Its shapes are copied here without the contacts
+        # and Metal1 below the kept part, which lowers the overlap capacitance seen in hold.
+        cut = finger * (1 - SPLIT_KEEP)
+        kept = db.Region(db.DBox(-1, cut, active.right + 1, finger + 1).to_itype(layout.dbu))
+        metal = db.Region(db.DBox(-1, cut - 0.07, active.right + 1, finger + 1).to_itype(layout.dbu))
+        offset = db.DVector(x, y).to_itype(layout.dbu)
+        for index in layout.layer_indexes():
+            if layout.get_info(index).datatype != 0:
+                continue
+            region = db.Region(cell.begin_shapes_rec(index))
+            if layout.get_info(index).layer == LAYER["Cont"][0]:
+                region = region.inside(kept)
+            elif layout.get_info(index).layer == LAYER["Metal1"][0]:
+                region = region & metal
+            top.shapes(index).insert(region.moved(offset))
+    else:
+        place(cell, x, y)
+
+    terminals = []
+    for i, strip in enumerate(strips):
+        role = (i % 2 == 1) if not flip else ((ng - i) % 2 == 1)
+        net = drain if role else source
+        sx = x + strip.center().x
+        box("Metal1", sx - 0.13, y + finger - 0.29, sx + 0.13, y + finger + 0.07)  # M1.d area
+        via("Metal1", "Metal2", sx, y + finger - 0.145, rotate=True)
+        terminals.append(("up", net, sx, y + finger - 0.145))
+
+    # Gate bar below the active, one contact and one via at its centre.
+    bottom = gates[0].bottom
+    centre = (gates[0].left + gates[-1].right) / 2
+    left = min(gates[0].left, centre - 0.15)
+    right = max(gates[-1].right, centre + 0.15)
+    box("GatPoly", x + left, y + bottom - 0.38, x + right, y + bottom)
+    gx, gy = x + centre, y + bottom - 0.19
+    box("Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
+    box("Metal1", gx - 0.105, gy - 0.545, gx + 0.105, gy + 0.13)
+    via("Metal1", "Metal2", gx, gy - 0.40, rotate=True)
+    terminals.append(("down", gate, gx, gy - 0.40))
+    return active.width(), max(finger, 1.0), terminals
+
+
+def tap(kind, x, y):
+    cell = pcell("ptap1", w="0.78u", l="1u") if kind == "n" else pcell("ntap1", w="1u", l="1u")
+    place(cell, x, y)
+    active = db.Region(cell.begin_shapes_rec(layer("Activ"))).bbox().to_dtype(layout.dbu)
+    metal = shapes_of(cell, "Metal1")[0]
+    net = "VSS" if kind == "n" else "VDD"
+    if kind == "n":
+        top.shapes(layout.layer(*LAYER["Metal1.text"])).insert(
+            db.DText("VSS", db.DTrans(x + metal.center().x, y + metal.center().y)))
+    via("Metal1", "Metal2", x + metal.center().x, y + metal.top - 0.145, rotate=True)
+    return active.width(), [("up", net, x + metal.center().x, y + metal.top - 0.145)]
+
+
+#---- rows ---------------------------------------------------------------------------------
+rows = {name: list(RANK1.get(name, [])) for name in ROWS}
+for instance, clock, out, restore, n_row, p_row in DRIVERS:
+    ports = {"CLK": clock, "OUT": out, "VREST": restore, "RSTN": "RSTN", "VDD": "VDD", "VSS": "VSS"}
+    for kind, row in (("n", n_row), ("p", p_row)):
+        for entry in BOOST[kind]:
+            nets = [ports.get(net, f"{instance}_{net}") for net in entry[6:9]]
+            rows[row].append((f"{instance}_{entry[0]}",) + entry[1:6] + tuple(nets) + entry[9:])
+
+
+def row_width(entries):
+    width = 0.0
+    for entry in entries:
+        width += (entry[4] * 0.51 + 0.3) + GAP[entry[1]]
+    return width
+
+
+axis = max(row_width(rows[r]) for r in ROWS if r not in CENTRED) / 2 + 2.0
+channels = []            # (y of first track, [(direction, net, x, y)], kind)
+y = 0.0
+for row in ROWS:
+    entries = rows[row]
+    kind = entries[0][1]
+    gate_nets = sorted({e[7] for e in entries})
+    gate_channel = y + 0.4
+    base = gate_channel + (len(gate_nets) - 1) * TRACK + 1.4
+    x = axis - row_width(entries) / 2 - 1.8 if row in CENTRED else 0.0
+    start = last_tap = x
+    width, terminals = tap(kind, x, base)
+    x += width + GAP[kind]
+    height = 1.0
+    for entry in entries:
+        if x - last_tap > TAP_PITCH:
+            last_tap = x
+            width, more = tap(kind, x, base)
+            terminals += more
+            x += width + GAP[kind]
+        active, finger, more = device(entry, x, base)
+        terminals += more
+        height = max(height, finger)
+        x += active + GAP[kind]
+    width, more = tap(kind, x, base)
+    terminals += more
+    if kind == "p":
+        # The deck derives a buried layer 1 um inside the well: the margin keeps the taps'
+        # own buried layer inside it (NBL.a).
+        box("NWell", start - 1.3, base - 1.3, x + 2.3, base + height + 1.3)
+    channels.append((gate_channel, [t for t in terminals if t[0] == "down"]))
+    up_channel = base + height + 0.6
+    up_nets = sorted({t[1] for t in terminals if t[0] == "up"})
+    channels.append((up_channel, [t for t in terminals if t[0] == "up"]))
+    y = up_channel + (len(up_nets) - 1) * TRACK + 0.6
+
+#---- tracks and spines --------------------------------------------------------------------
+# One Metal3 track a net in each channel, Metal2 stubs from the terminals, and one Metal4
+# spine a net that spans channels or reaches a port or a capacitor.
+cap_nets = [net for d in DRIVERS for net in (f"{d[0]}_d", d[2])]
+right = max(t[2] for _, terminals in channels for t in terminals) + 1.0
+count = {}
+for _, terminals in channels:
+    for net in {t[1] for t in terminals}:
+        count[net] = count.get(net, 0) + 1
+spined = sorted(net for net in count if count[net] > 1 and net not in cap_nets) + cap_nets
+spine_x = {net: right + i * SPINE for i, net in enumerate(spined)}
+spine_span = {}
+labelled = set()
+
+for first, terminals in channels:
+    nets = sorted({t[1] for t in terminals})
+    for i, net in enumerate(nets):
+        ty = first + i * TRACK
+        xs = [t[2] for t in terminals if t[1] == net]
+        for direction, _, tx, vy in (t for t in terminals if t[1] == net):
+            box("Metal2", tx - WIRE / 2, vy, tx + WIRE / 2, ty)
+            via("Metal2", "Metal3", tx, ty)
+        if net in spine_x:
+            xs.append(spine_x[net])
+            via("Metal3", "Metal4", spine_x[net], ty)
+            low, high = spine_span.get(net, (ty, ty))
+            spine_span[net] = (min(low, ty), max(high, ty))
+        low, high = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.6)  # M3.d area
+        box("Metal3", low, ty - WIRE / 2, high, ty + WIRE / 2)
+        if net in PORTS and net not in labelled:
+            labelled.add(net)
+            top.shapes(layout.layer(*LAYER["Metal3.text"])).insert(
+                db.DText(net, db.DTrans((min(xs) + max(xs)) / 2, ty)))
+assert labelled == set(PORTS), f"ports without a track: {set(PORTS) - labelled}"
+
+#---- coupling capacitors ------------------------------------------------------------------
+# Caps in a column right of the spines; the bottom plate (Metal5) and the top plate
+# (TopMetal1) reach their spines by straight wires.
+name, cap_w, cap_l, _, _ = BOOST_CAP
+cap = pcell("cmim", w=f"{cap_w:.2f}u", l=f"{cap_l:.2f}u")
+cap_x = right + len(spined) * SPINE + 2.0
+for i, (instance, _, out, _, _, _) in enumerate(DRIVERS):
+    cy = 1.0 + i * (cap_l + 3.0)
+    place(cap, cap_x, cy)
+    bottom_net, top_net = f"{instance}_d", out
+    by, ty = cy + 2.0, cy + cap_l - 2.5
+    box("Metal5", spine_x[bottom_net] - 0.2, by - 0.2, cap_x, by + 0.2)
+    via("Metal4", "Metal5", spine_x[bottom_net], by)
+    box("TopMetal1", spine_x[top_net] - 0.82, ty - 0.82, cap_x + 1.0, ty + 0.82)
+    via("Metal4", "Metal5", spine_x[top_net], ty)
+    via("Metal5", "TopMetal1", spine_x[top_net], ty)
+    for net, level in ((bottom_net, by), (top_net, ty)):
+        low, high = spine_span.get(net, (level, level))
+        spine_span[net] = (min(low, level), max(high, level))
+
+for net, (low, high) in spine_span.items():
+    box("Metal4", spine_x[net] - WIRE / 2, low - 0.145, spine_x[net] + WIRE / 2, high + 0.145)
+
+#---- output -------------------------------------------------------------------------------
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
+area = top.dbbox()
+print(f"ibacs_r1: {area.width():.2f} um x {area.height():.2f} um = {area.area():.0f} um2")

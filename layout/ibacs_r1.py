@@ -14,7 +14,8 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ibacs_r1.gds"
 
 #---- device table -------------------------------------------------------------------------
 # Sizes and nets as in cells/ibacs_r1.sp and cells/ibacs_boost.sp. units: drawn copies of
-# w/units each (common centroid); split: source and drain contacts over the top part only.
+# w/units each (common centroid); split: drain contacts on the top part of each finger,
+# source contacts on the bottom part.
 # Rows are listed bottom to top; devices left to right.
 #   name    type  w      l     ng  units  drain   gate    source  split  flip
 RANK1 = {
@@ -79,15 +80,21 @@ BOOST = {
 }
 BOOST_CAP = ("Cc", 10.0, 10.0, "OUT", "d")  # cap_cmim w, l; top plate, bottom plate
 
-#   instance  CLK    OUT   VREST   n row        p row
+#   instance  CLK    OUT   VREST   n row      p row
 DRIVERS = [
-    ("Xbc",   "CKB", "GC", "VBC1", "clock_n",   "clock_p"),
-    ("Xbd",   "CKP", "GD", "VBC1", "driver_n",  "driver_p"),
-    ("Xbl",   "CKP", "GL", "VBL1", "driver_n",  "driver_p"),
+    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p"),
+    ("Xbd",   "CKP", "GD", "VBC1", "dummy_n", "dummy_p"),
+    ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p"),
 ]
 
-ROWS = ["clock_n", "clock_p", "driver_n", "driver_p", "tail", "pair", "cascode", "load"]
+ROWS = ["tail", "pair", "cascode", "load", "load_n", "load_p", "dummy_n", "dummy_p",
+        "clock_n", "clock_p"]
 CENTRED = {"tail", "pair", "cascode", "load"}
+# Core nets get short spines beside the core, mirrored, so the outputs run clear of the
+# pair's drains and of each other.
+#   net     side     net     side
+LOCAL = {"D1": -1, "VON": -2, "TAIL": -3,
+         "D2": +1, "VOP": +2}
 PORTS = ["VDD", "VSS", "INP", "INN", "CK", "RSTN", "VOP", "VON", "VBL1", "VBC1", "NB1"]
 
 #---- drawing rules (um) -------------------------------------------------------------------
@@ -95,7 +102,7 @@ GAP        = {"n": 0.60, "p": 0.70}   # active to active; PMOS for pSD.b
 TRACK      = 0.45   # Metal3 track pitch
 SPINE      = 0.60   # Metal4 spine pitch
 WIRE       = 0.20   # Metal2 to Metal4 width
-SPLIT_KEEP = 0.50   # contacted part of a split finger
+SPLIT_KEEP = 0.40   # contacted part of a split finger
 TAP_PITCH  = 18.0   # latch-up: every active within 20 um of a tap
 
 LAYER = {
@@ -162,12 +169,17 @@ def device(entry, x, y):
     finger = w / units / ng
     assert len(strips) == ng + 1 and len(gates) == ng, f"{name}: PCell drew no contacts"
 
+    drains = [(i % 2 == 1) if not flip else ((ng - i) % 2 == 1) for i in range(ng + 1)]
     if split:
-        # The PCell contacts the whole finger. Its shapes are copied here without the contacts
-        # and Metal1 below the kept part, which lowers the overlap capacitance seen in hold.
-        cut = finger * (1 - SPLIT_KEEP)
-        kept = db.Region(db.DBox(-1, cut, active.right + 1, finger + 1).to_itype(layout.dbu))
-        metal = db.Region(db.DBox(-1, cut - 0.07, active.right + 1, finger + 1).to_itype(layout.dbu))
+        # Split contacts: the PCell contacts the whole finger, so its shapes are copied here
+        # with drain contacts on the top part of each finger and source contacts on the bottom
+        # part only; drain and source metal then do not face each other (less Cds in hold).
+        kept, metal = db.Region(), db.Region()
+        for strip, is_drain in zip(strips, drains):
+            low, high = (finger * (1 - SPLIT_KEEP), finger) if is_drain else (0, finger * SPLIT_KEEP)
+            kept.insert(db.DBox(strip.left, low, strip.right, high).to_itype(layout.dbu))
+            metal.insert(db.DBox(strip.left, low - (0.07 if is_drain else 0), strip.right,
+                                 high + (0 if is_drain else 0.07)).to_itype(layout.dbu))
         offset = db.DVector(x, y).to_itype(layout.dbu)
         for index in layout.layer_indexes():
             if layout.get_info(index).datatype != 0:
@@ -181,14 +193,19 @@ def device(entry, x, y):
     else:
         place(cell, x, y)
 
+    # Drains leave upwards; split sources leave downwards, past the gate bar.
     terminals = []
-    for i, strip in enumerate(strips):
-        role = (i % 2 == 1) if not flip else ((ng - i) % 2 == 1)
-        net = drain if role else source
+    for strip, is_drain in zip(strips, drains):
         sx = x + strip.center().x
-        box("Metal1", sx - 0.13, y + finger - 0.29, sx + 0.13, y + finger + 0.07)  # M1.d area
-        via("Metal1", "Metal2", sx, y + finger - 0.145, rotate=True)
-        terminals.append(("up", net, sx, y + finger - 0.145))
+        if is_drain or not split:
+            vy = y + finger - 0.145
+            box("Metal1", sx - 0.13, vy - 0.145, sx + 0.13, vy + 0.215)  # M1.d area
+            terminals.append(("up", drain if is_drain else source, sx, vy))
+        else:
+            vy = y + 0.145
+            box("Metal1", sx - 0.13, vy - 0.145, sx + 0.13, vy + 0.215)
+            terminals.append(("down", source, sx, vy))
+        via("Metal1", "Metal2", sx, vy, rotate=True)
 
     # Gate bar below the active, one contact and one via at its centre.
     bottom = gates[0].bottom
@@ -235,12 +252,13 @@ def row_width(entries):
 
 
 axis = max(row_width(rows[r]) for r in ROWS if r not in CENTRED) / 2 + 2.0
-channels = []            # (y of first track, [(direction, net, x, y)], kind)
+channels = []            # (y of first track, terminals, row)
+extent = {}              # row: (bottom, top)
 y = 0.0
 for row in ROWS:
     entries = rows[row]
     kind = entries[0][1]
-    gate_nets = sorted({e[7] for e in entries})
+    gate_nets = {e[7] for e in entries} | {e[8] for e in entries if e[9]}
     gate_channel = y + 0.4
     base = gate_channel + (len(gate_nets) - 1) * TRACK + 1.4
     x = axis - row_width(entries) / 2 - 1.8 if row in CENTRED else 0.0
@@ -264,69 +282,93 @@ for row in ROWS:
         # The deck derives a buried layer 1 um inside the well: the margin keeps the taps'
         # own buried layer inside it (NBL.a).
         box("NWell", start - 1.3, base - 1.3, x + 2.3, base + height + 1.3)
-    channels.append((gate_channel, [t for t in terminals if t[0] == "down"]))
+    channels.append((gate_channel, [t for t in terminals if t[0] == "down"], row))
     up_channel = base + height + 0.6
     up_nets = sorted({t[1] for t in terminals if t[0] == "up"})
-    channels.append((up_channel, [t for t in terminals if t[0] == "up"]))
-    y = up_channel + (len(up_nets) - 1) * TRACK + 0.6
+    channels.append((up_channel, [t for t in terminals if t[0] == "up"], row))
+    extent[row] = (y, up_channel + (len(up_nets) - 1) * TRACK + 0.6)
+    y = extent[row][1]
 
-#---- tracks and spines --------------------------------------------------------------------
-# One Metal3 track a net in each channel, Metal2 stubs from the terminals, and one Metal4
-# spine a net that spans channels or reaches a port or a capacitor.
-cap_nets = [net for d in DRIVERS for net in (f"{d[0]}_d", d[2])]
-right = max(t[2] for _, terminals in channels for t in terminals) + 1.0
-count = {}
-for _, terminals in channels:
-    for net in {t[1] for t in terminals}:
-        count[net] = count.get(net, 0) + 1
-spined = sorted(net for net in count if count[net] > 1 and net not in cap_nets) + cap_nets
-spine_x = {net: right + i * SPINE for i, net in enumerate(spined)}
-spine_span = {}
-labelled = set()
+#---- tracks -------------------------------------------------------------------------------
+# One Metal3 track a net in each channel, reached by Metal2 stubs from the terminals.
+tracks = []              # (net, y, terminals)
+for first, terminals, _ in channels:
+    for i, net in enumerate(sorted({t[1] for t in terminals})):
+        tracks.append((net, first + i * TRACK, [t for t in terminals if t[1] == net]))
 
-for first, terminals in channels:
-    nets = sorted({t[1] for t in terminals})
-    for i, net in enumerate(nets):
-        ty = first + i * TRACK
-        xs = [t[2] for t in terminals if t[1] == net]
-        for direction, _, tx, vy in (t for t in terminals if t[1] == net):
-            box("Metal2", tx - WIRE / 2, vy, tx + WIRE / 2, ty)
-            via("Metal2", "Metal3", tx, ty)
-        if net in spine_x:
-            xs.append(spine_x[net])
-            via("Metal3", "Metal4", spine_x[net], ty)
-            low, high = spine_span.get(net, (ty, ty))
-            spine_span[net] = (min(low, ty), max(high, ty))
-        low, high = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.6)  # M3.d area
-        box("Metal3", low, ty - WIRE / 2, high, ty + WIRE / 2)
-        if net in PORTS and net not in labelled:
-            labelled.add(net)
-            top.shapes(layout.layer(*LAYER["Metal3.text"])).insert(
-                db.DText(net, db.DTrans((min(xs) + max(xs)) / 2, ty)))
-assert labelled == set(PORTS), f"ports without a track: {set(PORTS) - labelled}"
-
-#---- coupling capacitors ------------------------------------------------------------------
-# Caps in a column right of the spines; the bottom plate (Metal5) and the top plate
-# (TopMetal1) reach their spines by straight wires.
+#---- coupling capacitor places --------------------------------------------------------------
+# Each driver's cap sits right of its own rows; its plates meet their spines at two levels.
 name, cap_w, cap_l, _, _ = BOOST_CAP
 cap = pcell("cmim", w=f"{cap_w:.2f}u", l=f"{cap_l:.2f}u")
-cap_x = right + len(spined) * SPINE + 2.0
-for i, (instance, _, out, _, _, _) in enumerate(DRIVERS):
-    cy = 1.0 + i * (cap_l + 3.0)
+links = []               # (instance, bottom net, bottom level, top net, top level, cap y)
+for instance, _, out, _, n_row, p_row in DRIVERS:
+    middle = (extent[n_row][0] + extent[p_row][1]) / 2
+    cy = middle - cap_l / 2
+    links.append((instance, f"{instance}_d", cy + 2.0, out, cy + cap_l - 2.5, cy))
+
+#---- spines -------------------------------------------------------------------------------
+# One Metal4 spine a net that spans channels or reaches a capacitor: the core's nets on
+# mirrored sides of the core, every other one over the median of its terminals, moved
+# sideways by whole pitches until it clears the spines already placed.
+levels, columns = {}, {}
+for net, ty, terminals in tracks:
+    levels.setdefault(net, []).append(ty)
+    columns.setdefault(net, []).extend(t[2] for t in terminals)
+for _, bottom_net, by, top_net, ty, _ in links:
+    levels[bottom_net].append(by)
+    levels[top_net].append(ty)
+
+core = [t[2] for _, terminals, row in channels if row in CENTRED for t in terminals]
+spine_x, taken = {}, []
+for net, side in LOCAL.items():
+    edge = min(core) - 0.4 if side < 0 else max(core) + 0.4
+    spine_x[net] = edge + side * SPINE
+    taken.append((spine_x[net], min(levels[net]) - 0.6, max(levels[net]) + 0.6))
+for net in sorted(levels, key=lambda n: min(levels[n]) - max(levels[n])):
+    if net in spine_x or len(levels[net]) < 2:
+        continue
+    low, high = min(levels[net]) - 0.6, max(levels[net]) + 0.6
+    want = round(sorted(columns[net])[len(columns[net]) // 2] / SPINE) * SPINE
+    for step in range(400):
+        x = want + (step + 1) // 2 * SPINE * (1 if step % 2 else -1)
+        if all(abs(x - tx) > SPINE - 0.01 or high < tl or low > th for tx, tl, th in taken):
+            break
+    else:
+        raise AssertionError(f"no spine place for {net}")
+    spine_x[net] = x
+    taken.append((x, low, high))
+
+#---- wires --------------------------------------------------------------------------------
+labelled = set()
+for net, ty, terminals in tracks:
+    xs = [t[2] for t in terminals]
+    for _, _, tx, vy in terminals:
+        box("Metal2", tx - WIRE / 2, vy, tx + WIRE / 2, ty)
+        via("Metal2", "Metal3", tx, ty)
+    if net in spine_x:
+        xs.append(spine_x[net])
+        via("Metal3", "Metal4", spine_x[net], ty)
+    low, high = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.6)  # M3.d area
+    box("Metal3", low, ty - WIRE / 2, high, ty + WIRE / 2)
+    if net in PORTS and net not in labelled:
+        labelled.add(net)
+        top.shapes(layout.layer(*LAYER["Metal3.text"])).insert(
+            db.DText(net, db.DTrans((min(xs) + max(xs)) / 2, ty)))
+assert labelled == set(PORTS), f"ports without a track: {set(PORTS) - labelled}"
+
+for net, x in spine_x.items():
+    box("Metal4", x - WIRE / 2, min(levels[net]) - 0.145, x + WIRE / 2, max(levels[net]) + 0.145)
+
+#---- coupling capacitors ------------------------------------------------------------------
+# Bottom plate (Metal5) and top plate (TopMetal1) reach their spines by straight wires.
+cap_x = max(max(t[2] for _, _, terminals in tracks for t in terminals), max(spine_x.values())) + 2.0
+for instance, bottom_net, by, top_net, ty, cy in links:
     place(cap, cap_x, cy)
-    bottom_net, top_net = f"{instance}_d", out
-    by, ty = cy + 2.0, cy + cap_l - 2.5
     box("Metal5", spine_x[bottom_net] - 0.2, by - 0.2, cap_x, by + 0.2)
     via("Metal4", "Metal5", spine_x[bottom_net], by)
     box("TopMetal1", spine_x[top_net] - 0.82, ty - 0.82, cap_x + 1.0, ty + 0.82)
     via("Metal4", "Metal5", spine_x[top_net], ty)
     via("Metal5", "TopMetal1", spine_x[top_net], ty)
-    for net, level in ((bottom_net, by), (top_net, ty)):
-        low, high = spine_span.get(net, (level, level))
-        spine_span[net] = (min(low, level), max(high, level))
-
-for net, (low, high) in spine_span.items():
-    box("Metal4", spine_x[net] - WIRE / 2, low - 0.145, spine_x[net] + WIRE / 2, high + 0.145)
 
 #---- output -------------------------------------------------------------------------------
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)

@@ -4,12 +4,15 @@
 #   make test    the tests: measurement unit tests, then `signoff run` on each configuration
 #   make unit    the measurement unit tests alone
 #   make logic   phase logic: d_cosim library, gate netlist, SPICE subcircuit
+#   make layout  Rank-1 core layout (build/layout/ibacs_r1.gds)
+#   make plots   layout picture for the datasheet (doc/plots/ibacs_r1_layout.png)
 #   make clean   remove build/
 #
 # Tools expected on PATH: ngspice (with vlnggen), verilator, yosys (read_slang
 # built in), python3. The kit is taken from $(PDK_ROOT).
 
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB_TYP  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SC_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
@@ -18,7 +21,7 @@ LOGIC     := build/logic
 RTL       := rtl/ibacs_phase.sv
 RTL_COSIM := rtl/ibacs_phase_cosim.sv
 
-.PHONY: logic clean record test unit signoff
+.PHONY: logic layout plots clean record test unit signoff
 
 logic: $(LOGIC)/ibacs_phase.so $(LOGIC)/ibacs_phase_gates.v $(LOGIC)/ibacs_phase_gates.sp
 
@@ -60,6 +63,16 @@ $(LOGIC)/ibacs_phase_gates.sp: $(LOGIC)/ibacs_phase_gates.v tools/vlog2spice.py
 	  --port ck=CK --port rst_n=RSTN \
 	  --port 'en[0]=EN0' --port 'en[1]=EN1' --port 'en[2]=EN2' --port 'en[3]=EN3' \
 	  -o $@
+
+# Rank-1 core, drawn with the kit's PCells (KLayout's Python module). Always redrawn: it
+# takes a second, and a patched copy of the script must never meet an older GDS.
+LAYOUT := build/layout/ibacs_r1.gds
+
+layout:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/ibacs_r1.py $(LAYOUT)
+
+plots: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/plots/ibacs_r1_layout.png
 
 # The whole circuit at typical: every analog block as transistors, the logic in d_cosim.
 record: logic

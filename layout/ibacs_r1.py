@@ -117,8 +117,11 @@ layout.dbu = 0.001
 top = layout.create_cell("ibacs_r1")
 library = db.Library.library_by_name("SG13_dev")
 assert library is not None, "library SG13_dev not found"
-known = {name: {p.name for p in library.layout().pcell_declaration(name).get_parameters()}
-         for name in ("nmos", "pmos", "cmim", "ptap1", "ntap1", "via_stack")}
+known = {}
+for name in ("nmos", "pmos", "cmim", "ptap1", "ntap1", "via_stack"):
+    declaration = library.layout().pcell_declaration(name)
+    assert declaration is not None, f"PCell {name} not in SG13_dev"
+    known[name] = {p.name for p in declaration.get_parameters()}
 cache = {}
 
 

@@ -129,3 +129,36 @@ at tt unless a line says otherwise.
 - Next: bound the overshoot in ibacs_boost and ibacs_r2_drv (stack order, a little node
   capacitance, slower edges where the timing allows); for the logic, a flop whose inner nodes
   stay within the rails, or a slower clock edge into it.
+
+## L1 Buried-layer width errors at the well taps (layout, NBL.a)
+- Seen: DRC of the first drawing, 12 NBL.a errors at the ntap1 cells of the PMOS rows.
+- Cause: the deck derives a buried layer 1 um inside every wide NWell; with the row's well only
+  0.3 um beyond the tap, the tap's own nBuLay and the derived one left slivers under 1 um.
+- Fix: each PMOS row's NWell reaches 1.3 um beyond the row and its taps.
+
+## L2 Implant and minimum-area errors (layout, pSD.b, M1.d, M2.d, M3.d)
+- Seen: DRC, 24 pSD.b errors between PMOS neighbours and 8 M1.d on the 0.3 um fingers; after
+  the split contacts, M2.d where the cascode's gate stubs met tracks.
+- Cause: 0.24 um between pSD edges at 0.6 um active spacing; 0.16 um strips too small for a
+  via pad; the cascode row's lower channel was sized for its gate nets only, not its sources.
+- Fix: 0.7 um between PMOS actives, 0.26 x 0.36 um Metal1 pads at every via, tracks at least
+  0.6 um long, channel height counted from every net that leaves downwards.
+
+## L3 Extracted hold feedthrough -34 dB at tt (layout, r1_hold)
+- Seen: first drawing, extracted, r1_hold at tt: -34.0 dB (schematic -76.1 dB).
+- Cause: the cascode's drain and source Metal1 faced each other over the whole finger (VON to
+  D1 0.69 fF, while D1 swings with the input in hold), and the output tracks and spines ran
+  beside each other and beside VDD across the block.
+- Fix: drain contacts on the top 40 % of each cascode finger, source contacts on the bottom
+  40 %, the sources leaving downwards; D1, D2, VON, VOP on short mirrored spines beside the core.
+  VON to D1 fell to 0.064 fF.
+
+## L4 Boosted levels lost to wiring, clock 1 ns late (layout, r1_hold)
+- Seen: after L3, -41.5 dB at tt; in hold GD reached 1.15 V (schematic 1.47 V) and CKP fell
+  1 ns after CK; 630 fF of wiring in all.
+- Cause: every net that spanned rows ran to one bank of spines beyond the widest row, so the
+  clock chain and the drivers' inner nodes carried tens of fF each. The restore gate RS fell
+  only after the bottom plate had risen, and the boost charge leaked through the restore
+  switch (the race of F1).
+- Fix: each spine sits over the middle of its own terminals, each coupling capacitor beside its
+  own driver's rows, the drivers directly above the core. 233 fF of wiring; -51.2 dB at tt.

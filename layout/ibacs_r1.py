@@ -30,13 +30,15 @@ RANK1 = {
     ],
     "cascode": [
         ("Mc1",  "n", 4.0,   0.13, 2,  1,  "VON",  "GC",   "D1",   True,  False),
-        ("Md1",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GD",   "D1",   True,  False),
-        ("Md2",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GD",   "D2",   True,  True),
+        ("Md1",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GL",   "D1",   True,  False),
+        ("Md2",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GL",   "D2",   True,  True),
         ("Mc2",  "n", 4.0,   0.13, 2,  1,  "VOP",  "GC",   "D2",   True,  True),
     ],
     "load": [
-        ("Ml1",  "p", 3.0,   0.13, 1,  1,  "VON",  "GL",   "VDD",  False, False),
-        ("Ml2",  "p", 3.0,   0.13, 1,  1,  "VOP",  "GL",   "VDD",  False, True),
+        ("Ml1a", "p", 3.0,   0.13, 1,  1,  "VON",  "GL",   "VDD",  False, False),
+        ("Ml1b", "p", 3.0,   0.13, 1,  1,  "VON",  "GL",   "VDD",  False, True),
+        ("Ml2b", "p", 3.0,   0.13, 1,  1,  "VOP",  "GL",   "VDD",  False, False),
+        ("Ml2a", "p", 3.0,   0.13, 1,  1,  "VOP",  "GL",   "VDD",  False, True),
     ],
     "clock_n": [
         ("Mi0",  "n", 0.3,   0.13, 1,  1,  "CKI",  "CK",   "VSS",  False, False),
@@ -70,8 +72,8 @@ BOOST = {
     ],
     "p": [
         ("Mri2", "p", 0.6,   0.13, 1,  1,  "rb",   "RSTN", "VDD",  False, False),
-        ("Mx3",  "p", 1.5,   0.13, 1,  1,  "x1",   "CLK",  "VDD",  False, False),
-        ("Mx4",  "p", 1.5,   0.13, 1,  1,  "x",    "rb",   "x1",   False, False),
+        ("Mx3",  "p", 1.5,   0.13, 1,  1,  "x1",   "rb",   "VDD",  False, False),
+        ("Mx4",  "p", 1.5,   0.13, 1,  1,  "x",    "CLK",  "x1",   False, False),
         ("Mb2",  "p", 2.0,   0.13, 1,  1,  "xb",   "x",    "VDD",  False, False),
         ("Md2",  "p", 6.0,   0.13, 2,  1,  "d",    "xb",   "VDD",  False, False),
         ("Mr3",  "p", 0.6,   0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
@@ -80,15 +82,20 @@ BOOST = {
 }
 BOOST_CAP = ("Cc", 10.0, 10.0, "OUT", "d")  # cap_cmim w, l; top plate, bottom plate
 
+# Hold capacitors beside the core, mirrored (side -1 left, +1 right).
+#   name   w     l     top    bottom  side
+HOLD_CAPS = [
+    ("Co2",  6.0,  6.0,  "VON", "VSS",  -1),
+    ("Co1",  6.0,  6.0,  "VOP", "VSS",  +1),
+]
+
 #   instance  CLK    OUT   VREST   n row      p row
 DRIVERS = [
     ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p"),
-    ("Xbd",   "CKP", "GD", "VBC1", "dummy_n", "dummy_p"),
     ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p"),
 ]
 
-ROWS = ["tail", "pair", "cascode", "load", "load_n", "load_p", "dummy_n", "dummy_p",
-        "clock_n", "clock_p"]
+ROWS = ["tail", "pair", "cascode", "load", "load_n", "load_p", "clock_n", "clock_p"]
 CENTRED = {"tail", "pair", "cascode", "load"}
 # Core nets get short spines beside the core, mirrored, so the outputs run clear of the
 # pair's drains and of each other.
@@ -309,6 +316,16 @@ for instance, _, out, _, n_row, p_row in DRIVERS:
     cy = middle - cap_l / 2
     links.append((instance, f"{instance}_d", cy + 2.0, out, cy + cap_l - 2.5, cy))
 
+core = [t[2] for _, terminals, row in channels if row in CENTRED for t in terminals]
+centre = (min(core) + max(core)) / 2
+reach = (max(core) - min(core)) / 2 + 0.4 + max(abs(side) for side in LOCAL.values()) * SPINE
+hold = []                # (cell, x, y, top net, top level, bottom net, bottom level)
+for name, w, l, top_net, bottom_net, side in HOLD_CAPS:
+    cy = (extent["cascode"][0] + extent["load"][1]) / 2 - l / 2
+    cx = centre + reach + 1.6 if side > 0 else centre - reach - 1.6 - w
+    cell = pcell("cmim", w=f"{w:.2f}u", l=f"{l:.2f}u")
+    hold.append((cell, cx, cy, top_net, cy + l - 1.5, bottom_net, cy + 1.5))
+
 #---- spines -------------------------------------------------------------------------------
 # One Metal4 spine a net that spans channels or reaches a capacitor: the core's nets on
 # mirrored sides of the core, every other one over the median of its terminals, moved
@@ -320,8 +337,10 @@ for net, ty, terminals in tracks:
 for _, bottom_net, by, top_net, ty, _ in links:
     levels[bottom_net].append(by)
     levels[top_net].append(ty)
+for _, _, _, top_net, ty, bottom_net, by in hold:
+    levels[top_net].append(ty)
+    levels[bottom_net].append(by)
 
-core = [t[2] for _, terminals, row in channels if row in CENTRED for t in terminals]
 spine_x, taken = {}, []
 for net, side in LOCAL.items():
     edge = min(core) - 0.4 if side < 0 else max(core) + 0.4
@@ -370,6 +389,16 @@ for instance, bottom_net, by, top_net, ty, cy in links:
     box("Metal5", spine_x[bottom_net] - 0.2, by - 0.2, cap_x, by + 0.2)
     via("Metal4", "Metal5", spine_x[bottom_net], by)
     box("TopMetal1", spine_x[top_net] - 0.82, ty - 0.82, cap_x + 1.0, ty + 0.82)
+    via("Metal4", "Metal5", spine_x[top_net], ty)
+    via("Metal5", "TopMetal1", spine_x[top_net], ty)
+
+for cell, cx, cy, top_net, ty, bottom_net, by in hold:
+    place(cell, cx, cy)
+    w = cell.dbbox().width() - 1.2
+    box("Metal5", spine_x[bottom_net], by - 0.2, cx + w / 2, by + 0.2)
+    via("Metal4", "Metal5", spine_x[bottom_net], by)
+    box("TopMetal1", spine_x[top_net], ty - 0.82, cx + w / 2, ty + 0.82)
+    box("Metal5", spine_x[top_net] - 0.31, ty - 0.31, spine_x[top_net] + 0.31, ty + 0.31)
     via("Metal4", "Metal5", spine_x[top_net], ty)
     via("Metal5", "TopMetal1", spine_x[top_net], ty)
 

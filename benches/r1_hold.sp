@@ -1,8 +1,5 @@
-* r1_hold: Rank-1 alone, drawn and extracted: hold-mode feedthrough at 480 MHz
 *------------------------------------------------------------------------------------------
-* The bias and Rank-2 around the drawn Rank-1 are the schematics. CK stops low at 31.5 ns
-* after a reset and 28 clock cycles, so the servo and the boosted levels have settled; a
-* boosted level has no DC state. Feedthrough is the held output's peak-to-peak over the input's.
+* r1_hold.sp                Rank-1 hold feedthrough, drawn and extracted
 *------------------------------------------------------------------------------------------
 .include $ROOT/cells/ibacs_servo.sp
 .include $ROOT/cells/ibacs_bias.sp
@@ -13,7 +10,9 @@ vdd   VDD   0  {vdd}
 iref  VDD   IREF  50u
 vrst  RSTN  0  pwl(0 0 3n 0 3.05n {vdd})
 
-*---- clock, 1 GHz, stopped low at 31.5 ns -------------------------------------------------
+*---- clock, 1 GHz, stopped low at 31 ns ---------------------------------------------------
+* A boosted level has no DC state: the drivers are reset, clocked until the servo and the
+* boosted levels settle, and the clock then stops low, so Rank-1 holds in its real state.
 vck ck0 0 pwl(0 0 0.500n 0 0.540n {vdd} 1.000n {vdd} 1.040n 0 1.500n 0 1.540n {vdd} 2.000n {vdd}
 + 2.040n 0 2.500n 0 2.540n {vdd} 3.000n {vdd} 3.040n 0 3.500n 0 3.540n {vdd} 4.000n {vdd} 4.040n 0
 + 4.500n 0 4.540n {vdd} 5.000n {vdd} 5.040n 0 5.500n 0 5.540n {vdd} 6.000n {vdd} 6.040n 0 6.500n 0
@@ -39,12 +38,13 @@ rsp   inp0  INP  25
 rsn   inn0  INN  25
 
 *---- Rank-1 with its bias, loaded by Rank-2's input ---------------------------------------
-* Rank-2 is held statically: branch cascodes off, loads on, gap cascode on.
+* Rank-2 held statically: branch cascodes off, loads on, gap cascode on.
 xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
 xr1   VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
 xr2   VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
 + 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 ibacs_r2
 
+*---- feedthrough: held output over input, peak to peak ------------------------------------
 .control
 save v(v1p) v(v1n) v(inp) v(inn)
 tran 20p 43n

@@ -63,6 +63,27 @@ moved the branch gains by at most 0.11 % against 5 ps; reltol 1e-3 moved them by
 trapezoidal integration by 0.9 % against gear at reltol 1e-4, which the benches use.
 CI's sign-off took 62 minutes on 8 cores (its aim is 30): see `signoff/pending`.
 
+### Rank-1 layout
+
+`layout/ibacs_r1.py` draws `ibacs_r1` with its boosted drivers from the kit's PCells
+(`make layout`; picture `doc/plots/ibacs_r1_layout.png`, `make plots`). The core sits at the
+bottom: the tail, the input pair in common centroid (ABBA), the sample and dummy cascodes and the
+loads mirrored about one axis, the hold capacitors on either side. The load driver, the cascode
+driver and the clock buffer are rows above it, each coupling capacitor beside its own driver.
+The cascodes carry split contacts: drain contacts on the top 40 % of each finger, source contacts
+on the bottom 40 %. `signoff run signoff/ibacs_r1.toml` checks the drawing (DRC with the kit's
+deck, LVS, capacitance extraction) and simulates `r1_hold`, Rank-1 alone, extracted, at the five
+corners. The table gives that row for the drawing of the present `cells/ibacs_r1.sp`
+(40.2 um x 80.9 um, 191 fF of extracted wiring), beside the schematic without wire estimates.
+
+| r1_hold feedthrough, 480 MHz (<= -40 dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| extracted | -63.0 | -65.4 | -57.2 | -63.8 | -59.9 |
+| schematic | -79.7 | | | | |
+
+With full-width contacts on the sample cascodes the same drawing gives -44.3 dB at tt and
+-47.0 dB at ss_hot.
+
 ## Commands
 
     make record    # the main job: the whole circuit at typical (bench record at tt)
@@ -92,5 +113,6 @@ project uses, builds the logic from source (`make logic`) and calls `make test`.
 | `ibacs/` | measurement code (record analysis, bandwidth, gains, skew, stress scan) |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds their inputs |
 | `tools/` | the generator of the logic's standard-cell netlist |
-| `signoff/` | `ibacs.toml`, `ibacs.limits.toml` (the locked specification, unchanged), `pending` |
+| `layout/` | the script that draws the Rank-1 core, and its picture script |
+| `signoff/` | `ibacs.toml`, `ibacs.limits.toml` (the locked specification, unchanged), `pending`; `ibacs_r1.toml` for the drawn Rank-1 |
 | `docs/` | `failures.md` (design failures, cause and fix), `review.md` (review findings and their tests) |

@@ -58,14 +58,15 @@ RANK1 = {
     ],
 }
 
-# Boosted driver: local nets in lower case, ports CLK RSTN OUT VREST VDD VSS.
+# Boosted driver: local nets in lower case, ports CLK RSTN OUT VREST VDD VSS; a width in
+# quotes is the subcircuit's expression of its instance parameters.
 BOOST = {
     "n": [
         ("Mri1", "n", 0.3,   0.13, 1,  1,  "rb",   "RSTN", "VSS",  False, False),
         ("Mx1",  "n", 0.5,   0.13, 1,  1,  "x",    "CLK",  "VSS",  False, False),
         ("Mx2",  "n", 0.5,   0.13, 1,  1,  "x",    "rb",   "VSS",  False, False),
         ("Mb1",  "n", 1.0,   0.13, 1,  1,  "xb",   "x",    "VSS",  False, False),
-        ("Md1",  "n", 3.0,   0.13, 2,  1,  "d",    "xb",   "VSS",  False, False),
+        ("Md1",  "n", "wdrive", 0.13, 2, 1, "d",    "xb",   "VSS",  False, False),
         ("Mr1",  "n", 1.0,   0.13, 1,  1,  "rs",   "x",    "VREST", False, False),
         ("Mr2",  "n", 1.0,   0.13, 1,  1,  "rs",   "d",    "VREST", False, False),
         ("Ms",   "n", 1.0,   0.13, 1,  1,  "OUT",  "rs",   "VREST", False, False),
@@ -75,12 +76,12 @@ BOOST = {
         ("Mx3",  "p", 1.5,   0.13, 1,  1,  "x1",   "rb",   "VDD",  False, False),
         ("Mx4",  "p", 1.5,   0.13, 1,  1,  "x",    "CLK",  "x1",   False, False),
         ("Mb2",  "p", 2.0,   0.13, 1,  1,  "xb",   "x",    "VDD",  False, False),
-        ("Md2",  "p", 6.0,   0.13, 2,  1,  "d",    "xb",   "VDD",  False, False),
+        ("Md2",  "p", "2 * wdrive", 0.13, 2, 1, "d", "xb",  "VDD",  False, False),
         ("Mr3",  "p", 0.6,   0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
         ("Mr4",  "p", 0.6,   0.13, 1,  1,  "rs",   "d",    "r1",   False, False),
     ],
 }
-BOOST_CAP = ("Cc", 10.0, 10.0, "OUT", "d")  # cap_cmim w, l; top plate, bottom plate
+BOOST_CAP = ("Cc", "wcap", "wcap", "OUT", "d")  # cap_cmim w, l; top plate, bottom plate
 
 # Hold capacitors beside the core, mirrored (side -1 left, +1 right).
 #   name   w     l     top    bottom  side
@@ -89,10 +90,10 @@ HOLD_CAPS = [
     ("Co1",  6.0,  6.0,  "VOP", "VSS",  +1),
 ]
 
-#   instance  CLK    OUT   VREST   n row      p row
+#   instance  CLK    OUT   VREST   n row      p row      wcap  wdrive
 DRIVERS = [
-    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p"),
-    ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p"),
+    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p", 10.0, 3.0),
+    ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p",  14.0, 6.0),
 ]
 
 ROWS = ["tail", "pair", "cascode", "load", "load_n", "load_p", "clock_n", "clock_p"]
@@ -246,12 +247,15 @@ def tap(kind, x, y):
 
 #---- rows ---------------------------------------------------------------------------------
 rows = {name: list(RANK1.get(name, [])) for name in ROWS}
-for instance, clock, out, restore, n_row, p_row in DRIVERS:
+for instance, clock, out, restore, n_row, p_row, wcap, wdrive in DRIVERS:
     ports = {"CLK": clock, "OUT": out, "VREST": restore, "RSTN": "RSTN", "VDD": "VDD", "VSS": "VSS"}
+    values = {"wcap": wcap, "wdrive": wdrive}
     for kind, row in (("n", n_row), ("p", p_row)):
         for entry in BOOST[kind]:
+            w = eval(entry[2], {}, values) if isinstance(entry[2], str) else entry[2]
             nets = [ports.get(net, f"{instance}_{net}") for net in entry[6:9]]
-            rows[row].append((f"{instance}_{entry[0]}",) + entry[1:6] + tuple(nets) + entry[9:])
+            rows[row].append((f"{instance}_{entry[0]}", entry[1], w) + entry[3:6] + tuple(nets)
+                             + entry[9:])
 
 
 def row_width(entries):
@@ -308,13 +312,14 @@ for first, terminals, _ in channels:
 
 #---- coupling capacitor places --------------------------------------------------------------
 # Each driver's cap sits right of its own rows; its plates meet their spines at two levels.
-name, cap_w, cap_l, _, _ = BOOST_CAP
-cap = pcell("cmim", w=f"{cap_w:.2f}u", l=f"{cap_l:.2f}u")
-links = []               # (instance, bottom net, bottom level, top net, top level, cap y)
-for instance, _, out, _, n_row, p_row in DRIVERS:
+links = []               # (cell, bottom net, bottom level, top net, top level, cap y)
+for instance, _, out, _, n_row, p_row, wcap, wdrive in DRIVERS:
+    values = {"wcap": wcap, "wdrive": wdrive}
+    cap_w, cap_l = (eval(size, {}, values) for size in BOOST_CAP[1:3])
+    cap = pcell("cmim", w=f"{cap_w:.2f}u", l=f"{cap_l:.2f}u")
     middle = (extent[n_row][0] + extent[p_row][1]) / 2
     cy = middle - cap_l / 2
-    links.append((instance, f"{instance}_d", cy + 2.0, out, cy + cap_l - 2.5, cy))
+    links.append((cap, f"{instance}_d", cy + 2.0, out, cy + cap_l - 2.5, cy))
 
 core = [t[2] for _, terminals, row in channels if row in CENTRED for t in terminals]
 centre = (min(core) + max(core)) / 2
@@ -384,7 +389,7 @@ for net, x in spine_x.items():
 #---- coupling capacitors ------------------------------------------------------------------
 # Bottom plate (Metal5) and top plate (TopMetal1) reach their spines by straight wires.
 cap_x = max(max(t[2] for _, _, terminals in tracks for t in terminals), max(spine_x.values())) + 2.0
-for instance, bottom_net, by, top_net, ty, cy in links:
+for cap, bottom_net, by, top_net, ty, cy in links:
     place(cap, cap_x, cy)
     box("Metal5", spine_x[bottom_net] - 0.2, by - 0.2, cap_x, by + 0.2)
     via("Metal4", "Metal5", spine_x[bottom_net], by)

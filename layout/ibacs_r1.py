@@ -92,7 +92,7 @@ HOLD_CAPS = [
 
 #   instance  CLK    OUT   VREST   n row      p row      wcap  wdrive
 DRIVERS = [
-    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p", 10.0, 3.0),
+    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p", 14.0, 6.0),
     ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p",  14.0, 6.0),
 ]
 

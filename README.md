@@ -74,15 +74,16 @@ The cascodes carry split contacts: drain contacts on the top 40 % of each finger
 on the bottom 40 %. `signoff run signoff/ibacs_r1.toml` checks the drawing (DRC with the kit's
 deck, LVS, capacitance extraction) and simulates `r1_hold`, Rank-1 alone, extracted, at the five
 corners. The table gives that row for the drawing of the present `cells/ibacs_r1.sp`
-(40.2 um x 80.9 um, 191 fF of extracted wiring), beside the schematic without wire estimates.
+(44.2 um x 88.4 um, 218 fF of extracted wiring), beside the schematic without wire estimates.
 
 | r1_hold feedthrough, 480 MHz (<= -40 dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| extracted | -63.0 | -65.4 | -57.2 | -63.8 | -59.9 |
-| schematic | -79.7 | | | | |
+| extracted | -64.9 | -64.1 | -65.8 | -63.4 | -62.4 |
+| schematic | -94.5 | | | | |
+| extracted, full-width contacts on the sample cascodes | -43.4 | | | | -41.4 |
 
-With full-width contacts on the sample cascodes the same drawing gives -44.3 dB at tt and
--47.0 dB at ss_hot.
+Through `signoff/ibacs.toml` at tt with the extracted Rank-1, the bandwidth is 4.61 GHz
+(schematic 4.87 GHz).
 
 ## Commands
 

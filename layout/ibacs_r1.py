@@ -66,7 +66,7 @@ BOOST = {
         ("Mx1",  "n", 0.5,   0.13, 1,  1,  "x",    "CLK",  "VSS",  False, False),
         ("Mx2",  "n", 0.5,   0.13, 1,  1,  "x",    "rb",   "VSS",  False, False),
         ("Mb1",  "n", 1.0,   0.13, 1,  1,  "xb",   "x",    "VSS",  False, False),
-        ("Md1",  "n", "wdrive", 0.13, 2, 1, "d",    "xb",   "VSS",  False, False),
+        ("Md1",  "n", "wdrive",     0.13, 2, 1, "d",  "xb",  "VSS",  False, False),
         ("Mr1",  "n", 1.0,   0.13, 1,  1,  "rs",   "x",    "VREST", False, False),
         ("Mr2",  "n", 1.0,   0.13, 1,  1,  "rs",   "d",    "VREST", False, False),
         ("Ms",   "n", 1.0,   0.13, 1,  1,  "OUT",  "rs",   "VREST", False, False),
@@ -76,7 +76,7 @@ BOOST = {
         ("Mx3",  "p", 1.5,   0.13, 1,  1,  "x1",   "rb",   "VDD",  False, False),
         ("Mx4",  "p", 1.5,   0.13, 1,  1,  "x",    "CLK",  "x1",   False, False),
         ("Mb2",  "p", 2.0,   0.13, 1,  1,  "xb",   "x",    "VDD",  False, False),
-        ("Md2",  "p", "2 * wdrive", 0.13, 2, 1, "d", "xb",  "VDD",  False, False),
+        ("Md2",  "p", "2 * wdrive", 0.13, 2, 1, "d",  "xb",  "VDD",  False, False),
         ("Mr3",  "p", 0.6,   0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
         ("Mr4",  "p", 0.6,   0.13, 1,  1,  "rs",   "d",    "r1",   False, False),
     ],
@@ -99,8 +99,7 @@ DRIVERS = [
 ROWS = ["tail", "pair", "cascode", "load", "load_n", "load_p", "clock_n", "clock_p"]
 CENTRED = {"tail", "pair", "cascode", "load"}
 # Core nets get short spines beside the core, mirrored, so the outputs run clear of the
-# pair's drains and of each other.
-#   net     side     net     side
+# pair's drains and of each other. Slot: negative left of the core, positive right.
 LOCAL = {"D1": -1, "VON": -2, "TAIL": -3,
          "D2": +1, "VOP": +2}
 PORTS = ["VDD", "VSS", "INP", "INN", "CK", "RSTN", "VOP", "VON", "VBL1", "VBC1", "NB1"]
@@ -324,12 +323,12 @@ for instance, _, out, _, n_row, p_row, wcap, wdrive in DRIVERS:
 core = [t[2] for _, terminals, row in channels if row in CENTRED for t in terminals]
 centre = (min(core) + max(core)) / 2
 reach = (max(core) - min(core)) / 2 + 0.4 + max(abs(side) for side in LOCAL.values()) * SPINE
-hold = []                # (cell, x, y, top net, top level, bottom net, bottom level)
+hold = []                # (cell, x, y, w, top net, top level, bottom net, bottom level)
 for name, w, l, top_net, bottom_net, side in HOLD_CAPS:
     cy = (extent["cascode"][0] + extent["load"][1]) / 2 - l / 2
     cx = centre + reach + 1.6 if side > 0 else centre - reach - 1.6 - w
     cell = pcell("cmim", w=f"{w:.2f}u", l=f"{l:.2f}u")
-    hold.append((cell, cx, cy, top_net, cy + l - 1.5, bottom_net, cy + 1.5))
+    hold.append((cell, cx, cy, w, top_net, cy + l - 1.5, bottom_net, cy + 1.5))
 
 #---- spines -------------------------------------------------------------------------------
 # One Metal4 spine a net that spans channels or reaches a capacitor: the core's nets on
@@ -342,7 +341,7 @@ for net, ty, terminals in tracks:
 for _, bottom_net, by, top_net, ty, _ in links:
     levels[bottom_net].append(by)
     levels[top_net].append(ty)
-for _, _, _, top_net, ty, bottom_net, by in hold:
+for _, _, _, _, top_net, ty, bottom_net, by in hold:
     levels[top_net].append(ty)
     levels[bottom_net].append(by)
 
@@ -397,9 +396,8 @@ for cap, bottom_net, by, top_net, ty, cy in links:
     via("Metal4", "Metal5", spine_x[top_net], ty)
     via("Metal5", "TopMetal1", spine_x[top_net], ty)
 
-for cell, cx, cy, top_net, ty, bottom_net, by in hold:
+for cell, cx, cy, w, top_net, ty, bottom_net, by in hold:
     place(cell, cx, cy)
-    w = cell.dbbox().width() - 1.2
     box("Metal5", spine_x[bottom_net], by - 0.2, cx + w / 2, by + 0.2)
     via("Metal4", "Metal5", spine_x[bottom_net], by)
     box("TopMetal1", spine_x[top_net], ty - 0.82, cx + w / 2, ty + 0.82)

@@ -73,8 +73,8 @@ BOOST = {
     ],
     "p": [
         ("Mri2", "p", 0.6,   0.13, 1,  1,  "rb",   "RSTN", "VDD",  False, False),
-        ("Mx3",  "p", 1.5,   0.13, 1,  1,  "x1",   "rb",   "VDD",  False, False),
-        ("Mx4",  "p", 1.5,   0.13, 1,  1,  "x",    "CLK",  "x1",   False, False),
+        ("Mx3",  "p", 1.5,   0.13, 1,  1,  "x1",   "CLK",  "VDD",  False, False),
+        ("Mx4",  "p", 1.5,   0.13, 1,  1,  "x",    "rb",   "x1",   False, False),
         ("Mb2",  "p", 2.0,   0.13, 1,  1,  "xb",   "x",    "VDD",  False, False),
         ("Md2",  "p", "2 * wdrive", 0.13, 2, 1, "d",  "xb",  "VDD",  False, False),
         ("Mr3",  "p", 0.6,   0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
@@ -83,11 +83,13 @@ BOOST = {
 }
 BOOST_CAP = ("Cc", "wcap", "wcap", "OUT", "d")  # cap_cmim w, l; top plate, bottom plate
 
-# Hold capacitors beside the core, mirrored (side -1 left, +1 right).
+# Core capacitors: hold capacitors mirrored beside the core (side -1 left, +1 right), the
+# cascode gate's load match in the capacitor column, level with the tail (side 0).
 #   name   w     l     top    bottom  side
-HOLD_CAPS = [
+CORE_CAPS = [
     ("Co2",  6.0,  6.0,  "VON", "VSS",  -1),
     ("Co1",  6.0,  6.0,  "VOP", "VSS",  +1),
+    ("Cgm",  4.0,  4.0,  "GC",  "VSS",   0),
 ]
 
 #   instance  CLK    OUT   VREST   n row      p row      wcap  wdrive
@@ -324,9 +326,9 @@ core = [t[2] for _, terminals, row in channels if row in CENTRED for t in termin
 centre = (min(core) + max(core)) / 2
 reach = (max(core) - min(core)) / 2 + 0.4 + max(abs(side) for side in LOCAL.values()) * SPINE
 hold = []                # (cell, x, y, w, top net, top level, bottom net, bottom level)
-for name, w, l, top_net, bottom_net, side in HOLD_CAPS:
-    cy = (extent["cascode"][0] + extent["load"][1]) / 2 - l / 2
-    cx = centre + reach + 1.6 if side > 0 else centre - reach - 1.6 - w
+for name, w, l, top_net, bottom_net, side in CORE_CAPS:
+    cy = (extent["cascode"][0] + extent["load"][1]) / 2 - l / 2 if side else extent["tail"][0] + 0.5
+    cx = centre + reach + 1.6 if side > 0 else centre - reach - 1.6 - w if side < 0 else None
     cell = pcell("cmim", w=f"{w:.2f}u", l=f"{l:.2f}u")
     hold.append((cell, cx, cy, w, top_net, cy + l - 1.5, bottom_net, cy + 1.5))
 
@@ -397,6 +399,7 @@ for cap, bottom_net, by, top_net, ty, cy in links:
     via("Metal5", "TopMetal1", spine_x[top_net], ty)
 
 for cell, cx, cy, w, top_net, ty, bottom_net, by in hold:
+    cx = cap_x if cx is None else cx
     place(cell, cx, cy)
     box("Metal5", spine_x[bottom_net], by - 0.2, cx + w / 2, by + 0.2)
     via("Metal4", "Metal5", spine_x[bottom_net], by)

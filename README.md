@@ -68,22 +68,23 @@ CI's sign-off took 62 minutes on 8 cores (its aim is 30): see `signoff/pending`.
 `layout/ibacs_r1.py` draws `ibacs_r1` with its boosted drivers from the kit's PCells
 (`make layout`; picture `doc/plots/ibacs_r1_layout.png`, `make plots`). The core sits at the
 bottom: the tail, the input pair in common centroid (ABBA), the sample and dummy cascodes and the
-loads mirrored about one axis, the hold capacitors on either side. The load driver, the cascode
+loads mirrored about one axis, the hold capacitors on either side,
+the cascode gate's load-match capacitor in the capacitor column. The load driver, the cascode
 driver and the clock buffer are rows above it, each coupling capacitor beside its own driver.
 The cascodes carry split contacts: drain contacts on the top 40 % of each finger, source contacts
 on the bottom 40 %. `signoff run signoff/ibacs_r1.toml` checks the drawing (DRC with the kit's
 deck, LVS, capacitance extraction) and simulates `r1_hold`, Rank-1 alone, extracted, at the five
 corners. The table gives that row for the drawing of the present `cells/ibacs_r1.sp`
-(44.2 um x 88.4 um, 218 fF of extracted wiring), beside the schematic without wire estimates.
+(44.2 um x 88.8 um, 221 fF of extracted wiring), beside the schematic without wire estimates.
 
 | r1_hold feedthrough, 480 MHz (<= -40 dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| extracted | -64.9 | -64.1 | -65.8 | -63.4 | -62.4 |
-| schematic | -94.5 | | | | |
-| extracted, full-width contacts on the sample cascodes | -43.4 | | | | -41.4 |
+| extracted | -64.7 | -63.0 | -66.2 | -63.3 | -62.3 |
+| schematic | -94.7 | | | | |
+| extracted, full-width contacts on the sample cascodes | -43.3 | | | | -41.4 |
 
-Through `signoff/ibacs.toml` at tt with the extracted Rank-1, the bandwidth is 4.61 GHz
-(schematic 4.87 GHz).
+Through `signoff/ibacs.toml` at tt with the extracted Rank-1, the bandwidth is 4.60 GHz
+(schematic 4.86 GHz).
 
 ## Commands
 

@@ -68,8 +68,8 @@ CI's sign-off took 62 minutes on 8 cores (its aim is 30): see `signoff/pending`.
 `layout/ibacs_r1.py` draws `ibacs_r1` with its boosted drivers from the kit's PCells
 (`make layout`; picture `doc/plots/ibacs_r1_layout.png`, `make plots`). The core sits at the
 bottom: the tail, the input pair in common centroid (ABBA), the sample and dummy cascodes and the
-loads mirrored about one axis, the hold capacitors on either side,
-the cascode gate's load-match capacitor in the capacitor column. The load driver, the cascode
+loads mirrored about one axis, and the hold capacitors on either side; the cascode gate's
+load-match capacitor stands in the capacitor column, level with the tail. The load driver, the cascode
 driver and the clock buffer are rows above it, each coupling capacitor beside its own driver.
 The cascodes carry split contacts: drain contacts on the top 40 % of each finger, source contacts
 on the bottom 40 %. `signoff run signoff/ibacs_r1.toml` checks the drawing (DRC with the kit's

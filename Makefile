@@ -4,7 +4,8 @@
 # Tools expected on PATH: ngspice (with vlnggen), verilator, yosys (read_slang built in),
 # python3, signoff. The kit is taken from $(PDK_ROOT).
 
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB_TYP  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SC_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
@@ -13,7 +14,7 @@ LOGIC     := build/logic
 RTL       := rtl/ibacs_phase.sv
 RTL_COSIM := rtl/ibacs_phase_cosim.sv
 
-.PHONY: setup logic clean record test unit signoff crossed
+.PHONY: setup logic layout plots clean record test unit signoff crossed
 
 #---- Python packages ----------------------------------------------------------------------
 # The measurement code and its tests import these; both README commands install them first.
@@ -62,9 +63,20 @@ $(LOGIC)/ibacs_phase_gates.sp: $(LOGIC)/ibacs_phase_gates.v tools/vlog2spice.py
 	  --port 'en[0]=EN0' --port 'en[1]=EN1' --port 'en[2]=EN2' --port 'en[3]=EN3' \
 	  -o $@
 
+#---- Rank-1 layout ------------------------------------------------------------------------
+# Drawn with the kit's PCells (KLayout's Python module). Always redrawn: it takes a second,
+# and a patched copy of the script must never meet an older GDS.
+LAYOUT := build/layout/ibacs_r1.gds
+
+layout:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/ibacs_r1.py $(LAYOUT)
+
+plots: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/plots/ibacs_r1_layout.png
+
 #---- main job and tests -------------------------------------------------------------------
 # The whole circuit at typical: every analog block as transistors, the logic in d_cosim.
-record: setup logic
+record: setup logic layout
 	signoff sim signoff/ibacs.toml record --corner tt
 
 unit: setup
@@ -73,7 +85,7 @@ unit: setup
 # Every configuration in signoff/, whole; its last line is the verdict (only SIGNOFF PASS is
 # signed off). Each configuration's bench times follow its verdict, pass or fail, and the
 # open items are printed last.
-signoff: logic
+signoff: logic layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
@@ -89,7 +101,7 @@ test: setup unit signoff
 
 # Each block's short bench at the crossed corners; recorded in doc/failures.md, not in CI.
 CROSSED := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_passives_bcs,ff_passives_wcs,sf,fs
-crossed: setup logic
+crossed: setup logic layout
 	signoff sim -j 4 signoff/crossed/ibacs_crossed.toml loop hold bw mismatch --samples 0 --corner $(CROSSED)
 
 clean:

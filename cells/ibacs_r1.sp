@@ -56,14 +56,4 @@ XCgm   GC    VSS   cap_cmim  w=4u  l=4u
 XCo1   VOP   VSS   cap_cmim  w=6u  l=6u
 XCo2   VON   VSS   cap_cmim  w=6u  l=6u
 
-*---- estimated wire loads (schematic only) ------------------------------------------------
-XCw1   VOP   VSS   cparasitic  c=10f                                                           $ route to Rank-2
-XCw2   VON   VSS   cparasitic  c=10f
-XCw3   D1    VSS   cparasitic  c=2f
-XCw4   D2    VSS   cparasitic  c=2f
-XCw5   TAIL  VSS   cparasitic  c=2f
-XCw6   CKB   VSS   cparasitic  c=2f
-XCw7   CKP   VSS   cparasitic  c=2f
-XCw8   GC    VSS   cparasitic  c=3f                                                            $ boosted gate routes
-XCw9   GL    VSS   cparasitic  c=5f
 .ends ibacs_r1

@@ -1,0 +1,415 @@
+#-------------------------------------------------------------------------------------------
+# ibacs_r1.py               Rank-1 core layout with its boosted drivers
+#-------------------------------------------------------------------------------------------
+import os
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ibacs_r1.gds"
+
+#---- device table -------------------------------------------------------------------------
+# Sizes and nets as in cells/ibacs_r1.sp and cells/ibacs_boost.sp. units: drawn copies of
+# w/units each (common centroid); split: drain contacts on the top part of each finger,
+# source contacts on the bottom part.
+# Rows are listed bottom to top; devices left to right.
+#   name    type  w      l     ng  units  drain   gate    source  split  flip
+RANK1 = {
+    "tail": [
+        ("Mt",   "n", 16.0,  0.50, 8,  1,  "TAIL", "NB1",  "VSS",  False, False),
+    ],
+    "pair": [
+        ("M1",   "n", 2.0,   0.13, 1,  2,  "D1",   "INP",  "TAIL", False, False),
+        ("M2",   "n", 2.0,   0.13, 1,  2,  "D2",   "INN",  "TAIL", False, False),
+        ("M2",   "n", 2.0,   0.13, 1,  2,  "D2",   "INN",  "TAIL", False, True),
+        ("M1",   "n", 2.0,   0.13, 1,  2,  "D1",   "INP",  "TAIL", False, True),
+    ],
+    "cascode": [
+        ("Mc1",  "n", 4.0,   0.13, 2,  1,  "VON",  "GC",   "D1",   True,  False),
+        ("Md1",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GL",   "D1",   True,  False),
+        ("Md2",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GL",   "D2",   True,  True),
+        ("Mc2",  "n", 4.0,   0.13, 2,  1,  "VOP",  "GC",   "D2",   True,  True),
+    ],
+    "load": [
+        ("Ml1a", "p", 3.0,   0.13, 1,  1,  "VON",  "GL",   "VDD",  False, False),
+        ("Ml1b", "p", 3.0,   0.13, 1,  1,  "VON",  "GL",   "VDD",  False, True),
+        ("Ml2b", "p", 3.0,   0.13, 1,  1,  "VOP",  "GL",   "VDD",  False, False),
+        ("Ml2a", "p", 3.0,   0.13, 1,  1,  "VOP",  "GL",   "VDD",  False, True),
+    ],
+    "clock_n": [
+        ("Mi0",  "n", 0.3,   0.13, 1,  1,  "CKI",  "CK",   "VSS",  False, False),
+        ("Mk1",  "n", 0.5,   0.13, 1,  1,  "K1",   "CKI",  "VSS",  False, False),
+        ("Mk3",  "n", 1.0,   0.13, 1,  1,  "K2",   "K1",   "VSS",  False, False),
+        ("Mk5",  "n", 2.0,   0.13, 1,  1,  "K3",   "K2",   "VSS",  False, False),
+        ("Mk7",  "n", 2.0,   0.16, 1,  1,  "CKB",  "K3",   "VSS",  False, False),
+        ("Mk9",  "n", 2.0,   0.16, 1,  1,  "CKP",  "VDD",  "K3",   False, False),
+    ],
+    "clock_p": [
+        ("Mi1",  "p", 0.6,   0.13, 1,  1,  "CKI",  "CK",   "VDD",  False, False),
+        ("Mk2",  "p", 1.0,   0.13, 1,  1,  "K1",   "CKI",  "VDD",  False, False),
+        ("Mk4",  "p", 2.0,   0.13, 1,  1,  "K2",   "K1",   "VDD",  False, False),
+        ("Mk6",  "p", 4.0,   0.13, 1,  1,  "K3",   "K2",   "VDD",  False, False),
+        ("Mk8",  "p", 4.0,   0.16, 1,  1,  "CKB",  "K3",   "VDD",  False, False),
+        ("Mk10", "p", 4.0,   0.16, 1,  1,  "CKP",  "VSS",  "K3",   False, False),
+    ],
+}
+
+# Boosted driver: local nets in lower case, ports CLK RSTN OUT VREST VDD VSS; a width in
+# quotes is the subcircuit's expression of its instance parameters.
+BOOST = {
+    "n": [
+        ("Mri1", "n", 0.3,   0.13, 1,  1,  "rb",   "RSTN", "VSS",  False, False),
+        ("Mx1",  "n", 0.5,   0.13, 1,  1,  "x",    "CLK",  "VSS",  False, False),
+        ("Mx2",  "n", 0.5,   0.13, 1,  1,  "x",    "rb",   "VSS",  False, False),
+        ("Mb1",  "n", 1.0,   0.13, 1,  1,  "xb",   "x",    "VSS",  False, False),
+        ("Md1",  "n", "wdrive",     0.13, 2, 1, "d",  "xb",  "VSS",  False, False),
+        ("Mr1",  "n", 1.0,   0.13, 1,  1,  "rs",   "x",    "VREST", False, False),
+        ("Mr2",  "n", 1.0,   0.13, 1,  1,  "rs",   "d",    "VREST", False, False),
+        ("Ms",   "n", 1.0,   0.13, 1,  1,  "OUT",  "rs",   "VREST", False, False),
+    ],
+    "p": [
+        ("Mri2", "p", 0.6,   0.13, 1,  1,  "rb",   "RSTN", "VDD",  False, False),
+        ("Mx3",  "p", 1.5,   0.13, 1,  1,  "x1",   "CLK",  "VDD",  False, False),
+        ("Mx4",  "p", 1.5,   0.13, 1,  1,  "x",    "rb",   "x1",   False, False),
+        ("Mb2",  "p", 2.0,   0.13, 1,  1,  "xb",   "x",    "VDD",  False, False),
+        ("Md2",  "p", "2 * wdrive", 0.13, 2, 1, "d",  "xb",  "VDD",  False, False),
+        ("Mr3",  "p", 0.6,   0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
+        ("Mr4",  "p", 0.6,   0.13, 1,  1,  "rs",   "d",    "r1",   False, False),
+    ],
+}
+BOOST_CAP = ("Cc", "wcap", "wcap", "OUT", "d")  # cap_cmim w, l; top plate, bottom plate
+
+# Core capacitors: hold capacitors mirrored beside the core (side -1 left, +1 right), the
+# cascode gate's load match in the capacitor column, level with the tail (side 0).
+#   name   w     l     top    bottom  side
+CORE_CAPS = [
+    ("Co2",  6.0,  6.0,  "VON", "VSS",  -1),
+    ("Co1",  6.0,  6.0,  "VOP", "VSS",  +1),
+    ("Cgm",  4.0,  4.0,  "GC",  "VSS",   0),
+]
+
+#   instance  CLK    OUT   VREST   n row      p row      wcap  wdrive
+DRIVERS = [
+    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p", 14.0, 6.0),
+    ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p",  14.0, 6.0),
+]
+
+ROWS = ["tail", "pair", "cascode", "load", "load_n", "load_p", "clock_n", "clock_p"]
+CENTRED = {"tail", "pair", "cascode", "load"}
+# Core nets get short spines beside the core, mirrored, so the outputs run clear of the
+# pair's drains and of each other. Slot: negative left of the core, positive right.
+LOCAL = {"D1": -1, "VON": -2, "TAIL": -3,
+         "D2": +1, "VOP": +2}
+PORTS = ["VDD", "VSS", "INP", "INN", "CK", "RSTN", "VOP", "VON", "VBL1", "VBC1", "NB1"]
+
+#---- drawing rules (um) -------------------------------------------------------------------
+GAP        = {"n": 0.60, "p": 0.70}   # active to active; PMOS for pSD.b
+TRACK      = 0.45   # Metal3 track pitch
+SPINE      = 0.60   # Metal4 spine pitch
+WIRE       = 0.20   # Metal2 to Metal4 width
+SPLIT_KEEP = 0.40   # contacted part of a split finger
+TAP_PITCH  = 18.0   # latch-up: every active within 20 um of a tap
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "Metal3.text": (30, 25), "Metal1.text": (8, 25),
+}
+
+#---- kit cells ----------------------------------------------------------------------------
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ibacs_r1")
+library = db.Library.library_by_name("SG13_dev")
+assert library is not None, "library SG13_dev not found"
+known = {}
+for name in ("nmos", "pmos", "cmim", "ptap1", "ntap1", "via_stack"):
+    declaration = library.layout().pcell_declaration(name)
+    assert declaration is not None, f"PCell {name} not in SG13_dev"
+    known[name] = {p.name for p in declaration.get_parameters()}
+cache = {}
+
+
+def pcell(name, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in cache:
+        assert set(parameters) <= known[name], f"{name}: unknown {set(parameters) - known[name]}"
+        cell = layout.create_cell(name, "SG13_dev", parameters)
+        assert cell is not None, f"PCell {name} not made"
+        cache[key] = cell
+    return cache[key]
+
+
+def layer(name):
+    return layout.layer(*LAYER[name])
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def place(cell, x, y, rotate=False):
+    transform = db.DCplxTrans(1, 90 if rotate else 0, False, x, y)
+    top.insert(db.DCellInstArray(cell.cell_index(), transform))
+
+
+def via(bottom, top_layer, x, y, rotate=False):
+    place(pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=1,
+                vt1_columns=1, vt1_rows=1), x, y, rotate)
+
+
+def shapes_of(cell, name):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYER[name])))
+    return [p.bbox().to_dtype(layout.dbu) for p in region.merged().each()]
+
+
+#---- devices ------------------------------------------------------------------------------
+# A device is placed with its active's lower left at (x, y). Its strips alternate source and
+# drain from the left (flip: from the right); each strip and the gate get a stub terminal.
+def device(entry, x, y):
+    name, kind, w, l, ng, units, drain, gate, source, split, flip = entry
+    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+    cell = pcell("nmos" if kind == "n" else "pmos", model=model, w=f"{w / units:.2f}u",
+                 l=f"{l:.2f}u", ng=str(ng))
+    strips = sorted(shapes_of(cell, "Metal1"), key=lambda b: b.left)
+    gates = sorted(shapes_of(cell, "GatPoly"), key=lambda b: b.left)
+    active = db.Region(cell.begin_shapes_rec(layer("Activ"))).bbox().to_dtype(layout.dbu)
+    finger = w / units / ng
+    assert len(strips) == ng + 1 and len(gates) == ng, f"{name}: PCell drew no contacts"
+
+    drains = [(i % 2 == 1) if not flip else ((ng - i) % 2 == 1) for i in range(ng + 1)]
+    if split:
+        # Split contacts: the PCell contacts the whole finger, so its shapes are copied here
+        # with drain contacts on the top part of each finger and source contacts on the bottom
+        # part only; drain and source metal then do not face each other (less Cds in hold).
+        kept, metal = db.Region(), db.Region()
+        for strip, is_drain in zip(strips, drains):
+            low, high = (finger * (1 - SPLIT_KEEP), finger) if is_drain else (0, finger * SPLIT_KEEP)
+            kept.insert(db.DBox(strip.left, low, strip.right, high).to_itype(layout.dbu))
+            metal.insert(db.DBox(strip.left, low - (0.07 if is_drain else 0), strip.right,
+                                 high + (0 if is_drain else 0.07)).to_itype(layout.dbu))
+        offset = db.DVector(x, y).to_itype(layout.dbu)
+        for index in layout.layer_indexes():
+            if layout.get_info(index).datatype != 0:
+                continue
+            region = db.Region(cell.begin_shapes_rec(index))
+            if layout.get_info(index).layer == LAYER["Cont"][0]:
+                region = region.inside(kept)
+            elif layout.get_info(index).layer == LAYER["Metal1"][0]:
+                region = region & metal
+            top.shapes(index).insert(region.moved(offset))
+    else:
+        place(cell, x, y)
+
+    # Drains leave upwards; split sources leave downwards, past the gate bar.
+    terminals = []
+    for strip, is_drain in zip(strips, drains):
+        sx = x + strip.center().x
+        if is_drain or not split:
+            vy = y + finger - 0.145
+            box("Metal1", sx - 0.13, vy - 0.145, sx + 0.13, vy + 0.215)  # M1.d area
+            terminals.append(("up", drain if is_drain else source, sx, vy))
+        else:
+            vy = y + 0.145
+            box("Metal1", sx - 0.13, vy - 0.145, sx + 0.13, vy + 0.215)
+            terminals.append(("down", source, sx, vy))
+        via("Metal1", "Metal2", sx, vy, rotate=True)
+
+    # Gate bar below the active, one contact and one via at its centre.
+    bottom = gates[0].bottom
+    centre = (gates[0].left + gates[-1].right) / 2
+    left = min(gates[0].left, centre - 0.15)
+    right = max(gates[-1].right, centre + 0.15)
+    box("GatPoly", x + left, y + bottom - 0.38, x + right, y + bottom)
+    gx, gy = x + centre, y + bottom - 0.19
+    box("Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
+    box("Metal1", gx - 0.105, gy - 0.545, gx + 0.105, gy + 0.13)
+    via("Metal1", "Metal2", gx, gy - 0.40, rotate=True)
+    terminals.append(("down", gate, gx, gy - 0.40))
+    return active.width(), max(finger, 1.0), terminals
+
+
+def tap(kind, x, y):
+    cell = pcell("ptap1", w="0.78u", l="1u") if kind == "n" else pcell("ntap1", w="1u", l="1u")
+    place(cell, x, y)
+    active = db.Region(cell.begin_shapes_rec(layer("Activ"))).bbox().to_dtype(layout.dbu)
+    metal = shapes_of(cell, "Metal1")[0]
+    net = "VSS" if kind == "n" else "VDD"
+    if kind == "n":
+        top.shapes(layout.layer(*LAYER["Metal1.text"])).insert(
+            db.DText("VSS", db.DTrans(x + metal.center().x, y + metal.center().y)))
+    via("Metal1", "Metal2", x + metal.center().x, y + metal.top - 0.145, rotate=True)
+    return active.width(), [("up", net, x + metal.center().x, y + metal.top - 0.145)]
+
+
+#---- rows ---------------------------------------------------------------------------------
+rows = {name: list(RANK1.get(name, [])) for name in ROWS}
+for instance, clock, out, restore, n_row, p_row, wcap, wdrive in DRIVERS:
+    ports = {"CLK": clock, "OUT": out, "VREST": restore, "RSTN": "RSTN", "VDD": "VDD", "VSS": "VSS"}
+    values = {"wcap": wcap, "wdrive": wdrive}
+    for kind, row in (("n", n_row), ("p", p_row)):
+        for entry in BOOST[kind]:
+            w = eval(entry[2], {}, values) if isinstance(entry[2], str) else entry[2]
+            nets = [ports.get(net, f"{instance}_{net}") for net in entry[6:9]]
+            rows[row].append((f"{instance}_{entry[0]}", entry[1], w) + entry[3:6] + tuple(nets)
+                             + entry[9:])
+
+
+def row_width(entries):
+    width = 0.0
+    for entry in entries:
+        width += (entry[4] * 0.51 + 0.3) + GAP[entry[1]]
+    return width
+
+
+axis = max(row_width(rows[r]) for r in ROWS if r not in CENTRED) / 2 + 2.0
+channels = []            # (y of first track, terminals, row)
+extent = {}              # row: (bottom, top)
+y = 0.0
+for row in ROWS:
+    entries = rows[row]
+    kind = entries[0][1]
+    gate_nets = {e[7] for e in entries} | {e[8] for e in entries if e[9]}
+    gate_channel = y + 0.4
+    base = gate_channel + (len(gate_nets) - 1) * TRACK + 1.4
+    x = axis - row_width(entries) / 2 - 1.8 if row in CENTRED else 0.0
+    start = last_tap = x
+    width, terminals = tap(kind, x, base)
+    x += width + GAP[kind]
+    height = 1.0
+    for entry in entries:
+        if x - last_tap > TAP_PITCH:
+            last_tap = x
+            width, more = tap(kind, x, base)
+            terminals += more
+            x += width + GAP[kind]
+        active, finger, more = device(entry, x, base)
+        terminals += more
+        height = max(height, finger)
+        x += active + GAP[kind]
+    width, more = tap(kind, x, base)
+    terminals += more
+    if kind == "p":
+        # The deck derives a buried layer 1 um inside the well: the margin keeps the taps'
+        # own buried layer inside it (NBL.a).
+        box("NWell", start - 1.3, base - 1.3, x + 2.3, base + height + 1.3)
+    channels.append((gate_channel, [t for t in terminals if t[0] == "down"], row))
+    up_channel = base + height + 0.6
+    up_nets = sorted({t[1] for t in terminals if t[0] == "up"})
+    channels.append((up_channel, [t for t in terminals if t[0] == "up"], row))
+    extent[row] = (y, up_channel + (len(up_nets) - 1) * TRACK + 0.6)
+    y = extent[row][1]
+
+#---- tracks -------------------------------------------------------------------------------
+# One Metal3 track a net in each channel, reached by Metal2 stubs from the terminals.
+tracks = []              # (net, y, terminals)
+for first, terminals, _ in channels:
+    for i, net in enumerate(sorted({t[1] for t in terminals})):
+        tracks.append((net, first + i * TRACK, [t for t in terminals if t[1] == net]))
+
+#---- coupling capacitor places --------------------------------------------------------------
+# Each driver's cap sits right of its own rows; its plates meet their spines at two levels.
+links = []               # (cell, bottom net, bottom level, top net, top level, cap y)
+for instance, _, out, _, n_row, p_row, wcap, wdrive in DRIVERS:
+    values = {"wcap": wcap, "wdrive": wdrive}
+    cap_w, cap_l = (eval(size, {}, values) for size in BOOST_CAP[1:3])
+    cap = pcell("cmim", w=f"{cap_w:.2f}u", l=f"{cap_l:.2f}u")
+    middle = (extent[n_row][0] + extent[p_row][1]) / 2
+    cy = middle - cap_l / 2
+    links.append((cap, f"{instance}_d", cy + 2.0, out, cy + cap_l - 2.5, cy))
+
+core = [t[2] for _, terminals, row in channels if row in CENTRED for t in terminals]
+centre = (min(core) + max(core)) / 2
+reach = (max(core) - min(core)) / 2 + 0.4 + max(abs(side) for side in LOCAL.values()) * SPINE
+hold = []                # (cell, x, y, w, top net, top level, bottom net, bottom level)
+for name, w, l, top_net, bottom_net, side in CORE_CAPS:
+    cy = (extent["cascode"][0] + extent["load"][1]) / 2 - l / 2 if side else extent["tail"][0] + 0.5
+    cx = centre + reach + 1.6 if side > 0 else centre - reach - 1.6 - w if side < 0 else None
+    cell = pcell("cmim", w=f"{w:.2f}u", l=f"{l:.2f}u")
+    hold.append((cell, cx, cy, w, top_net, cy + l - 1.5, bottom_net, cy + 1.5))
+
+#---- spines -------------------------------------------------------------------------------
+# One Metal4 spine a net that spans channels or reaches a capacitor: the core's nets on
+# mirrored sides of the core, every other one over the median of its terminals, moved
+# sideways by whole pitches until it clears the spines already placed.
+levels, columns = {}, {}
+for net, ty, terminals in tracks:
+    levels.setdefault(net, []).append(ty)
+    columns.setdefault(net, []).extend(t[2] for t in terminals)
+for _, bottom_net, by, top_net, ty, _ in links:
+    levels[bottom_net].append(by)
+    levels[top_net].append(ty)
+for _, _, _, _, top_net, ty, bottom_net, by in hold:
+    levels[top_net].append(ty)
+    levels[bottom_net].append(by)
+
+spine_x, taken = {}, []
+for net, side in LOCAL.items():
+    edge = min(core) - 0.4 if side < 0 else max(core) + 0.4
+    spine_x[net] = edge + side * SPINE
+    taken.append((spine_x[net], min(levels[net]) - 0.6, max(levels[net]) + 0.6))
+for net in sorted(levels, key=lambda n: min(levels[n]) - max(levels[n])):
+    if net in spine_x or len(levels[net]) < 2:
+        continue
+    low, high = min(levels[net]) - 0.6, max(levels[net]) + 0.6
+    want = round(sorted(columns[net])[len(columns[net]) // 2] / SPINE) * SPINE
+    for step in range(400):
+        x = want + (step + 1) // 2 * SPINE * (1 if step % 2 else -1)
+        if all(abs(x - tx) > SPINE - 0.01 or high < tl or low > th for tx, tl, th in taken):
+            break
+    else:
+        raise AssertionError(f"no spine place for {net}")
+    spine_x[net] = x
+    taken.append((x, low, high))
+
+#---- wires --------------------------------------------------------------------------------
+labelled = set()
+for net, ty, terminals in tracks:
+    xs = [t[2] for t in terminals]
+    for _, _, tx, vy in terminals:
+        box("Metal2", tx - WIRE / 2, vy, tx + WIRE / 2, ty)
+        via("Metal2", "Metal3", tx, ty)
+    if net in spine_x:
+        xs.append(spine_x[net])
+        via("Metal3", "Metal4", spine_x[net], ty)
+    low, high = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.6)  # M3.d area
+    box("Metal3", low, ty - WIRE / 2, high, ty + WIRE / 2)
+    if net in PORTS and net not in labelled:
+        labelled.add(net)
+        top.shapes(layout.layer(*LAYER["Metal3.text"])).insert(
+            db.DText(net, db.DTrans((min(xs) + max(xs)) / 2, ty)))
+assert labelled == set(PORTS), f"ports without a track: {set(PORTS) - labelled}"
+
+for net, x in spine_x.items():
+    box("Metal4", x - WIRE / 2, min(levels[net]) - 0.145, x + WIRE / 2, max(levels[net]) + 0.145)
+
+#---- coupling capacitors ------------------------------------------------------------------
+# Bottom plate (Metal5) and top plate (TopMetal1) reach their spines by straight wires.
+cap_x = max(max(t[2] for _, _, terminals in tracks for t in terminals), max(spine_x.values())) + 2.0
+for cap, bottom_net, by, top_net, ty, cy in links:
+    place(cap, cap_x, cy)
+    box("Metal5", spine_x[bottom_net] - 0.2, by - 0.2, cap_x, by + 0.2)
+    via("Metal4", "Metal5", spine_x[bottom_net], by)
+    box("TopMetal1", spine_x[top_net] - 0.82, ty - 0.82, cap_x + 1.0, ty + 0.82)
+    via("Metal4", "Metal5", spine_x[top_net], ty)
+    via("Metal5", "TopMetal1", spine_x[top_net], ty)
+
+for cell, cx, cy, w, top_net, ty, bottom_net, by in hold:
+    cx = cap_x if cx is None else cx
+    place(cell, cx, cy)
+    box("Metal5", spine_x[bottom_net], by - 0.2, cx + w / 2, by + 0.2)
+    via("Metal4", "Metal5", spine_x[bottom_net], by)
+    box("TopMetal1", spine_x[top_net], ty - 0.82, cx + w / 2, ty + 0.82)
+    box("Metal5", spine_x[top_net] - 0.31, ty - 0.31, spine_x[top_net] + 0.31, ty + 0.31)
+    via("Metal4", "Metal5", spine_x[top_net], ty)
+    via("Metal5", "TopMetal1", spine_x[top_net], ty)
+
+#---- output -------------------------------------------------------------------------------
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
+area = top.dbbox()
+print(f"ibacs_r1: {area.width():.2f} um x {area.height():.2f} um = {area.area():.0f} um2")

@@ -13,13 +13,13 @@ vrb RB 0 0
 vrst RSTN 0 {vdd}
 xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
 * Rank-1 servo, opened
-xs1 VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo wpair=0.75u lpair=0.13u wload=1.5u lload=0.13u
+xs1 VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo wpair=0.75u lpair=0.13u wload=1.5u lload=0.13u smiller=14u
 XCl1 OUT1 0 cap_cmim w=14u l=14u
 lb1 OUT1 FB1 1G
 ci1 FB1 inj1 1
 vi1 inj1 0 dc 0 ac 1
 * Rank-2 servo, opened
-xs2 VDD 0 IREF NB2 RB OUT2 FB2 ibacs_servo
+xs2 VDD 0 IREF NB2 RB OUT2 FB2 ibacs_servo wpair=0.8125u lpair=0.13u wload=2.125u lload=0.2u
 XCl2 OUT2 0 cap_cmim w=14u l=14u
 lb2 OUT2 FB2 1G
 ci2 FB2 inj2 1

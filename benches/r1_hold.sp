@@ -4,6 +4,7 @@
 .include $ROOT/cells/ibacs_servo.sp
 .include $ROOT/cells/ibacs_bias.sp
 .include $ROOT/cells/ibacs_r2.sp
+.include $ROOT/cells/ibacs_r2_trim.sp
 
 *---- supplies and reset ------------------------------------------------------------------
 vdd   VDD   0  {vdd}

@@ -39,7 +39,7 @@ XCw6 VBC2 VSS cparasitic c=20f  $ estimate
 * with its gain near 0.65. VBC1 is 20 uA into a kit rppd,
 * about 0.27 V: the cascode on-level VBC1 + k*VDD keeps the pair saturated at ss_cold, and the
 * restore switch (gate at VDD) still reaches it there; a diode near threshold did not.
-Xs1    VDD   VSS   IREF  NB1  RB  VBL1  VBL1  ibacs_servo  wpair=0.75u  lpair=0.13u  wload=1.5u  lload=0.13u
+Xs1    VDD   VSS   IREF  NB1  RB  VBL1  VBL1  ibacs_servo  wpair=0.75u  lpair=0.13u  wload=1.5u  lload=0.13u  smiller=14u
 XM5    VBC1  PB    VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.5u  ng=1  ad=0.544p  as=0.544p  pd=3.88u  ps=3.88u  $ 20 uA
 XRbc1  VBC1  VSS   VSS   rppd  w=0.5u  l=26u                                                                 $ 13.5 kohm
 XCbc1  VBC1  VSS   cap_cmim  w=20u  l=20u                                                                    $ 0.6 pF restore reservoir

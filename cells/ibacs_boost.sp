@@ -8,14 +8,16 @@ XMri1  RB    RSTN  VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  a
 XMri2  RB    RSTN  VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 
 *---- drive decision X = NOR(CLK, RB) ------------------------------------------------------
-XMx1   X     CLK   VSS    VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u
-XMx2   X     RB    VSS    VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u
-XMx3   X1    CLK   VDD    VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ 3x: mobility and stack
-XMx4   X     RB    X1     VDD  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
+* The decision and the predriver scale with wdrive; at wdrive = 3 um they are 0.5/1.5 um and
+* 1/2 um.
+XMx1   X     CLK   VSS    VSS  sg13_lv_nmos  w={wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*wdrive/6}    as={0.34e-6*wdrive/6}    pd={wdrive/3+0.68u}    ps={wdrive/3+0.68u}
+XMx2   X     RB    VSS    VSS  sg13_lv_nmos  w={wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*wdrive/6}    as={0.34e-6*wdrive/6}    pd={wdrive/3+0.68u}    ps={wdrive/3+0.68u}
+XMx3   X1    CLK   VDD    VDD  sg13_lv_pmos  w={wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*wdrive/2}    as={0.34e-6*wdrive/2}    pd={wdrive+0.68u}      ps={wdrive+0.68u}      $ 3x: mobility and stack
+XMx4   X     RB    X1     VDD  sg13_lv_pmos  w={wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*wdrive/2}    as={0.34e-6*wdrive/2}    pd={wdrive+0.68u}      ps={wdrive+0.68u}
 
 *---- predriver and cap driver -------------------------------------------------------------
-XMb1   XB    X     VSS    VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ fanout about 4
-XMb2   XB    X     VDD    VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
+XMb1   XB    X     VSS    VSS  sg13_lv_nmos  w={wdrive/3}    l=0.13u  ng=1  ad={0.34e-6*wdrive/3}    as={0.34e-6*wdrive/3}    pd={2*wdrive/3+0.68u}  ps={2*wdrive/3+0.68u}  $ fanout about 4
+XMb2   XB    X     VDD    VDD  sg13_lv_pmos  w={2*wdrive/3}  l=0.13u  ng=1  ad={0.68e-6*wdrive/3}    as={0.68e-6*wdrive/3}    pd={4*wdrive/3+0.68u}  ps={4*wdrive/3+0.68u}
 XMd1   D     XB    VSS    VSS  sg13_lv_nmos  w={wdrive}    l=0.13u  ng=2  ad={0.19e-6*wdrive}  as={0.34e-6*wdrive}  pd={1.2533*wdrive}  ps={2.4533*wdrive}  $ about 60 ps into 150 fF
 XMd2   D     XB    VDD    VDD  sg13_lv_pmos  w={2*wdrive}  l=0.13u  ng=2  ad={0.38e-6*wdrive}  as={0.68e-6*wdrive}  pd={2.2533*wdrive}  ps={4.4533*wdrive}  $ equal rise and fall
 

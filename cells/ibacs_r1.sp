@@ -4,14 +4,16 @@
 .subckt ibacs_r1 VDD VSS INP INN CK RSTN VOP VON VBL1 VBC1 NB1
 
 *---- clock buffer -------------------------------------------------------------------------
-XMi0   CKI   CK    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u   ps=1.28u   $ CK pin sees about 1.5 fF
-XMi1   CKI   CK    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u
-XMk1   K1    CKI   VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u   ps=1.68u
-XMk2   K1    CKI   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
-XMk3   K2    K1    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u   $ taper x2
-XMk4   K2    K1    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
-XMk5   K3    K2    VSS   VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
-XMk6   K3    K2    VDD   VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=1  ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u
+* Twice the first cut's widths: the drawn wiring adds about 8 fF to each stage, which had
+* doubled the extracted CK-to-gate delay and left Rank-2 no time on the held sample.
+XMi0   CKI   CK    VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u   ps=1.88u   $ CK pin sees about 1.5 fF
+XMi1   CKI   CK    VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1  ad=0.408p  as=0.408p  pd=3.08u   ps=3.08u
+XMk1   K1    CKI   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u   ps=2.68u
+XMk2   K1    CKI   VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+XMk3   K2    K1    VSS   VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1  ad=0.68p   as=0.68p   pd=4.68u   ps=4.68u
+XMk4   K2    K1    VDD   VDD  sg13_lv_pmos  w=4u    l=0.13u  ng=1  ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u
+XMk5   K3    K2    VSS   VSS  sg13_lv_nmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
+XMk6   K3    K2    VDD   VDD  sg13_lv_pmos  w=6u    l=0.13u  ng=1  ad=2.04p   as=2.04p   pd=12.68u  ps=12.68u
 
 *---- matched final stage ------------------------------------------------------------------
 * CKB (inverter) drives the cascode driver, CKP (pass gate, the inverter's delay) the load

@@ -6,7 +6,7 @@
 *     A_replica = (V(OB) - V(OA)) / (V(N1) - V(N2)) = Rt / (Rp + Rt + Rq) = 8.5k / 10k = 0.85
 * The replica's sizes are the instance's parameters, at the main rank's current densities.
 * In the product OUT and FB are one net; the loop bench opens it between them.
-.subckt ibacs_servo VDD VSS IREF NBT RB OUT FB wpair=0.5u lpair=0.13u wload=0.75u lload=0.13u
+.subckt ibacs_servo VDD VSS IREF NBT RB OUT FB wpair=0.5u lpair=0.13u wload=0.75u lload=0.13u smiller=13u
 
 *---- replica half-rank --------------------------------------------------------------------
 XMrt  RT   NBT   VSS  VSS  sg13_lv_nmos  w=4u       l=0.5u    ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u  $ 100 uA tail
@@ -47,7 +47,7 @@ XMsk  OUT  IREF  VSS  VSS  sg13_lv_nmos  w=4u       l=0.5u    ng=2  ad=0.76p  as
 * The follower's pole gm_sf / C_VBL (C_VBL about 0.35 pF in ibacs_bias) is the loop's second
 * pole: an 80 uA sink and a 7 kohm nulling resistor keep the phase margin above 70 deg at
 * ff_cold, where the loop is fastest.
-XCc   WZ   Y     cap_cmim  w=11u  l=11u     $ 0.19 pF Miller capacitor
+XCc   WZ   Y     cap_cmim  w={smiller}  l={smiller}  $ Miller capacitor, 0.25 pF at 13 um
 XRz   W    WZ    VSS  rppd  w=0.5u  l=13.3u  $ 7 kohm nulling resistor
 
 *---- reset park ---------------------------------------------------------------------------

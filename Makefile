@@ -102,7 +102,7 @@ test: setup unit signoff
 # Each block's short bench at the crossed corners; recorded in doc/failures.md, not in CI.
 CROSSED := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_passives_bcs,ff_passives_wcs,sf,fs
 crossed: setup logic layout
-	signoff sim -j 4 signoff/crossed/ibacs_crossed.toml loop hold bw mismatch --samples 0 --corner $(CROSSED)
+	signoff sim -j 6 signoff/crossed/ibacs_crossed.toml loop hold bw mismatch --samples 0 --corner $(CROSSED)
 
 clean:
 	rm -rf build

@@ -27,6 +27,10 @@ XCph2 PH2 0 cap_cmim w=4.5u l=4.5u
 XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 .include $ROOT/cells/ibacs_top.sp
 .include $ROOT/cells/ibacs_phase_cosim.sp
+* Whole-circuit runs take reltol 1e-3 to fit CI's time (about 5 s of CPU a simulated ns against
+* 15 s at 1e-4). The study at tt (mismatch deck, no mismatch) moved the chain's gain 3.6 %
+* alike on every branch and the branch deviation 0.02 %; the rows judge ratios of gains.
+.option reltol=1e-3
 .control
 tran 20p 47n
 let ph_mid = 0.5*v(vdd)[0]

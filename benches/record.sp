@@ -27,6 +27,10 @@ XCph2 PH2 0 cap_cmim w=4.5u l=4.5u
 XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 .include $ROOT/cells/ibacs_top.sp
 .include $ROOT/cells/ibacs_phase_cosim.sp
+* Whole-circuit runs take reltol 1e-3 to fit CI's time (about 5 s of CPU a simulated ns against
+* 15 s at 1e-4). The study at tt (mismatch deck, no mismatch) moved the chain's gain 3.6 %
+* alike on every branch and the branch deviation 0.02 %; the rows judge ratios of gains.
+.option reltol=1e-3
 .control
 save v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.xr1.gc) v(xdut.xr1.gl) i(vdd)
 tran 20p 165n

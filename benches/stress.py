@@ -94,6 +94,7 @@ XCph1 PH1 0 cap_cmim w=4.5u l=4.5u
 XCph2 PH2 0 cap_cmim w=4.5u l=4.5u
 XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 .save {saves}
+.option reltol=1e-3
 .control
 tran 20p {end}n
 {chr(10).join(servo)}

@@ -162,3 +162,106 @@ at tt unless a line says otherwise.
   switch (the race of F1).
 - Fix: each spine sits over the middle of its own terminals, each coupling capacitor beside its
   own driver's rows, the drivers directly above the core. 233 fF of wiring; -51.2 dB at tt.
+
+## F15 Rank-1's two stops still apart over the corners (ibacs_r1) — open
+- Seen: Rank-1 with its bias and Rank-2's input as load, +100 mV DC input, hold stretched to
+  2 ns, schematic, five corners: held over tracked gain 1.17 (tt), 1.01 (ss_cold), 1.17
+  (ss_hot), 1.18 (ff_cold), 1.25 (ff_hot); the load's conductance reaches 10 % 29 to 37 ps
+  before the cascode current does (first cut: 0.61 at tt, 1.07 at ff_hot).
+- Cause: the held value is set when the load leaves triode, early in its gate's rise from
+  VBL1, while the current is steered where the rising GL crosses the falling GC. VBL1 moves
+  from 0.15 V (ss_cold) to 0.53 V (ff_hot), so the fraction of GL's swing between the two
+  events moves with the corner; the ratio moves about 4 % for each ps between the stops.
+- Attempt 1: dummy gates tied to VDD, the dummy driver removed. GC's on-level must then clear
+  VDD by 0.25 V, which the restore switch cannot reach at ss_cold (GC 1.16 V): the dummies
+  conducted in track (gain 0.46 at ss_cold) and the ratio was 0.62 at tt.
+- Attempt 2: dummy gates on GL, so one edge turns the loads off and takes the current; the
+  ratio spread narrowed to 1.01..1.25, the stops stayed about 30 ps apart.
+- Attempt 3: only GL's driver enlarged for the doubled loads: its edge lagged GC's by 6 to
+  56 ps over the corners (ratio 0.36..0.80); both drivers were then made alike and GC given
+  GL's gate load (XCgm).
+- Attempt 4: timing by the final stage (load on CKB, a weaker pass gate) and by a weaker GL
+  driver: each shifts every corner together (about 11 % a fF of CKB load at tt) and none
+  narrows the spread. Not adopted.
+- Kept: dummies on GL, load-matched GC, 55 fF hold capacitors a side, which halve the ratio's
+  sensitivity to the skew. The row gain_drift stays open with this analysis.
+
+## F16 VBC1 out of the restore switch's reach at ss_cold (ibacs_bias)
+- Seen: Rank-1 at ss_cold, 1.08 V: GC swung 0.17 to 1.17 V instead of VBC1 to VBC1 + k VDD.
+- Cause: the diode made VBC1 0.44 V at ss_cold; the restore switch (gate at VDD) was then
+  left with 0.64 V of Vgs, near its threshold.
+- Fix: VBC1 from 20 uA into a kit rppd (0.33 to 0.35 V over the corners); GC's on-level is
+  1.32 to 1.50 V and the pair's drain sits at 0.48 V in track at ss_cold.
+
+## F17 Junction areas of square metres in the parameterised driver (ibacs_boost)
+- Seen: every boosted driver dead after ibacs_boost took its width as a parameter.
+- Cause: ad and as were written {0.19*wdrive}, a length times a number, so the junctions
+  were square metres in size.
+- Fix: {0.19e-6*wdrive}.
+
+## F18 Servo phase margin 33 deg with the new Rank-1 replica (ibacs_servo)
+- Seen: loop bench at ff_cold: 32.7 deg for Rank-1's servo (crossover 160 MHz) once its
+  replica pair grew to 0.75 um for HD3; 57 deg at ff_cold already in the first cut.
+- Cause: the replica's gain moves faster with VBL, so the loop's crossover rose past the
+  follower's pole (gm of the follower over about 0.35 pF on VBL).
+- Fix: the follower's sink doubled to 80 uA, the nulling resistor raised from 3 to 7 kohm,
+  and the Miller capacitor made an instance parameter: 0.3 pF for Rank-1, 0.25 pF for
+  Rank-2. Phase margin 71 deg or more for both loops at every corner (loop bench).
+
+## F19 Rank-2's gap cascode took the current before the load turned off (ibacs_r2_drv)
+- Seen: Rank-2 alone with its driver, bias and logic (bench rank2), tt: held over tracked 0.88,
+  the cascode current falling to 10 % 22 ps before the load's conductance.
+- Cause: GD came from a separate VBC2-to-VDD stage that rose about 30 ps ahead of GLk.
+- Attempt 1: GD from a fifth window stage ("any window open", built as the branch stages) and
+  boosted like Gk, so GD rises with GLk from one final-stage edge. With the first pass gate
+  the held ratio was 0.91: inside ibacs_boost a rising CLK pulls X down through one NMOS and a
+  falling CLK up through two series PMOS, so Gk falls about 10 ps before GD rises.
+- Attempt 2: pass gate 0.3/0.5 um: the load stopped 11 ps before the current and the ratio
+  rose to 1.32.
+- Attempt 3: two boosts on each Gk, to average their mismatch: the stop moved 16 ps (ratio
+  1.19); not adopted without a spread run.
+- Fix: pass gate 0.4/0.85 um, tuned at the corner extremes: held over tracked 0.958 to 1.064 at
+  the five corners (bench rank2). reltol 1e-3 moves the branch gains 0.43 % against 1e-4.
+
+## F20 Rank-2's third harmonic null moves with the corner (ibacs_r2) — open
+- Seen: DC transfer of branch 0 (bench r2_hd3): wider loads alone (6.5u/0.2u) gave -31.3 dBc
+  at ss_cold and -37.7 dBc at ss_hot.
+- Cause: a lower load overdrive expands more, and at ss_cold the tail sits at 0.12 V, so the
+  pair's compression no longer cancels it.
+- Fix so far: pair and loads sized together (6.5 um pair, 8.5u/0.2u loads): -43.3 to -44.6 dBc
+  at every corner (-68.9 at ss_hot), short of the -50 dBc budget. rppd degeneration, whose
+  linearity does not depend on mu_n/mu_p, needs a degenerated servo replica alike; not done.
+
+## F21 Branch spread set by the boosted drivers' timing mismatch (ibacs_boost) — open
+- Seen: bench rank2 at tt with one group of devices mismatched at a time (one to three seeds
+  each): boost devices 5.8 %, the driver's own devices 1.3 %, loads 0.62 % (1.94 % at L =
+  0.13 um), trim DACs 0.5 %; whole chain, two seeds, 6.2 % against the 1.5 % row.
+- Cause: a branch's Gk and GLk come from separate boosts whose small NOR and predriver
+  devices mismatch by about 4 ps rms, at 1.4 to 1.5 % of gain a ps.
+- Next: larger devices in the boosts' delay path (four times the area halves it) or one
+  predriver shared by Gk and GLk.
+
+## F22 Drawn wiring slowed Rank-1's clock path by 300 ps (ibacs_r1, extracted)
+- Seen: record at tt with the extracted Rank-1: Rank-1 entered hold about 650 ps after the
+  CK fall (380 ps on the schematic), so Rank-2's windows closed with no time on the held sample
+  and the record's close-to-track check failed.
+- Cause: 8 to 14 fF of drawn wiring on each node of the clock buffer's minimum inverters and of
+  the drivers' NOR and predriver, sized for the first cut's 150 fF drivers.
+- Fix: the clock buffer at twice its widths, and the drivers' NOR and predriver scaled with
+  their output stage (wdrive): CK to CKB 244 ps extracted (was 360 ps).
+
+## F23 Record's post stopped at ss on the run's last window (ibacs.record)
+- Seen: no record figures at ss_cold and ss_hot in the first cut's CI run.
+- Cause: the last window closed inside the run and its PH3 fall lay past the end; the
+  close-to-track margin looked for that fall and failed.
+- Fix: a window closing within two periods of the end with no PHk fall near it is skipped;
+  a missing PHk fall earlier in the run still fails (tests/test_record.py, both cases).
+
+## F24 Overstress in the boosted driver's NOR stacks (ibacs_boost) — open
+- Seen: Rank-1 alone, device scan: 1.44 V at tt and 1.58 V at ff_cold across the series PMOS
+  of the drive decision's NOR; at ff_cold also 1.58 V in the restore gate's NOR and 1.55 V on
+  the restore gate.
+- Cause: the middle node of a series PMOS pair floats while reset holds one device off with
+  the clock running, and each clock edge pushes it past the rail.
+- Attempts: the stack order swapped, a bleed device on the middle node, a slower reset
+  inverter; none cured it, and the first order was kept. The row stress stays open.

@@ -1,0 +1,210 @@
+..
+   -----------------------------------------------------------------------------------------
+   design_review.rst         Review findings, fixes and the runs that cover them
+   -----------------------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before any circuit existed (findings R1 to R11), and again for cases in
+ordinary operation (C1 to C3). Table 1 gives each finding with its failing case, its severity,
+the fix and the test or run that covers it.
+
+.. list-table:: Table 1. Findings on the plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - The standard-cell flop's clock-to-Q (0.13 to 0.45 ns) raced the blank, so a window
+       re-opened as Rank-1 re-entered track.
+     - high
+     - EN one period early, retimed on the CK rise by transistor flops in ``ibacs_r2_drv``; the
+       blank covers only their clock-to-Q.
+     - bench ``record`` prints the smallest window gap and the close-to-track margin at the
+       gates, and fails with no figures when either is not positive (tests in
+       ``tests/test_record.py``)
+   * - R2
+     - Boosted gates had no DC or reset state: at .op each coupled node sat at its restore
+       level and the first edge pushed it about 1 V past the rail.
+     - high
+     - RSTN parks every driver in its restored state; the clock starts and stops only in reset;
+       no .op, .ac or .noise of a boosted state.
+     - bench ``stress`` (VDD ramp, reset release, clock stop and restart); bench ``hold`` prints
+       the gate levels in its window
+   * - R3
+     - A replica load rail left mu_n/mu_p in the gain: about +20 % / -15 % for the chain.
+     - high
+     - A replica-gain servo a rank (``ibacs_servo``) sets the load's on-level so that the
+       replica's gain is a resistor ratio.
+     - benches ``drift`` and ``loop`` at every corner
+   * - R4
+     - Skew between a branch's cascode-off and load-off edges sets its gain (1.5 % a ps).
+     - high
+     - Superseded by F-A: one stop a rank.
+     - benches ``mismatch`` and ``drift``
+   * - R5
+     - Rank-2's stack did not close at ss_cold, nor its cascode window at ff_hot.
+     - high
+     - One device under the pair in any path (single tail, gate-switched trim units); VBC2
+       from a replica (F-I).
+     - benches ``mismatch`` (smallest tail and pair Vds) and ``drift``
+   * - R6
+     - A 4-bit trim with code 8 nominal reached only +4.9 %.
+     - medium
+     - 5-bit trim, code 16 nominal.
+     - bench ``drift`` (trim solved at 27 C, 1.2 V)
+   * - R7
+     - The HD3 budget counted only the pair.
+     - high
+     - Per-rank DC HD3 sweeps at all five corners (F-G).
+     - per-rank HD3 sweeps (F-G); bench ``record`` (sfdr)
+   * - R8
+     - CI time added to 50 to 75 minutes.
+     - medium
+     - Short DC-level benches, off-grid tones for the bandwidth, one-instance sub-ADC loads
+       (F-H).
+     - ``.ci/run`` prints each bench's core and wall minutes
+   * - R9
+     - The kit draws a length error per instance, whatever m.
+     - medium
+     - Matched devices are separate instances, with L above minimum where matching matters.
+     - bench ``mismatch``, 30 seeds
+   * - R10
+     - The ring could lock up, and reset release was asynchronous.
+     - high
+     - Synchronised release, self-correcting ring, gap cascode on whenever no window is open.
+     - ``benches/logic_smoke.sh`` (release near a CK edge); the logic's self-checking bench is
+       not built yet (``signoff/pending``)
+   * - R11
+     - Bandwidth tones on the k fs/2 grid alias to DC or Nyquist.
+     - medium
+     - Off-grid coherent tones and a one-pole fit.
+     - bench ``bw``; ``tests/test_bw.py``
+   * - C1
+     - A gain servo had a second stable state with its loads off.
+     - high
+     - RSTN pulls VBL near VSS; a guard device in ``ibacs_servo``.
+     - bench ``stress`` fails unless both servos settle on target after a VDD-first and an
+       IREF-first power-up
+   * - C2
+     - The sub-ADCs had no phase or strobe.
+     - high
+     - Phase outputs PH0 to PH3 from the retimed windows, loaded in every whole-circuit bench.
+     - benches ``record``, ``mismatch``, ``drift`` read from the fall of PHk
+   * - C3
+     - Window overlap and a late close could not fail sign-off.
+     - high
+     - The record's post fails with no figures when a margin is not positive.
+     - ``tests/test_record.py``
+
+2. Review of the first cut
+==========================
+
+Findings F-A to F-L were read from the first cut's netlists, benches and waveforms. Table 2
+gives each with its failing case, severity, fix and the test or run that covers it.
+
+.. list-table:: Table 2. Findings on the first cut
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - F-A
+     - Each rank's held sample was set by two separate stops: Rank-2's held differential fell
+       13 % at tt and 2 % at ff_hot, Rank-1's moved -34 % at tt and +12 % at ff_hot; chain held
+       gain 0.40 against 0.72 tracked.
+     - high
+     - Rank-2: the gap cascode's gate GD is boosted from a fifth window stage, so it rises with
+       GLk from one final-stage edge (doc/failures.md F19). Rank-1: the dummy cascodes' gates
+       are on the load gate GL, GC carries GL's gate load, 55 fF hold capacitors (F15).
+       Rank-2's held over tracked gain is 0.958 to 1.064 over the corners; Rank-1's 1.01 to
+       1.25, with its stops 29 to 37 ps apart: open (signoff/pending, gain_drift and
+       rank_stops).
+     - bench rank2 at the five corners (Rank-2 stops and gains); the Rank-1 exploration deck at
+       the five corners; chain gain from bench mismatch; reltol study in signoff/pending
+   * - F-B
+     - At ss both servos railed with VBL near 0 V; bw and hold had no operating point at
+       ss_cold; drift had no figure at ss.
+     - high
+     - Wider loads, two instances a side (Rank-1 2 x 3u/0.13u, Rank-2 2 x 8.5u/0.2u), replicas
+       at the main ranks' densities through the servo's parameters: VBL1 0.15 to 0.53 V, VBL2
+       0.18 to 0.51 V.
+     - benches loop, hold, bw, drift at every corner
+   * - F-C
+     - The load's gate in hold sat 3 mV below VDD at tt and 58 mV below at ss_hot.
+     - medium
+     - Set by VBL, not by a larger boost: Rank-1's hold level clears VDD by 45 mV (ss_cold) to
+       389 mV (ff_hot); Rank-2's by 23 mV (ss_hot) to 207 mV.
+     - bench hold prints load_off_above_vdd at every corner; bench rank2
+   * - F-D
+     - record's post stopped at ss on the run's last window, whose PH3 fall lay past the run.
+     - medium
+     - A window closing within two periods of the end with no PHk fall is skipped; a missing
+       fall earlier still fails (F23).
+     - tests/test_record.py (both cases); record at ss_cold and ss_hot
+   * - F-E
+     - Servo phase margin 57 deg at ff_cold.
+     - high
+     - Follower sink 80 uA, nulling resistor 7 kohm, Miller capacitor an instance parameter
+       (0.3 pF Rank-1, 0.25 pF Rank-2) (F18).
+     - bench loop at every corner; planted fault tests/faults/servo_miller_width.patch
+   * - F-F
+     - 1.59 V inside a kit flip-flop and 1.44 V in the boost's NOR at tt; 1.72 V at ff_cold.
+     - high
+     - The stress bench prints vmax_own_v (the IP's devices) and vmax_kit_cells_v (the logic's
+       kit cells) beside vmax_v. The boost's NOR overshoot is not yet fixed (F24, three
+       attempts); the kit flops stay in the row. Open.
+     - bench stress at every corner
+   * - F-G
+     - Chain HD3 -41.85 dBc at tt; linearity was a null of load expansion against pair
+       compression.
+     - high
+     - Rank-1: replica and loads resized, DC HD3 -50.9 to -64.5 dBc. Rank-2: pair and loads
+       sized together, -43.3 to -44.6 dBc (F20); rppd degeneration needs a degenerated servo
+       replica. Open.
+     - bench r2_hd3 at the five corners; the Rank-1 exploration sweep; bench record (sfdr)
+   * - F-H
+     - CI took 62 to 65 minutes on 8 cores, 469 CPU-minutes.
+     - high
+     - Whole-circuit decks at reltol 1e-3 (3x faster); .ci/run prints each bench's runs, core-
+       minutes, longest run and span (tools/bench_times.py). Over the 200 CPU-minute aim: open
+       (ci_time).
+     - .ci/run's bench times
+   * - F-I
+     - VBC1 and VBC2 came from diodes near threshold.
+     - medium
+     - VBC1 from 20 uA into a kit rppd, within the restore switch's reach at ss_cold (F16).
+       VBC2 still a diode: its cascodes reach 1.313 V at ff_cold. Open (vbc_replica).
+     - Rank-1 exploration deck at ss_cold; bench rank2 at ff_cold; bench stress
+   * - F-J
+     - The review table stood at docs/review.md; files opened with long summaries; ibacs_r2
+       wrote its trim DAC out four times.
+     - low
+     - This table in doc/design_review.rst; the trim DAC is its own cell (ibacs_r2_trim);
+       touched files carry the house style.
+     - read at the next review
+   * - F-K
+     - Skew explained only part of the branch spread (4.67 % sigma).
+     - high
+     - Attributed with one group mismatched at a time: boosted drivers' timing 5.8 %, the
+       driver's own devices 1.3 %, loads 0.62 % (1.94 % at L 0.13 um, fixed by L 0.2 um), trim
+       0.5 % (F21). The boost term is open.
+     - bench rank2 with grouped mismatch; bench mismatch, 30 seeds
+   * - F-L
+     - The README's make test stopped on a fresh machine with no pytest.
+     - medium
+     - make setup installs requirements.txt; make record and make test call it, and .ci/run
+       calls make test.
+     - a fresh clone, the README's two commands

@@ -265,3 +265,20 @@ at tt unless a line says otherwise.
   the clock running, and each clock edge pushes it past the rail.
 - Attempts: the stack order swapped, a bleed device on the middle node, a slower reset
   inverter; none cured it, and the first order was kept. The row stress stays open.
+
+## F25 Crossed corners (make crossed, not in CI)
+- Run: `make crossed`, the blocks' short benches (loop, hold, bw, and mismatch with no
+  mismatch) at eight crossings of the specification's ranges: ss at 1.32 V, cold and hot; ff
+  at 1.08 V, cold and hot; ss at 1.08 V, 105 C with bcs passives; ff at 1.32 V, -40 C with wcs
+  passives; sf and fs at 1.2 V, 27 C. Rank-1 extracted, the rest schematic; whole-circuit
+  decks at reltol 1e-3.
+- Held: bandwidth 2.16 GHz (ss, bcs passives) to 3.98 GHz; hold feedthrough -62.2 to
+  -63.8 dB with the load's gate 43 to 207 mV above VDD; Rank-2 servo margin 51 deg or more;
+  chain gain 0.447 to 0.534 with branch deviations under 0.6 % (no mismatch).
+- Failed 1: Rank-1's servo has 25.8 deg of phase margin at ff, 1.32 V, -40 C with wcs
+  passives (71 deg at the locked ff_cold). The nulling resistor and the Miller capacitor are
+  both at their high extreme while the devices are fast, so the compensating zero falls below
+  the crossover and the loop crosses past the follower's pole. Open: a nulling resistor that
+  tracks the follower (an NMOS in triode from the follower's bias) in place of the rppd.
+- Failed 2: the hold bench finds no operating point at ss, 1.32 V, -40 C (gmin and source
+  stepping fail, then "timestep too small"); the other benches there run. Open.

@@ -273,10 +273,10 @@ at tt unless a line says otherwise.
   passives; sf and fs at 1.2 V, 27 C. Rank-1 extracted, the rest schematic; whole-circuit
   decks at reltol 1e-3.
 - Held: bandwidth 2.16 GHz (ss, bcs passives) to 3.98 GHz; hold feedthrough -62.2 to
-  -63.8 dB with the load's gate 43 to 207 mV above VDD; Rank-2 servo margin 51 deg or more;
-  chain gain 0.447 to 0.534 with branch deviations under 0.6 % (no mismatch).
-- Failed 1: Rank-1's servo has 25.8 deg of phase margin at ff, 1.32 V, -40 C with wcs
-  passives (71 deg at the locked ff_cold). The nulling resistor and the Miller capacitor are
+  -63.8 dB with the load's gate 43 to 207 mV above VDD; both servos' margins 74 deg or more
+  outside the ff crossing with wcs passives; chain gain 0.447 to 0.534 with branch deviations under 0.6 % (no mismatch).
+- Failed 1: at ff, 1.32 V, -40 C with wcs passives the servos have 25.8 deg (Rank-1) and
+  51.2 deg (Rank-2) of phase margin, against 71 and 79 deg at the locked ff_cold. The nulling resistor and the Miller capacitor are
   both at their high extreme while the devices are fast, so the compensating zero falls below
   the crossover and the loop crosses past the follower's pole. Open: a nulling resistor that
   tracks the follower (an NMOS in triode from the follower's bias) in place of the rppd.

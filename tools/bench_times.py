@@ -2,11 +2,12 @@
 #-------------------------------------------------------------------------------------------
 # bench_times.py            Core and wall minutes of each bench run
 #-------------------------------------------------------------------------------------------
-"""Each ngspice run of a sign-off folder is one single-threaded process; its
-run.log.cmd is written as it starts and its run.log last as it ends, so the
-difference is the run's wall time and also the core time it held. Prints one
-line a bench: runs, core-minutes (the sum), longest run, and the bench's wall
-span from its first start to its last end."""
+"""Each run of a sign-off folder is one single-threaded process: a deck's
+run.log.cmd (a command bench's command.log.cmd) is written as it starts and its
+run.log (command.log) last as it ends, so the difference is the run's wall time
+and also the core time it held. Prints one line a bench: runs, core-minutes
+(the sum), longest run, and the bench's wall span from its first start to its
+last end."""
 
 import argparse
 import sys
@@ -16,8 +17,9 @@ from pathlib import Path
 def runs(spec):
     """(bench, run folder, start, end) for every run under spec/BENCH/..."""
     out = []
-    for cmd in sorted(spec.glob("*/**/run.log.cmd")):
-        log = cmd.with_name("run.log")
+    starts = sorted(spec.glob("*/**/run.log.cmd")) + sorted(spec.glob("*/**/command.log.cmd"))
+    for cmd in starts:
+        log = cmd.with_suffix("")
         if not log.exists():
             raise SystemExit(f"bench_times: {cmd.parent} has no run.log (run did not end)")
         bench = cmd.relative_to(spec).parts[0]

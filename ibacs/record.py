@@ -76,19 +76,25 @@ def windows(t, g, gl, branch=0):
     return out
 
 
-def track_starts(t, r1c, r1l):
-    """Times Rank-1 enters track: first of r1c rising / r1l falling through mid."""
+def rank1_edges(t, r1c, r1l):
+    """Times Rank-1 enters track and enters hold.
+
+    Rank-1 tracks while its sample cascode gate r1c is above mid or its load gate r1l below
+    mid; it enters track at the first of the two and hold at the last.
+    """
     init, events = _state_changes(t, {"r1c": (r1c, True), "r1l": (r1l, False)})
     state = dict(init)
     tracking = state["r1c"] or state["r1l"]
-    out = []
+    starts, holds = [], []
     for tt, label, on in events:
         state[label] = on
         now = state["r1c"] or state["r1l"]
         if now and not tracking:
-            out.append(tt)
+            starts.append(tt)
+        elif tracking and not now:
+            holds.append(tt)
         tracking = now
-    return np.array(out)
+    return np.array(starts), np.array(holds)
 
 
 def window_gap(wins, settle, t_end):
@@ -110,36 +116,23 @@ def window_gap(wins, settle, t_end):
     return worst
 
 
-def close_track(wins, ph_falls, ck_falls, starts, settle, period, t_end=None):
+def close_track(wins, starts, holds, settle):
     """Smallest (track start ending the held sample - window close).
 
-    ``ph_falls[k]`` are branch k's PHk falls. For each window closing after
-    settle, the PHk fall of the same branch nearest the close (within two
-    periods) gives the sample; its ck fall is the last one before that PHk
-    fall; the track start is the first after that ck fall. A window closing
-    within two periods of ``t_end`` with no PHk fall near it is skipped: its
-    PHk fall lies past the end of the run. Returns (margin, window,
-    track_start) or None when no close after settle has a later track start.
+    The sample a window takes is the one Rank-1 holds from its last hold start at or
+    before the close; the margin runs to the first track start after that hold start, so it
+    is negative when the close falls in track. Rank-1's clock latency may exceed half a
+    period, so the sample is found from Rank-1's own edges, not from CK. Returns (margin,
+    window, track_start) or None when no close after settle has both edges around it.
     """
     worst = None
     for w in wins:
         if w.close is None or w.close <= settle:
             continue
-        pf = ph_falls[w.branch]
-        if pf.size == 0:
-            raise MeasureError(f"branch {w.branch} has a window at "
-                               f"{w.close * 1e9:.4f} ns but PH{w.branch} never falls")
-        j = int(np.argmin(np.abs(pf - w.close)))
-        if abs(pf[j] - w.close) > 2 * period:
-            if t_end is not None and t_end - w.close < 2 * period:
-                continue
-            raise MeasureError(f"window of branch {w.branch} closing at "
-                               f"{w.close * 1e9:.4f} ns has no PH{w.branch} fall "
-                               f"within two periods")
-        i = int(np.searchsorted(ck_falls, pf[j], side="left")) - 1
+        i = int(np.searchsorted(holds, w.close, side="right")) - 1
         if i < 0:
             continue
-        s = int(np.searchsorted(starts, ck_falls[i], side="right"))
+        s = int(np.searchsorted(starts, holds[i], side="right"))
         if s >= starts.size:
             continue
         margin = starts[s] - w.close
@@ -272,8 +265,7 @@ def measure(path, fin, fs, settle, nsamples, read_delay, amp_in, full_scale=None
         if not any(x_.close is not None and x_.close > settle for x_ in wk):
             raise MeasureError(f"window of branch {k} never closes after settle")
         wins += wk
-    starts = track_starts(t, w["r1c"], w["r1l"])
-    ph_falls = [edges.edges_at_mid(t, p, "fall") for p in ph]
+    starts, holds = rank1_edges(t, w["r1c"], w["r1l"])
     for s in rec:  # every held sample needs its own window
         cl = np.array([x_.close for x_ in wins if x_.branch == s.branch
                        and x_.close is not None])
@@ -281,7 +273,7 @@ def measure(path, fin, fs, settle, nsamples, read_delay, amp_in, full_scale=None
             raise MeasureError(f"branch {s.branch} has no window closing near its "
                                f"PH{s.branch} fall at {s.t_ph * 1e9:.4f} ns")
     gap = window_gap(wins, settle, float(t[-1]))
-    ct = close_track(wins, ph_falls, ck_falls, starts, settle, 1 / fs, float(t[-1]))
+    ct = close_track(wins, starts, holds, settle)
     if gap is None:
         raise MeasureError("window_gap: no window close after settle is followed "
                            "by another window")

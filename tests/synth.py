@@ -51,7 +51,7 @@ def record(path, *, fs=1e9, nsamples=128, cycles=31, amp=0.2, hd3_dbc=None,
            settle_n=10, extra_n=6, gains=(1, 1, 1, 1), offsets=(0, 0, 0, 0),
            order=(0, 1, 2, 3), c=0, g_on=50e-12, gl_on=60e-12, g_off=450e-12,
            gl_off=460e-12, ph_off=450e-12, track=520e-12, t_end=None,
-           phase=0.3, drop_ph=None):
+           phase=0.3, drop_ph=None, hold=0.0):
     """A four-branch track-and-hold record.
 
     Sample n is taken at the ck fall ``t_n = (n + 1/2)/fs`` and held by
@@ -59,7 +59,8 @@ def record(path, *, fs=1e9, nsamples=128, cycles=31, amp=0.2, hd3_dbc=None,
     offsets from ``t_n``; Rank-1 re-enters track ``track`` after ``t_n``.
     The held differential value is ``gain_k * amp * (cos th + h3 cos 3th)
     + offset_k`` with ``th = 2 pi cycles n / nsamples + phase``.
-    ``drop_ph``: sample index whose PHk pulse is left out (a lost strobe).
+    ``drop_ph``: sample index whose PHk pulse is left out (a lost strobe). ``hold``:
+    Rank-1's latency, from the ck fall to its hold start.
     Returns (fin, settle).
     """
     T = 1 / fs
@@ -75,8 +76,8 @@ def record(path, *, fs=1e9, nsamples=128, cycles=31, amp=0.2, hd3_dbc=None,
     for n in range(total):
         tn = (n + 0.5) * T
         ev["ck"] += [(n * T - EDGE / 2, VDD), (tn - EDGE / 2, 0.0)]
-        ev["r1c"] += [(tn - EDGE / 2, 0.0), (tn + track - EDGE / 2, VDD)]
-        ev["r1l"] += [(tn, VDD), (tn + track, 0.0)]
+        ev["r1c"] += [(tn + hold - EDGE / 2, 0.0), (tn + track - EDGE / 2, VDD)]
+        ev["r1l"] += [(tn + hold, VDD), (tn + track, 0.0)]
         k = order[(n + c) % 4]
         th = 2 * math.pi * cycles * n / nsamples + phase
         x = gains[k] * amp * (math.cos(th) + h3 * math.cos(3 * th)) + offsets[k]

@@ -23,7 +23,11 @@ def recs(tmp_path_factory):
         "late_close": dict(g_off=540e-12, gl_off=550e-12),
         "overlap": dict(g_on=-600e-12, gl_on=-590e-12),
         "last_ph_past_end": dict(ph_off=470e-12, t_end=143.96e-9),
-        "lost_ph": dict(ph_off=470e-12, t_end=143.96e-9, drop_ph=140),
+        "lost_ph": dict(ph_off=470e-12, t_end=143.96e-9, drop_ph=100),
+        "late_rank1": dict(hold=680e-12, track=1180e-12, g_on=700e-12, gl_on=710e-12,
+                           g_off=950e-12, gl_off=960e-12, ph_off=970e-12),
+        "late_rank1_close": dict(hold=680e-12, track=1180e-12, g_on=700e-12, gl_on=710e-12,
+                                 g_off=1200e-12, gl_off=1210e-12, ph_off=1220e-12),
     }.items():
         p = d / f"{name}.txt"
         fin, settle = synth.record(p, fs=FS, nsamples=N, cycles=CYC, **kw)
@@ -121,11 +125,24 @@ def test_last_phase_fall_past_the_end_is_skipped(recs, run_main):
     assert f["max_err_lsb"] == pytest.approx(0.0, abs=1e-4)
 
 
-def test_phase_fall_missing_inside_the_run_fails(recs):
-    # Strobe of sample 140 lost: after the record, three periods before the end.
+def test_phase_fall_missing_inside_the_record_fails(recs):
+    # Strobe of sample 100 lost: its held value is never read.
     rc, out, err = run_module("ibacs.record", args(recs["lost_ph"]))
     assert rc != 0 and out == ""
-    assert "no PH" in err
+    assert "missing" in err
+
+
+def test_rank1_latency_past_half_a_period(recs, run_main):
+    # Rank-1 holds from 680 ps after the ck fall to 1180 ps; the window closes at 950 ps.
+    rc, out, err = run_main(record, args(recs["late_rank1"]))
+    assert rc == 0, err
+    assert figures(out)["close_track_ps"] == pytest.approx(230.0, abs=1e-3)
+
+
+def test_rank1_latency_close_in_track_fails(recs):
+    rc, out, err = run_module("ibacs.record", args(recs["late_rank1_close"]))
+    assert rc != 0 and out == ""
+    assert "close_track_ps" in err and "after Rank-1 enters track" in err
 
 
 def test_incoherent_or_shared_factor_refused(recs, run_main):
@@ -148,14 +165,12 @@ def test_window_gap_worst_in_either_order():
 
 
 def test_close_track_worst_in_either_order():
-    ck = np.array([0.0, 1.0, 2.0])
+    holds = np.array([0.0, 1.0, 2.0])
     starts = np.array([0.5, 1.5, 2.5])
-    ph = [np.array([0.40]), np.array([1.30])]
     w_a = [_win(0, 0.1, 0.40), _win(1, 1.1, 1.30)]   # margins 0.10, 0.20
-    ph_b = [np.array([0.30]), np.array([1.40])]
     w_b = [_win(0, 0.1, 0.30), _win(1, 1.1, 1.40)]   # margins 0.20, 0.10
-    for wins, phf in ((w_a, ph), (w_b, ph_b), (w_a[::-1], ph), (w_b[::-1], ph_b)):
-        m, _, _ = record.close_track(wins, phf, ck, starts, -1.0, 1.0)
+    for wins in (w_a, w_b, w_a[::-1], w_b[::-1]):
+        m, _, _ = record.close_track(wins, starts, holds, -1.0)
         assert m == pytest.approx(0.10)
 
 

@@ -248,14 +248,23 @@ at tt unless a line says otherwise.
 - Cause: 8 to 14 fF of drawn wiring on each node of the clock buffer's minimum inverters and of
   the drivers' NOR and predriver, sized for the first cut's 150 fF drivers.
 - Fix: the clock buffer at twice its widths, and the drivers' NOR and predriver scaled with
-  their output stage (wdrive): CK to CKB 244 ps extracted (was 360 ps).
+  their output stage (wdrive): CK to CKB 244 ps extracted (was 360 ps). At ss the latency from
+  the CK fall to Rank-1's hold start is still about 680 ps, so Rank-2 has about 270 ps on the
+  held sample there (0.5 ns budgeted); the record meets its function row at every corner.
 
-## F23 Record's post stopped at ss on the run's last window (ibacs.record)
-- Seen: no record figures at ss_cold and ss_hot in the first cut's CI run.
-- Cause: the last window closed inside the run and its PH3 fall lay past the end; the
-  close-to-track margin looked for that fall and failed.
-- Fix: a window closing within two periods of the end with no PHk fall near it is skipped;
-  a missing PHk fall earlier in the run still fails (tests/test_record.py, both cases).
+## F23 Record's post stopped at ss (ibacs.record)
+- Seen: no record figures at ss_cold and ss_hot, first in the first cut's CI run (the last
+  window's PH3 fall lay past the end), then with the extracted Rank-1 (close-to-track margin
+  -770 ps at both ss corners).
+- Cause: the margin found a window's sample from the PHk fall and the CK fall before it, and
+  took the first Rank-1 track start after that CK fall. Rank-1's latency from CK to its hold
+  start is about 680 ps at ss with the drawn wiring, more than half a period, so that track
+  start ended the previous sample's hold.
+- Fix: the margin runs from the window's close to the first Rank-1 track start after the last
+  Rank-1 hold start before the close, both taken from Rank-1's own gates; it is negative when
+  the close falls in track. tests/test_record.py covers a latency past half a period, a close in
+  track at that latency, and a run ending before the last PHk fall. The same waveforms then
+  give 230 and 226 ps at ss_cold and ss_hot.
 
 ## F24 Overstress in the boosted driver's NOR stacks (ibacs_boost) — open
 - Seen: Rank-1 alone, device scan: 1.44 V at tt and 1.58 V at ff_cold across the series PMOS

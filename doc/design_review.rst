@@ -151,8 +151,8 @@ gives each with its failing case, severity, fix and the test or run that covers 
    * - F-D
      - record's post stopped at ss on the run's last window, whose PH3 fall lay past the run.
      - medium
-     - A window closing within two periods of the end with no PHk fall is skipped; a missing
-       fall earlier still fails (F23).
+     - The close-to-track margin is taken from Rank-1's own hold and track edges, so a Rank-1
+       latency past half a period (680 ps at ss, extracted) is judged right (F23).
      - tests/test_record.py (both cases); record at ss_cold and ss_hot
    * - F-E
      - Servo phase margin 57 deg at ff_cold.

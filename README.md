@@ -1,14 +1,19 @@
 # IBACS: a 1 GS/s two-rank hierarchical track-and-hold on IHP SG13G2
 
+## 1. Design
+
 IBACS is the front end of the 6-bit ADC of a DSP-based wireline receiver: a differential
 track-and-hold that samples at 1 GS/s and hands four interleaved 250 MS/s held samples to four
 SAR sub-ADCs. Rank-1 is a cascode sampler whose sampling switch is merged into its buffer
 (Design Techniques for 50GS/s ADC, Sections III and V.A): a telescopic stage whose cascodes and
 PMOS triode loads are switched by AC-coupled boosted gate drivers, so no series switch stands
-between the signal and the held node. Rank-2 is a four-way cascode demultiplexer built the same
-way, with a 5-bit gain trim a branch. Replica servos hold each rank's gain to a resistor ratio
-over supply and temperature. A small SystemVerilog ring makes the four phases. Everything analog
-is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors.
+between the signal and the held node. Its dummy cascodes share the load's gate, so one edge turns
+the loads off and steers the tail current away. Rank-2 is a four-way cascode demultiplexer built
+the same way, with a 5-bit gain trim a branch; its gap cascode is driven as a fifth window, so it
+takes the current on the closing branch's own edge. Replica servos hold each rank's gain to a
+resistor ratio over supply and temperature. A small SystemVerilog ring makes the four phases.
+Everything analog is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim
+capacitors.
 
 ```
             VDD 1.08-1.32 V            IREF 50 uA in           TRIM0..3 (5 bits each, static)
@@ -17,95 +22,105 @@ INP,INN --25R--> +-----------+ V1P,V1N +--------------------------+ OUTkP/N +---
 1.0 V CM         | ibacs_r1  |-------->| ibacs_r2: input pair,    |-------->| ibacs_cload | x4
 400 mVpp diff    | sampler,  |         | 4 branch + gap cascodes, |         | (sub-ADC)   |
                  | clock buf,|         | 4 load pairs, 4 trims    |         +-------------+
-CK --50R-------->| 3 boosted |         +--------------------------+
+CK --50R-------->| 2 boosted |         +--------------------------+
 1 GHz, 50 %      | drivers   |             ^ G0-3, GL0-3, GD
       |          +-----------+   +---------+-----------+ EN[3:0] +------------------+
       +------------------------->| ibacs_r2_drv: flops, |<--------| ibacs_phase (SV) |<- RSTN
-      |                          | blank, 8 boosted +   |         | one-hot ring /4  |
-      |                          | gap driver           |-> PH0..3 (strobes to the sub-ADCs)
+      |                          | blank, 5 windows,    |         | one-hot ring /4  |
+      |                          | 13 boosted drivers   |-> PH0..3 (strobes to the sub-ADCs)
       +------------------------------------------------------------>| d_cosim / cells  |
 ibacs_bias: mirrors, two ibacs_servo gain servos (VBL1, VBL2), restore levels VBC1, VBC2
 ```
 
 OUTk holds its sample for 3 ns from the fall of PHk; a sub-ADC takes its strobe from PHk.
 
-## Results
+## 2. Results
 
-All figures below are from the schematic (no layout is drawn yet), from one CI run of `make test`
-on this tree: `signoff run signoff/ibacs.toml` at the specification's five corners (tt 1.2 V
-27 C; ss 1.08 V -40 C and 105 C; ff 1.32 V -40 C and 105 C). That run ended SIGNOFF FAIL:
-the rows below that miss were not yet on `signoff/pending`, which was then written from its
-figures; a second clean-clone run of `.ci/run` gave the same figures and ended SIGNOFF OPEN
-(exit 0, 64 minutes). "-" means the bench gave no figure there (reason in
-`signoff/pending`).
+Table 1 gives every row of the specification at the five corners (tt 1.2 V 27 C; ss 1.08 V
+-40 C and 105 C; ff 1.32 V -40 C and 105 C), from one clean-clone run of `.ci/run` on this tree
+(`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`). Rank-1 is simulated from
+its extracted layout (capacitance only) and every other block from its schematic with estimated
+wire loads; the whole-circuit benches run at reltol 1e-3 (`signoff/pending`, key reltol).
+Record figures at ss_cold and ss_hot come from that run's waveforms read by the record's post
+as committed here (doc/failures.md F23). "-" marks a corner with no figure, with its reason in
+`signoff/pending`.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
-| function_tt: worst error of 128 samples (<= 1 LSB) | 0.33 LSB | | | | | met |
-| function (<= 1 LSB) | 0.33 | - | - | 0.27 | 0.36 | open (ss: no figure) |
-| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 41.85 | - | - | 44.22 | 40.84 | open |
-| bandwidth, Rank-1, 25 ohm source (>= 1.0 GHz) | 5.80 | - | 3.69 | 7.04 | 6.11 | open (ss_cold; layout) |
-| feedthrough at 480 MHz (<= -40 dB) | -94.1 | - | -67.7 | -100.0 | -101.5 | open (ss_cold; layout) |
-| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | - | - | 5.07 | 31.7 | open |
-| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 4.67 | | | | | open |
-| device stress (<= 1.32 V) | 1.59 | - | - | 1.72 | 1.63 | open |
-| servo phase margin (>= 60 deg) | 74.5 | - | 82.5 | 57.0 | 64.3 | open |
-| power, clocks and logic cells included (<= 5 mW) | 3.72 mW | | | | | met |
-| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.44 | 1.05 | 1.49 | 1.33 | 1.86 | stretch, unmet |
+| function_tt, worst of 128 samples (<= 1 LSB) | 0.80 | | | | | met |
+| function (<= 1 LSB) | 0.80 | 0.64 | 0.60 | 0.61 | 0.50 | met |
+| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 35.0 | 36.8 | 38.0 | 36.0 | 39.5 | open |
+| bandwidth, extracted Rank-1, 25 ohm (>= 1.0 GHz) | 3.07 | 2.04 | 1.76 | 4.53 | 3.87 | met |
+| feedthrough, 480 MHz, extracted Rank-1 (<= -40 dB) | -62.5 | -66.2 | -66.0 | -60.6 | -60.7 | met |
+| r1_feedthrough, Rank-1 alone, extracted (<= -40 dB) | -62.5 | -66.2 | -66.0 | -60.6 | -60.7 | met |
+| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | - | 3.5 | 12.8 | 12.1 | open |
+| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 5.98 | | | | | open |
+| device stress (<= 1.32 V) | 1.59 | 1.33 | - | 1.72 | 1.63 | open |
+| servo phase margin (>= 60 deg) | 87.0 | 79.4 | 91.4 | 70.9 | 82.0 | met |
+| power, clocks and logic cells included (<= 5 mW) | 4.27 mW | | | | | met |
+| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.34 | 1.10 | 1.55 | 1.23 | 1.76 | stretch, unmet |
 
-Other figures of the same run at tt: chain gain 0.40 (held), SNDR 41.7 dB, HD3 -41.85 dBc,
-smallest window gap 295 ps and close-to-track margin 89 ps at the transistor gates, each branch's
-cascode-off to load-off skew 11.1 ps (drift bench, no mismatch), both gain servos settled
-within 1.1 % of their target after a VDD-first and an IREF-first power-up.
+The stress bench splits its figure between the IP's own devices (1.38 V tt, 1.33 ss_cold, 1.51
+ff_cold, 1.53 ff_hot) and the synthesised logic's kit flip-flops (1.59, 1.33, 1.72, 1.63 V). The
+record prints, at tt: chain gain 0.50, SNDR 34.8 dB, smallest window gap 295 ps and
+close-to-track margin 134 ps at the transistor gates (ss_cold 462 and 230 ps, ff_cold 200 and
+83 ps). The planted faults (a servo Miller capacitor a hundredth of its size; a pair unit drawn
+with the other side's nets) are caught by rows stability and the layout's LVS.
 
-Step-size and tolerance study (mismatch bench at tt, one 64 ns run each): a 20 ps maximum step
-moved the branch gains by at most 0.11 % against 5 ps; reltol 1e-3 moved them by 5.6 % and
-trapezoidal integration by 0.9 % against gear at reltol 1e-4, which the benches use.
-CI's sign-off took 62 minutes on 8 cores (its aim is 30): see `signoff/pending`.
+Each rank's held sample is now stopped by one driver edge (doc/failures.md F15, F19): Rank-2's
+held over tracked gain is 0.958 to 1.064 over the corners (bench rank2), Rank-1's 1.01 to 1.25
+(an exploration deck, schematic), and the whole chain's held gain at tt is 0.50 against 0.54, the
+product of the two ranks' tracked gains on those benches. The
+rows still open, each with its analysis and attempts, are in `signoff/pending` and
+doc/failures.md; the review findings and the runs that cover them are in doc/design_review.rst.
+Runs at eight crossed corners (`make crossed`) are recorded in doc/failures.md F25.
 
-### Rank-1 layout
+That CI run took 48 minutes on 8 cores and 355 core-minutes (record 102, mismatch 137, drift 42,
+stress 31), with the crossed-corner runs sharing the machine for its first 25 minutes; `.ci/run`
+prints each bench's runs, core-minutes and longest run after each verdict.
 
-`layout/ibacs_r1.py` draws `ibacs_r1` with its boosted drivers from the kit's PCells
-(`make layout`; picture `doc/plots/ibacs_r1_layout.png`, `make plots`). The core sits at the
-bottom: the tail, the input pair in common centroid (ABBA), the sample and dummy cascodes and the
-loads mirrored about one axis, and the hold capacitors on either side; the cascode gate's
-load-match capacitor stands in the capacitor column, level with the tail. The load driver, the cascode
-driver and the clock buffer are rows above it, each coupling capacitor beside its own driver.
-The cascodes carry split contacts: drain contacts on the top 40 % of each finger, source contacts
-on the bottom 40 %. `signoff run signoff/ibacs_r1.toml` checks the drawing (DRC with the kit's
-deck, LVS, capacitance extraction) and simulates `r1_hold`, Rank-1 alone, extracted, at the five
-corners. The table gives that row for the drawing of the present `cells/ibacs_r1.sp`
-(44.2 um x 88.8 um, 221 fF of extracted wiring), beside the schematic without wire estimates.
+## 3. Rank-1 layout
 
-| r1_hold feedthrough, 480 MHz (<= -40 dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| extracted | -64.7 | -63.0 | -66.2 | -63.3 | -62.3 |
-| schematic | -94.7 | | | | |
-| extracted, full-width contacts on the sample cascodes | -43.3 | | | | -41.4 |
+`layout/ibacs_r1.py` draws `ibacs_r1` with its two boosted drivers from the kit's PCells
+(`make layout`; picture `doc/plots/ibacs_r1_layout.png`, `make plots`), 44.2 um x 88.8 um. The
+core sits at the bottom: the tail, the input pair in common centroid (ABBA), the sample and dummy
+cascodes and the loads mirrored about one axis, and the hold capacitors on either side. The load
+driver, the cascode driver and the clock buffer are rows above it, each coupling capacitor beside
+its own driver. The cascodes carry split contacts: drain contacts on the top 40 % of each finger
+and source contacts on the bottom 40 %, which cut the extracted output-to-pair-drain coupling
+from 0.69 fF to 0.065 fF; with full-width contacts the hold feedthrough was -43.3 dB at tt.
+`signoff run signoff/ibacs_r1.toml` checks the drawing (the kit's KLayout DRC, LVS, capacitance
+extraction) and simulates `r1_hold`, Rank-1 alone and extracted, at the five corners; that run
+ends SIGNOFF PASS (Table 1, row r1_feedthrough). The whole-circuit configuration simulates the
+same extracted netlist.
 
-Through `signoff/ibacs.toml` at tt with the extracted Rank-1, the bandwidth is 4.60 GHz
-(schematic 4.86 GHz).
-
-## Commands
+## 4. Commands
 
     make record    # the main job: the whole circuit at typical (bench record at tt)
     make test      # the tests: measurement unit tests, then signoff run on each configuration
 
-`make test` runs `python3 -m pytest -q tests` and then `signoff run` on `signoff/ibacs.toml`,
-and prints `signoff/pending`, the open items with their reasons. `benches/logic_smoke.sh`
-runs the phase logic in both views (d_cosim and standard-cell transistors) and compares them;
-`benches/r2drv_tb.sp` is the Rank-2 driver's own timing bench. `.ci/run` installs what the
-project uses, builds the logic from source (`make logic`) and calls `make test`.
+Both install the Python packages they import first (`make setup`, from `requirements.txt`).
+`make test` runs `python3 -m pytest -q tests`, then `signoff run` on each configuration in
+`signoff/`, prints each one's bench times, and prints `signoff/pending`, the open items with their
+reasons. `make crossed` runs the blocks' short benches at the crossed corners of
+`signoff/crossed/ibacs_crossed.toml` (not in CI). `benches/logic_smoke.sh` runs the phase logic
+in both views (d_cosim and standard-cell transistors) and compares them; `benches/r2drv_tb.sp` is
+the Rank-2 driver's own timing bench; `signoff sim signoff/ibacs.toml rank2` and `r2_hd3` time
+Rank-2's stops and sweep its DC third harmonic. `.ci/run` installs what the project uses, builds
+the logic and the layout from source and calls `make test`.
 
-## Tools
+## 5. Tools
 
 - `signoff`, the sign-off command of this machine, is required: it runs the benches at the
   specification's corners and judges every row. Its last line is the verdict, and only a last
   line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
-- ngspice 45 (with `vlnggen` and d_cosim), Verilator, Yosys with read_slang, Python 3 with numpy
-  and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- ngspice 45 (with `vlnggen` and d_cosim), Verilator, Yosys with read_slang, KLayout with its
+  Python module (`PYTHON_EXE`), Magic and netgen (used by `signoff`), Python 3 with numpy and
+  pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-## Layout of the repository
+## 6. Repository
+
+The folders hold the following.
 
 | folder | what |
 |---|---|
@@ -113,8 +128,8 @@ project uses, builds the logic from source (`make logic`) and calls `make test`.
 | `rtl/` | `ibacs_phase.sv` and its d_cosim wrapper |
 | `benches/` | one deck (or command) a bench, named as in `signoff/ibacs.toml` |
 | `ibacs/` | measurement code (record analysis, bandwidth, gains, skew, stress scan) |
-| `tests/` | unit tests of the measurement code; `tests/cases/` holds their inputs |
-| `tools/` | the generator of the logic's standard-cell netlist |
 | `layout/` | the script that draws the Rank-1 core, and its picture script |
-| `signoff/` | `ibacs.toml`, `ibacs.limits.toml` (the locked specification, unchanged), `pending`; `ibacs_r1.toml` for the drawn Rank-1 |
-| `docs/` | `failures.md` (design failures, cause and fix), `review.md` (review findings and their tests) |
+| `tests/` | unit tests of the measurement code; `tests/cases/` their inputs; `tests/faults/` the planted faults |
+| `tools/` | the generator of the logic's standard-cell netlist; the bench-time report |
+| `signoff/` | `ibacs.toml` and `ibacs_r1.toml` with the locked limits files copied unchanged, `pending`; `crossed/` |
+| `doc/` | `design_review.rst` (review findings and their runs), `failures.md` (design failures, cause and fix), `plots/` |

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------------------
+# test_bench_times.py       Bench-time report: sums, command benches, failures
+#-------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys

@@ -41,9 +41,8 @@ Table 1 gives every row of the specification at the five corners (tt 1.2 V 27 C;
 (`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`). Rank-1 is simulated from
 its extracted layout (capacitance only) and every other block from its schematic with estimated
 wire loads; the whole-circuit benches run at reltol 1e-3 (`signoff/pending`, key reltol).
-Record figures at ss_cold and ss_hot come from that run's waveforms read by the record's post
-as committed here (doc/failures.md F23). "-" marks a corner with no figure, with its reason in
-`signoff/pending`.
+The run ended SIGNOFF OPEN for `ibacs` (every failure on the pending list) and SIGNOFF PASS for
+`ibacs_r1`. "-" marks a corner with no figure, with its reason in `signoff/pending`.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
@@ -75,9 +74,9 @@ rows still open, each with its analysis and attempts, are in `signoff/pending` a
 doc/failures.md; the review findings and the runs that cover them are in doc/design_review.rst.
 Runs at eight crossed corners (`make crossed`) are recorded in doc/failures.md F25.
 
-That CI run took 48 minutes on 8 cores and 355 core-minutes (record 102, mismatch 137, drift 42,
-stress 31), with the crossed-corner runs sharing the machine for its first 25 minutes; `.ci/run`
-prints each bench's runs, core-minutes and longest run after each verdict.
+That CI run took 42 minutes on 8 cores and 305 core-minutes (mismatch 136, record 75, drift 35,
+stress 32; longest run 18.9 minutes), over the 200 core-minute aim; `.ci/run` prints each bench's
+runs, core-minutes and longest run after each verdict.
 
 ## 3. Rank-1 layout
 

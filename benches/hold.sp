@@ -34,7 +34,7 @@ xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
 xr1 VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
 * Rank-2 as the load: branch cascodes off (at VBC2), loads on (at VBL2), gap cascode on.
 xr2 VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
-+ 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 ibacs_r2
++ 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 ibacs_r2
 .control
 tran 20p 43n
 let vout = v(v1p) - v(v1n)

@@ -19,8 +19,29 @@ vinn inn0 0 pwl(0 0.95 35n 0.95 35.05n 1.05)
 rsp inp0 INP 25
 rsn inn0 INN 25
 xdut VDD 0 INP INN CK RSTN IREF
-+ {t00} {t01} {t02} {t03} {t04} {t10} {t11} {t12} {t13} {t14} {t20} {t21} {t22} {t23} {t24} {t30} {t31} {t32} {t33} {t34}
++ T00 T01 T02 T03 T04 T10 T11 T12 T13 T14 T20 T21 T22 T23 T24 T30 T31 T32 T33 T34
 + OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N PH0 PH1 PH2 PH3 ibacs_top
+* Trim pins from sources: a brace expression in a node's place names a new floating node.
+vt00  T00  0  {t00}
+vt01  T01  0  {t01}
+vt02  T02  0  {t02}
+vt03  T03  0  {t03}
+vt04  T04  0  {t04}
+vt10  T10  0  {t10}
+vt11  T11  0  {t11}
+vt12  T12  0  {t12}
+vt13  T13  0  {t13}
+vt14  T14  0  {t14}
+vt20  T20  0  {t20}
+vt21  T21  0  {t21}
+vt22  T22  0  {t22}
+vt23  T23  0  {t23}
+vt24  T24  0  {t24}
+vt30  T30  0  {t30}
+vt31  T31  0  {t31}
+vt32  T32  0  {t32}
+vt33  T33  0  {t33}
+vt34  T34  0  {t34}
 XCph0 PH0 0 cap_cmim w=4.5u l=4.5u  $ 31 fF: a sub-ADC's strobe input
 XCph1 PH1 0 cap_cmim w=4.5u l=4.5u
 XCph2 PH2 0 cap_cmim w=4.5u l=4.5u

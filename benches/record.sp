@@ -19,7 +19,7 @@ vinn inn0 0 dc 1.0 sin(1.0 -0.1 242.1875meg)
 rsp inp0 INP 25
 rsn inn0 INN 25
 xdut VDD 0 INP INN CK RSTN IREF
-+ 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd} 0 0 0 0 {vdd}
++ 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD
 + OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N PH0 PH1 PH2 PH3 ibacs_top
 XCph0 PH0 0 cap_cmim w=4.5u l=4.5u  $ 31 fF: a sub-ADC's strobe input
 XCph1 PH1 0 cap_cmim w=4.5u l=4.5u

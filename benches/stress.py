@@ -29,7 +29,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from ibacs import ngspice, stress  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-TRIM = " ".join(("{vdd}" if b == 4 else "0") for k in range(4) for b in range(5))
+TRIM = " ".join(("VDD" if b == 4 else "0") for k in range(4) for b in range(5))  # code 16, on the supply nets
 OUTS = " ".join(f"OUT{k}P OUT{k}N" for k in range(4))
 TOP_LINE = f"xdut VDD 0 INP INN CK RSTN IREF {TRIM} {OUTS} PH0 PH1 PH2 PH3 ibacs_top"
 # A servo on its target has its replica loads well on: VBL at least this far below VDD, more

@@ -291,3 +291,15 @@ at tt unless a line says otherwise.
   tracks the follower (an NMOS in triode from the follower's bias) in place of the rppd.
 - Failed 2: the hold bench finds no operating point at ss, 1.32 V, -40 C (gmin and source
   stepping fail, then "timestep too small"); the other benches there run. Open.
+
+## F26 Trim pins on a floating node in every whole-circuit bench (benches)
+- Seen: bench drift at ss_cold had no operating point at its corner run, while record ran
+  there; the same deck with the trim pins written as 0 and VDD converged.
+- Cause: the benches wrote `{vdd}` (mismatch and drift: `{t04}` and the like) in the trim
+  pins' node places. ngspice substitutes the value and takes it as a node's name, so every
+  "1" bit sat on one floating node named 1.2e+00, shared by the four branches (in mismatch
+  and drift every bit floated, on two such nodes). The trim units' gates were set only by
+  leakage and by coupling from each window.
+- Fix: the pins tie to VDD and 0, and the mismatch deck (which drift reuses) drives them from
+  twenty sources set by its parameters. Every whole-circuit figure before this fix is void;
+  the chain gain at tt (mismatch deck, no mismatch) rose from 0.48 to 0.567.

@@ -302,4 +302,4 @@ at tt unless a line says otherwise.
   leakage and by coupling from each window.
 - Fix: the pins tie to VDD and 0, and the mismatch deck (which drift reuses) drives them from
   twenty sources set by its parameters. Every whole-circuit figure before this fix is void;
-  the chain gain at tt (mismatch deck, no mismatch) rose from 0.48 to 0.567.
+  the chain gain at tt (mismatch deck, no mismatch) rose from 0.519 (bench drift, tt) to 0.567.

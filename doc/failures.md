@@ -303,3 +303,23 @@ at tt unless a line says otherwise.
 - Fix: the pins tie to VDD and 0, and the mismatch deck (which drift reuses) drives them from
   twenty sources set by its parameters. Every whole-circuit figure before this fix is void;
   the chain gain at tt (mismatch deck, no mismatch) rose from 0.519 (bench drift, tt) to 0.567.
+
+## F27 CI over its 200 CPU-minute aim (benches) — open
+- Seen: the clean-clone CI run took 305 CPU-minutes (mismatch 136, record 75, drift 35, stress
+  32) against the aim of 200.
+- Cause: a whole-circuit run costs 3.9 s of CPU a simulated ns at reltol 1e-3 (9.4 s at 1e-4),
+  and each spends 25 to 30 ns after the reset's release on the servos' settling. The cost is
+  device evaluation: 353 PSP devices; the KLU solver gave the same time (mismatch deck, tt,
+  10 ns, 40.8 against 41.5 s), a 100 ps step limit the same (5827 accepted points in 47 ns,
+  8.1 ps on average, set by the edges), and trtol is held at 1 by the XSPICE logic.
+- Attempt 1: reltol 1e-3 in the whole-circuit decks: 469 to 305 CPU-minutes; it raises every
+  branch's gain 3.6 % against 1e-4 and scatters the branches by 0.4 % (mismatch deck, tt, no
+  mismatch, after F26), so the reltol aim is missed (signoff/pending, reltol).
+- Attempt 2: the servos started at their static solution (the bias block's reset held
+  released, the rest reset as before). VBL1's operating point is 0.325 V against 0.299 V once
+  the loads' restore draws on it, and from 20 ns on it follows the cold start within 0.4 mV:
+  no saving.
+- Attempt 3: mismatch timing compacted (reset 3 ns, reads past 22 and 27.5 ns, a 33 ns run,
+  30 % less a seed). The branch gains rose with their read time, about 0.15 % a ns, branch 0
+  reading 0.51 % under the mean at reltol 1e-4 and 0.50 % at 3e-4 against 0.09 % with the
+  full timing: the servos' slow tail, not the tolerance. Not adopted.

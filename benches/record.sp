@@ -25,6 +25,23 @@ XCph0 PH0 0 cap_cmim w=4.5u l=4.5u  $ 31 fF: a sub-ADC's strobe input
 XCph1 PH1 0 cap_cmim w=4.5u l=4.5u
 XCph2 PH2 0 cap_cmim w=4.5u l=4.5u
 XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
+*---- stop probes ---------------------------------------------------------------------------
+* Each copies one device's terminal voltages (ideal followers), so its current follows that
+* device's and loads nothing: the cascode's current and the load's conductance (at a fixed 50 mV
+* drop) give each rank's two stops, the instants where they fall to 10 % of their track level.
+e1g   P1G   0  xdut.xr1.gc   0  1
+e1s   P1S   0  xdut.xr1.d2   0  1
+e1d   P1D   0  xdut.v1p      0  1
+e1l   P1L   0  xdut.xr1.gl   0  1
+e2g   P2G   0  xdut.g0       0  1
+e2s   P2S   0  xdut.xr2.d2   0  1
+e2d   P2D   0  out0p         0  1
+e2l   P2L   0  xdut.gl0      0  1
+vpr   VPR   0  {vdd-0.05}
+XMp1c P1D   P1G  P1S  0    sg13_lv_nmos  w=4u  l=0.13u  ng=2  ad=0.76p  as=1.36p  pd=5.52u  ps=10.72u  mm_ok=0  $ Rank-1 sample cascode
+XMp1l VPR   P1L  VDD  VDD  sg13_lv_pmos  w=3u  l=0.13u  ng=1  ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u   mm_ok=0  $ Rank-1 load
+XMp2c P2D   P2G  P2S  0    sg13_lv_nmos  w=8u  l=0.13u  ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u  mm_ok=0  $ Rank-2 branch 0 cascode
+XMp2l VPR   P2L  VDD  VDD  sg13_lv_pmos  w=7u  l=0.2u   ng=1  ad=2.38p  as=2.38p  pd=14.7u  ps=14.7u   mm_ok=0  $ Rank-2 branch 0 load
 .include $ROOT/cells/ibacs_top.sp
 .include $ROOT/cells/ibacs_phase_cosim.sp
 * Whole-circuit runs take reltol 1e-3 to fit CI's time (about 5 s of CPU a simulated ns against
@@ -32,9 +49,41 @@ XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 * alike on every branch and the branch deviation 0.02 %; the rows judge ratios of gains.
 .option reltol=1e-3
 .control
-save v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.xr1.gc) v(xdut.xr1.gl) i(vdd)
+save v(vdd) v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.xr1.gc) v(xdut.xr1.gl) i(vdd) @n.xmp1c.nsg13_lv_nmos[ids] @n.xmp1l.nsg13_lv_pmos[ids] @n.xmp2c.nsg13_lv_nmos[ids] @n.xmp2l.nsg13_lv_pmos[ids]
 tran 20p 165n
 meas tran idd avg i(vdd) from=32n to=160n
+
+*---- stops: Rank-1 at a CK fall, Rank-2 at a PH0 fall, past 100 ns --------------------------
+let ph_mid = 0.5*v(vdd)[0]
+let i1c = @n.xmp1c.nsg13_lv_nmos[ids]
+let g1l = abs(@n.xmp1l.nsg13_lv_pmos[ids])
+let i2c = @n.xmp2c.nsg13_lv_nmos[ids]
+let g2l = abs(@n.xmp2l.nsg13_lv_pmos[ids])
+meas tran r1_ck_fall when v(ck)=$&ph_mid fall=1 td=100n
+meas tran r1_casc_on find i1c at=$&r1_ck_fall
+meas tran r1_load_on find g1l at=$&r1_ck_fall
+let level = 0.1*r1_casc_on
+meas tran r1_casc_stop when i1c=$&level fall=1 td=$&r1_ck_fall
+let level = 0.1*r1_load_on
+meas tran r1_load_stop when g1l=$&level fall=1 td=$&r1_ck_fall
+meas tran r2_ph_fall when v(ph0)=$&ph_mid fall=1 td=100n
+let from = r2_ph_fall - 0.8n
+meas tran r2_ck_rise when v(ck)=$&ph_mid rise=1 td=$&from
+let from = r2_ck_rise - 50p
+meas tran r2_casc_on find i2c at=$&from
+meas tran r2_load_on find g2l at=$&from
+let from = r2_ck_rise - 0.2n
+let level = 0.1*r2_casc_on
+meas tran r2_casc_stop when i2c=$&level fall=1 td=$&from
+let level = 0.1*r2_load_on
+meas tran r2_load_stop when g2l=$&level fall=1 td=$&from
+let r1_casc_stop_ps = (r1_casc_stop - r1_ck_fall) * 1e12
+let r1_load_stop_ps = (r1_load_stop - r1_ck_fall) * 1e12
+let r1_stop_gap_ps = r1_load_stop_ps - r1_casc_stop_ps
+let r2_casc_stop_ps = (r2_casc_stop - r2_ck_rise) * 1e12
+let r2_load_stop_ps = (r2_load_stop - r2_ck_rise) * 1e12
+let r2_stop_gap_ps = r2_load_stop_ps - r2_casc_stop_ps
+print r1_casc_stop_ps r1_load_stop_ps r1_stop_gap_ps r2_casc_stop_ps r2_load_stop_ps r2_stop_gap_ps
 set wr_singlescale
 set wr_vecnames
 let ck = v(ck)

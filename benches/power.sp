@@ -25,9 +25,8 @@ XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 .include $ROOT/cells/ibacs_top.sp
 .include $ROOT/build/logic/ibacs_phase_gates.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* Whole-circuit runs take reltol 1e-3 to fit CI's time (about 5 s of CPU a simulated ns against
-* 15 s at 1e-4). The study at tt (mismatch deck, no mismatch) moved the chain's gain 3.6 %
-* alike on every branch and the branch deviation 0.02 %; the rows judge ratios of gains.
+* reltol 1e-3 for CI's time: 3.9 s of CPU a simulated ns against 9.4 at 1e-4. At tt with no
+* mismatch it raises every branch's gain 3.6 % and scatters the branches by 0.4 % (1e-4: 0.08 %).
 .option reltol=1e-3
 .control
 save i(vdd) v(vdd)

@@ -1,14 +1,10 @@
-* record: the whole circuit at one corner (rows function_tt, function, sfdr)
-*
-* ibacs_top with every analog block as transistors and the phase logic in d_cosim (Verilator),
-* four sub-ADC loads, and a 30 fF strobe load on each phase output. A coherent full-scale tone,
-* 400 mVpp differential at 31/128 GHz = 242.1875 MHz, drives INP/INN through 25 ohm a side; CK is
-* 1 GHz, 50 %, 40 ps edges, through 50 ohm. RSTN is low for the first 5 ns with CK running
-* (every boosted driver parked), then released; 25 ns more let the gain servos settle. The post
-* reads branch k 1.5 ns after each fall of PHk (the IP's own strobe), de-interleaves 128 samples
-* in branch order, and prints the worst error against a fitted sine in 6-bit LSBs, SFDR, SNDR,
-* branch gains, and the smallest window gap and close-to-track margin measured at the transistor
-* gates. A margin that is not positive fails the run (no figures). Trim code 16 on every branch.
+*-------------------------------------------------------------------------------------------
+* record.sp                 Whole circuit, 128 samples of one tone
+*-------------------------------------------------------------------------------------------
+* Rows function_tt, function, sfdr. The post (ibacs.record) reads branch k 1.5 ns after each
+* PHk fall, from 30 ns on, and fails with no figures when a window gap or the close-to-track
+* margin at the gates is not positive.
+*---- supply, reset, clock, tone 31/128 GHz at 400 mVpp --------------------------------------
 vdd VDD 0 {vdd}
 iref VDD IREF 50u
 vrst RSTN 0 pwl(0 0 5n 0 5.05n {vdd})
@@ -18,6 +14,7 @@ vinp inp0 0 dc 1.0 sin(1.0 0.1 242.1875meg)
 vinn inn0 0 dc 1.0 sin(1.0 -0.1 242.1875meg)
 rsp inp0 INP 25
 rsn inn0 INN 25
+*---- circuit, trim code 16 ------------------------------------------------------------------
 xdut VDD 0 INP INN CK RSTN IREF
 + 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD
 + OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N PH0 PH1 PH2 PH3 ibacs_top
@@ -44,9 +41,8 @@ XMp2c P2D   P2G  P2S  0    sg13_lv_nmos  w=8u  l=0.13u  ng=4  ad=1.52p  as=2.12p
 XMp2l VPR   P2L  VDD  VDD  sg13_lv_pmos  w=7u  l=0.2u   ng=1  ad=2.38p  as=2.38p  pd=14.7u  ps=14.7u   mm_ok=0  $ Rank-2 branch 0 load
 .include $ROOT/cells/ibacs_top.sp
 .include $ROOT/cells/ibacs_phase_cosim.sp
-* Whole-circuit runs take reltol 1e-3 to fit CI's time (about 5 s of CPU a simulated ns against
-* 15 s at 1e-4). The study at tt (mismatch deck, no mismatch) moved the chain's gain 3.6 %
-* alike on every branch and the branch deviation 0.02 %; the rows judge ratios of gains.
+* reltol 1e-3 for CI's time: 3.9 s of CPU a simulated ns against 9.4 at 1e-4. At tt with no
+* mismatch it raises every branch's gain 3.6 % and scatters the branches by 0.4 % (1e-4: 0.08 %).
 .option reltol=1e-3
 .control
 save v(vdd) v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.xr1.gc) v(xdut.xr1.gl) i(vdd) @n.xmp1c.nsg13_lv_nmos[ids] @n.xmp1l.nsg13_lv_pmos[ids] @n.xmp2c.nsg13_lv_nmos[ids] @n.xmp2l.nsg13_lv_pmos[ids]

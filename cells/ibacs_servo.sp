@@ -7,13 +7,23 @@
 * The replica's sizes are the instance's parameters, at the main rank's current densities.
 * In the product OUT and FB are one net; the loop bench opens it between them.
 .subckt ibacs_servo VDD VSS IREF NBT RB OUT FB wpair=0.5u lpair=0.13u wload=0.75u lload=0.13u smiller=13u
++ wdeg=20u ldeg=0.5u wfix=50u lfix=0.5u
 
 *---- replica half-rank --------------------------------------------------------------------
-XMrt  RT   NBT   VSS  VSS  sg13_lv_nmos  w=4u       l=0.5u    ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u  $ 100 uA tail
-XMra  OA   N1    RT   VSS  sg13_lv_nmos  w={wpair}  l={lpair} ng=1  ad={wpair*0.34u}  as={wpair*0.34u}  pd={2*wpair+0.68u}  ps={2*wpair+0.68u}
-XMrb  OB   N2    RT   VSS  sg13_lv_nmos  w={wpair}  l={lpair} ng=1  ad={wpair*0.34u}  as={wpair*0.34u}  pd={2*wpair+0.68u}  ps={2*wpair+0.68u}
-XMla  OA   FB    VDD  VDD  sg13_lv_pmos  w={wload}  l={lload} ng=1  ad={wload*0.34u}  as={wload*0.34u}  pd={2*wload+0.68u}  ps={2*wload+0.68u}
-XMlb  OB   FB    VDD  VDD  sg13_lv_pmos  w={wload}  l={lload} ng=1  ad={wload*0.34u}  as={wload*0.34u}  pd={2*wload+0.68u}  ps={2*wload+0.68u}
+* Split tails joined by a degeneration rppd pair, as in a degenerated rank: the main rank's
+* resistor at its width over the replica's current ratio keeps gm*R alike. The default, about
+* 10 ohm in all, is a short within 0.2 % of the replica's gain (an undegenerated rank). The
+* loads' series rppd likewise, its default (4 ohm) within 0.2 % of the replica's load.
+XMrta RTA  NBT   VSS  VSS  sg13_lv_nmos  w=2u       l=0.5u    ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u  $ 50 uA a side
+XMrtb RTB  NBT   VSS  VSS  sg13_lv_nmos  w=2u       l=0.5u    ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XRda  RTA  RT    VSS  rppd  w={wdeg}  l={ldeg}  $ degeneration, half
+XRdb  RTB  RT    VSS  rppd  w={wdeg}  l={ldeg}
+XMra  OA   N1    RTA  VSS  sg13_lv_nmos  w={wpair}  l={lpair} ng=1  ad={wpair*0.34u}  as={wpair*0.34u}  pd={2*wpair+0.68u}  ps={2*wpair+0.68u}
+XMrb  OB   N2    RTB  VSS  sg13_lv_nmos  w={wpair}  l={lpair} ng=1  ad={wpair*0.34u}  as={wpair*0.34u}  pd={2*wpair+0.68u}  ps={2*wpair+0.68u}
+XMla  LA   FB    VDD  VDD  sg13_lv_pmos  w={wload}  l={lload} ng=1  ad={wload*0.34u}  as={wload*0.34u}  pd={2*wload+0.68u}  ps={2*wload+0.68u}
+XMlb  LB   FB    VDD  VDD  sg13_lv_pmos  w={wload}  l={lload} ng=1  ad={wload*0.34u}  as={wload*0.34u}  pd={2*wload+0.68u}  ps={2*wload+0.68u}
+XRla  LA   OA    VSS  rppd  w={wfix}  l={lfix}  $ series load
+XRlb  LB   OB    VSS  rppd  w={wfix}  l={lfix}
 
 *---- input and reference steps ------------------------------------------------------------
 * The reference step R1-R2 is nested inside the input step N1-N2, so both pairs of the

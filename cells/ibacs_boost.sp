@@ -12,8 +12,11 @@ XMri2  RB    RSTN  VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  a
 * 1/2 um.
 XMx1   X     CLK   VSS    VSS  sg13_lv_nmos  w={wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*wdrive/6}    as={0.34e-6*wdrive/6}    pd={wdrive/3+0.68u}    ps={wdrive/3+0.68u}
 XMx2   X     RB    VSS    VSS  sg13_lv_nmos  w={wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*wdrive/6}    as={0.34e-6*wdrive/6}    pd={wdrive/3+0.68u}    ps={wdrive/3+0.68u}
-XMx3   X1    CLK   VDD    VDD  sg13_lv_pmos  w={wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*wdrive/2}    as={0.34e-6*wdrive/2}    pd={wdrive+0.68u}      ps={wdrive+0.68u}      $ 3x: mobility and stack
-XMx4   X     RB    X1     VDD  sg13_lv_pmos  w={wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*wdrive/2}    as={0.34e-6*wdrive/2}    pd={wdrive+0.68u}      ps={wdrive+0.68u}
+XMx4   X1    RB    VDD    VDD  sg13_lv_pmos  w={wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*wdrive/2}    as={0.34e-6*wdrive/2}    pd={wdrive+0.68u}      ps={wdrive+0.68u}      $ 3x: mobility and stack
+XMx3   X     CLK   X1     VDD  sg13_lv_pmos  w={wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*wdrive/2}    as={0.34e-6*wdrive/2}    pd={wdrive+0.68u}      ps={wdrive+0.68u}
+XMx5   X1    RB    VSS    VSS  sg13_lv_nmos  w={wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*wdrive/6}    as={0.34e-6*wdrive/6}    pd={wdrive/3+0.68u}    ps={wdrive/3+0.68u}    $ X1 clamp in reset
+* Reset holds the VDD-side device off while CLK runs: X1 would float and each CLK rise would
+* kick it past VDD through XMx3's gate (F24). XMx5 holds it at VSS instead.
 
 *---- predriver and cap driver -------------------------------------------------------------
 XMb1   XB    X     VSS    VSS  sg13_lv_nmos  w={wdrive/3}    l=0.13u  ng=1  ad={0.34e-6*wdrive/3}    as={0.34e-6*wdrive/3}    pd={2*wdrive/3+0.68u}  ps={2*wdrive/3+0.68u}  $ fanout about 4
@@ -28,6 +31,8 @@ XMr1   RS    X     VREST  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   a
 XMr2   RS    D     VREST  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ strong against OUT's coupling
 XMr3   R1    X     VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u  $ slow rise is fine
 XMr4   RS    D     R1     VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
+XMr5   R1    X     VREST  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ R1 clamp while X is high
+* R1 would float while X is high and D's rise would kick it past VDD through XMr4's gate.
 
 *---- restore switch and coupling capacitor ------------------------------------------------
 XMs    OUT   RS    VREST  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ about 1 kohm

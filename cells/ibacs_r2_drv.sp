@@ -96,10 +96,11 @@ XMr1   RSTB  RSTN  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p   as=
 XMr2   RSTB  RSTN  VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMb1   BLB   CK    BL1   VSS  sg13_lv_nmos  w=6u    l=0.13u ng=3  ad=1.44p   as=1.44p   pd=9.44u  ps=9.44u  $ BLB = !(CK.CKD + RSTB): stage 1 of the closing path; CK next to the output, 6 um: it closes all four windows (about 35 fF)
 XMb2   BL1   CKD   VSS   VSS  sg13_lv_nmos  w=6u    l=0.13u ng=3  ad=1.44p   as=1.44p   pd=9.44u  ps=9.44u
-XMb3   BLB   RSTB  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u  $ reset holds the blank on: all windows shut while RSTN is low; static, small
+XMb3   BLB   RSTB  VSS   VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ reset holds the blank on: all windows shut while RSTN is low; 2 um holds BLB against the CK device's gate coupling
 XMb4   BLB   CK    BL2   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u  $ CK pull-up: only while CK is low, when CKD is high anyway; minimum, it keeps the CK pin light
 XMb5   BLB   CKD   BL2   VDD  sg13_lv_pmos  w=10u   l=0.13u ng=5  ad=2.2p    as=2.2p    pd=14.2u  ps=14.2u  $ blank end (window opening): CKD falls, BLB rises through two in series, 10 um each
 XMb6   BL2   RSTB  VDD   VDD  sg13_lv_pmos  w=10u   l=0.13u ng=5  ad=2.2p    as=2.2p    pd=14.2u  ps=14.2u  $ reset device on the VDD side: BL2 stays at VDD, so RSTB is not kicked by BLB's swing
+XMb7   BL2   RSTB  VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ BL2 to VSS in reset: no floating node under the clock's pull-ups
 
 *---- branch 0 ---------------------------------------------------------------------------------
 XMw0a  WP0   BLB   SF0   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u  $ WP = !(R.BLB): pull-down from SF = !R, a driven node, not a series stack, so no middle node floats; on once the blank ends, for R = 1 only; 1.8 um for the opening edge

@@ -1,26 +1,26 @@
 *------------------------------------------------------------------------------------------
 * ibacs_boost.sp            AC-coupled boosted gate driver
 *------------------------------------------------------------------------------------------
-.subckt ibacs_boost VDD VSS CLK RSTN OUT VREST  wcap=10u  wdrive=3u  kfront=1
+.subckt ibacs_boost VDD VSS CLK RSTN OUT VREST  wcap=10u  wdrive=3u
 
 *---- reset inverter -----------------------------------------------------------------------
-XMri1  RB    RSTN  VSS    VSS  sg13_lv_nmos  w={kfront*0.3u}  l=0.13u  ng=1  ad={kfront*0.102p}  as={kfront*0.102p}  pd={2*kfront*0.3u+0.68u}  ps={2*kfront*0.3u+0.68u}
-XMri2  RB    RSTN  VDD    VDD  sg13_lv_pmos  w={kfront*0.6u}  l=0.13u  ng=1  ad={kfront*0.204p}  as={kfront*0.204p}  pd={2*kfront*0.6u+0.68u}  ps={2*kfront*0.6u+0.68u}
+XMri1  RB    RSTN  VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XMri2  RB    RSTN  VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 
 *---- drive decision X = NOR(CLK, RB) ------------------------------------------------------
-* The decision and the predriver scale with kfront*wdrive; at wdrive = 3 um and kfront = 1 they
-* are 0.5/1.5 um and 1/2 um. kfront > 1 trades input load for less timing mismatch.
-XMx1   X     CLK   VSS    VSS  sg13_lv_nmos  w={kfront*wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*kfront*wdrive/6}    as={0.34e-6*kfront*wdrive/6}    pd={kfront*wdrive/3+0.68u}    ps={kfront*wdrive/3+0.68u}
-XMx2   X     RB    VSS    VSS  sg13_lv_nmos  w={kfront*wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*kfront*wdrive/6}    as={0.34e-6*kfront*wdrive/6}    pd={kfront*wdrive/3+0.68u}    ps={kfront*wdrive/3+0.68u}
-XMx4   X1    RB    VDD    VDD  sg13_lv_pmos  w={kfront*wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*kfront*wdrive/2}    as={0.34e-6*kfront*wdrive/2}    pd={kfront*wdrive+0.68u}      ps={kfront*wdrive+0.68u}      $ 3x: mobility and stack
-XMx3   X     CLK   X1     VDD  sg13_lv_pmos  w={kfront*wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*kfront*wdrive/2}    as={0.34e-6*kfront*wdrive/2}    pd={kfront*wdrive+0.68u}      ps={kfront*wdrive+0.68u}
-XMx5   X1    RB    VSS    VSS  sg13_lv_nmos  w={kfront*wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*kfront*wdrive/6}    as={0.34e-6*kfront*wdrive/6}    pd={kfront*wdrive/3+0.68u}    ps={kfront*wdrive/3+0.68u}    $ X1 clamp in reset
+* The decision and the predriver scale with wdrive; at wdrive = 3 um they are 0.5/1.5 um and
+* 1/2 um.
+XMx1   X     CLK   VSS    VSS  sg13_lv_nmos  w={wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*wdrive/6}    as={0.34e-6*wdrive/6}    pd={wdrive/3+0.68u}    ps={wdrive/3+0.68u}
+XMx2   X     RB    VSS    VSS  sg13_lv_nmos  w={wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*wdrive/6}    as={0.34e-6*wdrive/6}    pd={wdrive/3+0.68u}    ps={wdrive/3+0.68u}
+XMx4   X1    RB    VDD    VDD  sg13_lv_pmos  w={wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*wdrive/2}    as={0.34e-6*wdrive/2}    pd={wdrive+0.68u}      ps={wdrive+0.68u}      $ 3x: mobility and stack
+XMx3   X     CLK   X1     VDD  sg13_lv_pmos  w={wdrive/2}    l=0.13u  ng=1  ad={0.34e-6*wdrive/2}    as={0.34e-6*wdrive/2}    pd={wdrive+0.68u}      ps={wdrive+0.68u}
+XMx5   X1    RB    VSS    VSS  sg13_lv_nmos  w={wdrive/6}    l=0.13u  ng=1  ad={0.34e-6*wdrive/6}    as={0.34e-6*wdrive/6}    pd={wdrive/3+0.68u}    ps={wdrive/3+0.68u}    $ X1 clamp in reset
 * Reset holds the VDD-side device off while CLK runs: X1 would float and each CLK rise would
 * kick it past VDD through XMx3's gate (F24). XMx5 holds it at VSS instead.
 
 *---- predriver and cap driver -------------------------------------------------------------
-XMb1   XB    X     VSS    VSS  sg13_lv_nmos  w={kfront*wdrive/3}    l=0.13u  ng=1  ad={0.34e-6*kfront*wdrive/3}    as={0.34e-6*kfront*wdrive/3}    pd={2*kfront*wdrive/3+0.68u}  ps={2*kfront*wdrive/3+0.68u}  $ fanout about 4
-XMb2   XB    X     VDD    VDD  sg13_lv_pmos  w={2*kfront*wdrive/3}  l=0.13u  ng=1  ad={0.68e-6*kfront*wdrive/3}    as={0.68e-6*kfront*wdrive/3}    pd={4*kfront*wdrive/3+0.68u}  ps={4*kfront*wdrive/3+0.68u}
+XMb1   XB    X     VSS    VSS  sg13_lv_nmos  w={wdrive/3}    l=0.13u  ng=1  ad={0.34e-6*wdrive/3}    as={0.34e-6*wdrive/3}    pd={2*wdrive/3+0.68u}  ps={2*wdrive/3+0.68u}  $ fanout about 4
+XMb2   XB    X     VDD    VDD  sg13_lv_pmos  w={2*wdrive/3}  l=0.13u  ng=1  ad={0.68e-6*wdrive/3}    as={0.68e-6*wdrive/3}    pd={4*wdrive/3+0.68u}  ps={4*wdrive/3+0.68u}
 XMd1   D     XB    VSS    VSS  sg13_lv_nmos  w={wdrive}    l=0.13u  ng=2  ad={0.19e-6*wdrive}  as={0.34e-6*wdrive}  pd={1.2533*wdrive}  ps={2.4533*wdrive}  $ about 60 ps into 150 fF
 XMd2   D     XB    VDD    VDD  sg13_lv_pmos  w={2*wdrive}  l=0.13u  ng=2  ad={0.38e-6*wdrive}  as={0.68e-6*wdrive}  pd={2.2533*wdrive}  ps={4.4533*wdrive}  $ equal rise and fall
 

@@ -103,13 +103,13 @@ XMb6   BL2   RSTB  VDD   VDD  sg13_lv_pmos  w=10u   l=0.13u ng=5  ad=2.2p    as=
 XMb7   BL2   RSTB  VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ BL2 to VSS in reset: no floating node under the clock's pull-ups
 
 *---- branch 0 ---------------------------------------------------------------------------------
-XMw0a  WP0   BLB   SF0   VSS  sg13_lv_nmos  w=4.0u  l=0.13u ng=1  ad=1.360p  as=1.360p  pd=8.68u  ps=8.68u  $ WP = !(R.BLB): pull-down from SF = !R, a driven node, not a series stack, so no middle node floats; on once the blank ends, for R = 1 only; 4 um for the opening edge
-XMw0b  WP0   BLB   VDD   VDD  sg13_lv_pmos  w=6.0u  l=0.13u ng=2  ad=1.140p  as=2.040p  pd=6.76u  ps=13.36u  $ BLB pull-up: the window-closing edge, 6 um into the final stage and, through the pass gate, WB
+XMw0a  WP0   BLB   SF0   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u  $ WP = !(R.BLB): pull-down from SF = !R, a driven node, not a series stack, so no middle node floats; on once the blank ends, for R = 1 only; 1.8 um for the opening edge
+XMw0b  WP0   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=1.02p   pd=3.76u  ps=7.36u  $ BLB pull-up: the window-closing edge, 3 um into the final stage and, through the pass gate, WB
 XMw0c  WP0   R0    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u  $ R pull-up: R falls inside the blank, not critical
-XMs0a  W0    WP0   VSS   VSS  sg13_lv_nmos  w=5.0u  l=0.16u ng=1  ad=1.700p  as=1.700p  pd=10.68u  ps=10.68u  $ W = !WP: edge of the two load boosts (16 um of input at kfront = 4)
-XMs0b  W0    WP0   VDD   VDD  sg13_lv_pmos  w=8.0u  l=0.16u ng=2  ad=1.520p  as=2.720p  pd=8.76u  ps=17.36u
-XMs0c  WB0   VDD   WP0   VSS  sg13_lv_nmos  w=2.0u  l=0.16u ng=1  ad=0.680p  as=0.680p  pd=4.68u  ps=4.68u  $ WB = WP through a pass gate: Gk falls after GD starts up, so the two cross at mid-swing at every corner
-XMs0d  WB0   VSS   WP0   VDD  sg13_lv_pmos  w=4.25u  l=0.16u ng=1  ad=1.445p  as=1.445p  pd=9.18u  ps=9.18u
+XMs0a  W0    WP0   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ W = !WP: edge of the two load boosts
+XMs0b  W0    WP0   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
+XMs0c  WB0   VDD   WP0   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u  $ WB = WP through a weak pass gate: Gk falls after GD starts up, so the two cross at mid-swing at every corner
+XMs0d  WB0   VSS   WP0   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMp0a  GB0   W0    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ GB = !W, low in the window: input of the gap driver and of the phase delay
 XMp0b  GB0   W0    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMp0c  PX0   GB0   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.16u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ phase delay, two minimum inverters at L = 0.16 um: PH falls only after Gk has fallen (OUTk is held from PH's fall)
@@ -118,18 +118,18 @@ XMp0e  PY0   PX0   VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.16u ng=1  ad=0.204p  as=
 XMp0f  PY0   PX0   VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.16u ng=1  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u
 XMp0g  PH0   PY0   VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u  $ phase output PH = !GB delayed, high in the window: 30 fF of users, about 60 ps edges
 XMp0h  PH0   PY0   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u ng=1  ad=0.544p  as=0.544p  pd=3.88u  ps=3.88u
-Xg0 VDD VSS WB0 RSTN G0 VBC2 ibacs_boost kfront=4  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise; kfront = 4: front end at four times the area, half the timing mismatch between Gk and GLk (F21)
-Xl0 VDD VSS W0 RSTN GL0 VBL2 ibacs_boost kfront=4  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
-Xl0b VDD VSS W0 RSTN GL0 VBL2 ibacs_boost kfront=4  $ second load boost: the 0.2 um loads' gate needs 300 fF for k near 0.8
+Xg0 VDD VSS WB0 RSTN G0 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
+Xl0 VDD VSS W0 RSTN GL0 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
+Xl0b VDD VSS W0 RSTN GL0 VBL2 ibacs_boost  $ second load boost: the 0.2 um loads' gate needs 300 fF for k near 0.8
 
 *---- branch 1 ---------------------------------------------------------------------------------
-XMw1a  WP1   BLB   SF1   VSS  sg13_lv_nmos  w=4.0u  l=0.13u ng=1  ad=1.360p  as=1.360p  pd=8.68u  ps=8.68u
-XMw1b  WP1   BLB   VDD   VDD  sg13_lv_pmos  w=6.0u  l=0.13u ng=2  ad=1.140p  as=2.040p  pd=6.76u  ps=13.36u
+XMw1a  WP1   BLB   SF1   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u
+XMw1b  WP1   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=1.02p   pd=3.76u  ps=7.36u
 XMw1c  WP1   R1    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMs1a  W1    WP1   VSS   VSS  sg13_lv_nmos  w=5.0u  l=0.16u ng=1  ad=1.700p  as=1.700p  pd=10.68u  ps=10.68u
-XMs1b  W1    WP1   VDD   VDD  sg13_lv_pmos  w=8.0u  l=0.16u ng=2  ad=1.520p  as=2.720p  pd=8.76u  ps=17.36u
-XMs1c  WB1   VDD   WP1   VSS  sg13_lv_nmos  w=2.0u  l=0.16u ng=1  ad=0.680p  as=0.680p  pd=4.68u  ps=4.68u
-XMs1d  WB1   VSS   WP1   VDD  sg13_lv_pmos  w=4.25u  l=0.16u ng=1  ad=1.445p  as=1.445p  pd=9.18u  ps=9.18u
+XMs1a  W1    WP1   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
+XMs1b  W1    WP1   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
+XMs1c  WB1   VDD   WP1   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
+XMs1d  WB1   VSS   WP1   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMp1a  GB1   W1    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMp1b  GB1   W1    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMp1c  PX1   GB1   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.16u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
@@ -138,18 +138,18 @@ XMp1e  PY1   PX1   VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.16u ng=1  ad=0.204p  as=
 XMp1f  PY1   PX1   VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.16u ng=1  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u
 XMp1g  PH1   PY1   VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
 XMp1h  PH1   PY1   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u ng=1  ad=0.544p  as=0.544p  pd=3.88u  ps=3.88u
-Xg1 VDD VSS WB1 RSTN G1 VBC2 ibacs_boost kfront=4  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
-Xl1 VDD VSS W1 RSTN GL1 VBL2 ibacs_boost kfront=4  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
-Xl1b VDD VSS W1 RSTN GL1 VBL2 ibacs_boost kfront=4
+Xg1 VDD VSS WB1 RSTN G1 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
+Xl1 VDD VSS W1 RSTN GL1 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
+Xl1b VDD VSS W1 RSTN GL1 VBL2 ibacs_boost
 
 *---- branch 2 ---------------------------------------------------------------------------------
-XMw2a  WP2   BLB   SF2   VSS  sg13_lv_nmos  w=4.0u  l=0.13u ng=1  ad=1.360p  as=1.360p  pd=8.68u  ps=8.68u
-XMw2b  WP2   BLB   VDD   VDD  sg13_lv_pmos  w=6.0u  l=0.13u ng=2  ad=1.140p  as=2.040p  pd=6.76u  ps=13.36u
+XMw2a  WP2   BLB   SF2   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u
+XMw2b  WP2   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=1.02p   pd=3.76u  ps=7.36u
 XMw2c  WP2   R2    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMs2a  W2    WP2   VSS   VSS  sg13_lv_nmos  w=5.0u  l=0.16u ng=1  ad=1.700p  as=1.700p  pd=10.68u  ps=10.68u
-XMs2b  W2    WP2   VDD   VDD  sg13_lv_pmos  w=8.0u  l=0.16u ng=2  ad=1.520p  as=2.720p  pd=8.76u  ps=17.36u
-XMs2c  WB2   VDD   WP2   VSS  sg13_lv_nmos  w=2.0u  l=0.16u ng=1  ad=0.680p  as=0.680p  pd=4.68u  ps=4.68u
-XMs2d  WB2   VSS   WP2   VDD  sg13_lv_pmos  w=4.25u  l=0.16u ng=1  ad=1.445p  as=1.445p  pd=9.18u  ps=9.18u
+XMs2a  W2    WP2   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
+XMs2b  W2    WP2   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
+XMs2c  WB2   VDD   WP2   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
+XMs2d  WB2   VSS   WP2   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMp2a  GB2   W2    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMp2b  GB2   W2    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMp2c  PX2   GB2   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.16u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
@@ -158,18 +158,18 @@ XMp2e  PY2   PX2   VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.16u ng=1  ad=0.204p  as=
 XMp2f  PY2   PX2   VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.16u ng=1  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u
 XMp2g  PH2   PY2   VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
 XMp2h  PH2   PY2   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u ng=1  ad=0.544p  as=0.544p  pd=3.88u  ps=3.88u
-Xg2 VDD VSS WB2 RSTN G2 VBC2 ibacs_boost kfront=4  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
-Xl2 VDD VSS W2 RSTN GL2 VBL2 ibacs_boost kfront=4  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
-Xl2b VDD VSS W2 RSTN GL2 VBL2 ibacs_boost kfront=4
+Xg2 VDD VSS WB2 RSTN G2 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
+Xl2 VDD VSS W2 RSTN GL2 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
+Xl2b VDD VSS W2 RSTN GL2 VBL2 ibacs_boost
 
 *---- branch 3 ---------------------------------------------------------------------------------
-XMw3a  WP3   BLB   SF3   VSS  sg13_lv_nmos  w=4.0u  l=0.13u ng=1  ad=1.360p  as=1.360p  pd=8.68u  ps=8.68u
-XMw3b  WP3   BLB   VDD   VDD  sg13_lv_pmos  w=6.0u  l=0.13u ng=2  ad=1.140p  as=2.040p  pd=6.76u  ps=13.36u
+XMw3a  WP3   BLB   SF3   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u
+XMw3b  WP3   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=1.02p   pd=3.76u  ps=7.36u
 XMw3c  WP3   R3    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMs3a  W3    WP3   VSS   VSS  sg13_lv_nmos  w=5.0u  l=0.16u ng=1  ad=1.700p  as=1.700p  pd=10.68u  ps=10.68u
-XMs3b  W3    WP3   VDD   VDD  sg13_lv_pmos  w=8.0u  l=0.16u ng=2  ad=1.520p  as=2.720p  pd=8.76u  ps=17.36u
-XMs3c  WB3   VDD   WP3   VSS  sg13_lv_nmos  w=2.0u  l=0.16u ng=1  ad=0.680p  as=0.680p  pd=4.68u  ps=4.68u
-XMs3d  WB3   VSS   WP3   VDD  sg13_lv_pmos  w=4.25u  l=0.16u ng=1  ad=1.445p  as=1.445p  pd=9.18u  ps=9.18u
+XMs3a  W3    WP3   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
+XMs3b  W3    WP3   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
+XMs3c  WB3   VDD   WP3   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u
+XMs3d  WB3   VSS   WP3   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMp3a  GB3   W3    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMp3b  GB3   W3    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMp3c  PX3   GB3   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.16u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
@@ -178,9 +178,9 @@ XMp3e  PY3   PX3   VSS   VSS  sg13_lv_nmos  w=0.6u  l=0.16u ng=1  ad=0.204p  as=
 XMp3f  PY3   PX3   VDD   VDD  sg13_lv_pmos  w=1.2u  l=0.16u ng=1  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u
 XMp3g  PH3   PY3   VSS   VSS  sg13_lv_nmos  w=0.8u  l=0.13u ng=1  ad=0.272p  as=0.272p  pd=2.28u  ps=2.28u
 XMp3h  PH3   PY3   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u ng=1  ad=0.544p  as=0.544p  pd=3.88u  ps=3.88u
-Xg3 VDD VSS WB3 RSTN G3 VBC2 ibacs_boost kfront=4  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
-Xl3 VDD VSS W3 RSTN GL3 VBL2 ibacs_boost kfront=4  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
-Xl3b VDD VSS W3 RSTN GL3 VBL2 ibacs_boost kfront=4
+Xg3 VDD VSS WB3 RSTN G3 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
+Xl3 VDD VSS W3 RSTN GL3 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
+Xl3b VDD VSS W3 RSTN GL3 VBL2 ibacs_boost
 
 *---- gap window -------------------------------------------------------------------------------
 * Any window open, built as a branch's stages: GD rises with GLk and crosses Gk at mid-swing.
@@ -194,20 +194,20 @@ XMo6   SO2   R2    SO3   VDD  sg13_lv_pmos  w=0.5u  l=0.13u ng=1  ad=0.17p   as=
 XMo7   SO3   R3    VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u
 XMo8   RA    SFA   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ RA = R0 + R1 + R2 + R3
 XMo9   RA    SFA   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMwaa  WPA   BLB   SFA   VSS  sg13_lv_nmos  w=4.0u  l=0.13u ng=1  ad=1.360p  as=1.360p  pd=8.68u  ps=8.68u  $ WPA = !(RA.BLB): the branches' WP stage
-XMwab  WPA   BLB   VDD   VDD  sg13_lv_pmos  w=6.0u  l=0.13u ng=2  ad=1.140p  as=2.040p  pd=6.76u  ps=13.36u
+XMwaa  WPA   BLB   SFA   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u  $ WPA = !(RA.BLB): the branches' WP stage
+XMwab  WPA   BLB   VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u ng=2  ad=0.57p   as=1.02p   pd=3.76u  ps=7.36u
 XMwac  WPA   RA    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMsaa  WA    WPA   VSS   VSS  sg13_lv_nmos  w=5.0u  l=0.16u ng=1  ad=1.700p  as=1.700p  pd=10.68u  ps=10.68u  $ WA = !WPA: the branches' W inverter, so GD rises with GLk
-XMsab  WA    WPA   VDD   VDD  sg13_lv_pmos  w=8.0u  l=0.16u ng=2  ad=1.520p  as=2.720p  pd=8.76u  ps=17.36u
-XMsac  WBA   VDD   WPA   VSS  sg13_lv_nmos  w=2.0u  l=0.16u ng=1  ad=0.680p  as=0.680p  pd=4.68u  ps=4.68u  $ dummy pass gate: WPA loaded as WP
-XMsad  WBA   VSS   WPA   VDD  sg13_lv_pmos  w=4.25u  l=0.16u ng=1  ad=1.445p  as=1.445p  pd=9.18u  ps=9.18u
+XMsaa  WA    WPA   VSS   VSS  sg13_lv_nmos  w=2u    l=0.16u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ WA = !WPA: the branches' W inverter, so GD rises with GLk
+XMsab  WA    WPA   VDD   VDD  sg13_lv_pmos  w=3u    l=0.16u ng=1  ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u
+XMsac  WBA   VDD   WPA   VSS  sg13_lv_nmos  w=0.4u  l=0.16u ng=1  ad=0.136p  as=0.136p  pd=1.48u  ps=1.48u  $ dummy pass gate: WPA loaded as WP
+XMsad  WBA   VSS   WPA   VDD  sg13_lv_pmos  w=0.85u l=0.16u ng=1  ad=0.289p  as=0.289p  pd=2.38u  ps=2.38u
 XMpaa  GBA   WA    VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ dummy GB inverter: WA loaded as W
 XMpab  GBA   WA    VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
-Xgd VDD VSS WA RSTN GD VBC2 ibacs_boost kfront=4  $ gap cascode gate: VBC2 + k*VDD (on) while no window is open, VBC2 (off) in a window and in reset
-XMba   VSS   WBA   VSS   VSS  sg13_lv_nmos  w=2.0u  l=0.13u ng=1  ad=0.680p  as=0.680p  pd=4.68u  ps=4.68u  $ dummy boost input: WBA loaded as WB
-XMbb   VDD   WBA   VDD   VDD  sg13_lv_pmos  w=6.0u  l=0.13u ng=1  ad=2.040p  as=2.040p  pd=12.68u  ps=12.68u
-XMbc  VSS   WA    VSS   VSS  sg13_lv_nmos  w=2.0u  l=0.13u ng=1  ad=0.680p  as=0.680p  pd=4.68u  ps=4.68u  $ dummy boost input: WA loaded as W (two load boosts)
-XMbd  VDD   WA    VDD   VDD  sg13_lv_pmos  w=6.0u  l=0.13u ng=1  ad=2.040p  as=2.040p  pd=12.68u  ps=12.68u
+Xgd VDD VSS WA RSTN GD VBC2 ibacs_boost  $ gap cascode gate: VBC2 + k*VDD (on) while no window is open, VBC2 (off) in a window and in reset
+XMba   VSS   WBA   VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u  $ dummy boost input: WBA loaded as WB
+XMbb   VDD   WBA   VDD   VDD  sg13_lv_pmos  w=1.5u  l=0.13u ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
+XMbc  VSS   WA    VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u  $ dummy boost input: WA loaded as W (two load boosts)
+XMbd  VDD   WA    VDD   VDD  sg13_lv_pmos  w=1.5u  l=0.13u ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
 
 *---- estimated wire loads (schematic only) ----------------------------------------------------
 XCw1   CKN   VSS   cparasitic c=3f  $ estimate: local clock to four flops, about 40 um of Metal1/Metal2

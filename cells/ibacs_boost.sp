@@ -4,7 +4,7 @@
 .subckt ibacs_boost VDD VSS CLK RSTN OUT VREST  wcap=10u  wdrive=3u
 
 *---- reset inverter -----------------------------------------------------------------------
-XMri1  RB    RSTN  VSS    VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XMri1  RB    RSTN  VSS    VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ 1 um holds RB at VSS against the NOR's gate coupling
 XMri2  RB    RSTN  VDD    VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 
 *---- drive decision X = NOR(CLK, RB) ------------------------------------------------------

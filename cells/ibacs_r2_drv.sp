@@ -90,8 +90,8 @@ XMd0n  DL1   CKL   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=
 XMd0p  DL1   CKL   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 XMd1n  DL2   DL1   VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XMd1p  DL2   DL1   VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMd2n  CKD   DL2   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
-XMd2p  CKD   DL2   VDD   VDD  sg13_lv_pmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
+XMd2n  CKD   DL2   VSS   VSS  sg13_lv_nmos  w=2u    l=0.13u ng=1  ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ 2 um holds CKD while reset discharges BL2 under XMb5's gate
+XMd2p  CKD   DL2   VDD   VDD  sg13_lv_pmos  w=4u    l=0.13u ng=1  ad=1.36p   as=1.36p   pd=8.68u  ps=8.68u
 XMr1   RSTB  RSTN  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u  $ RSTB = !RSTN: static; 0.5 um holds RSTB against the AOI's gate coupling
 XMr2   RSTB  RSTN  VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMb1   BLB   CK    BL1   VSS  sg13_lv_nmos  w=6u    l=0.13u ng=3  ad=1.44p   as=1.44p   pd=9.44u  ps=9.44u  $ BLB = !(CK.CKD + RSTB): stage 1 of the closing path; CK next to the output, 6 um: it closes all four windows (about 35 fF)

@@ -62,7 +62,7 @@ RANK1 = {
 # quotes is the subcircuit's expression of its instance parameters.
 BOOST = {
     "n": [
-        ("Mri1", "n", 0.3,   0.13, 1,  1,  "rb",   "RSTN", "VSS",  False, False),
+        ("Mri1", "n", 1.0,   0.13, 1,  1,  "rb",   "RSTN", "VSS",  False, False),
         ("Mx1",  "n", "wdrive / 6", 0.13, 1,  1,  "x",    "CLK",  "VSS",  False, False),
         ("Mx2",  "n", "wdrive / 6", 0.13, 1,  1,  "x",    "rb",   "VSS",  False, False),
         ("Mx5",  "n", "wdrive / 6", 0.13, 1,  1,  "x1",   "rb",   "VSS",  False, False),

@@ -62,19 +62,21 @@ RANK1 = {
 # quotes is the subcircuit's expression of its instance parameters.
 BOOST = {
     "n": [
-        ("Mri1", "n", 0.3,   0.13, 1,  1,  "rb",   "RSTN", "VSS",  False, False),
+        ("Mri1", "n", 1.0,   0.13, 1,  1,  "rb",   "RSTN", "VSS",  False, False),
         ("Mx1",  "n", "wdrive / 6", 0.13, 1,  1,  "x",    "CLK",  "VSS",  False, False),
         ("Mx2",  "n", "wdrive / 6", 0.13, 1,  1,  "x",    "rb",   "VSS",  False, False),
+        ("Mx5",  "n", "wdrive / 6", 0.13, 1,  1,  "x1",   "rb",   "VSS",  False, False),
         ("Mb1",  "n", "wdrive / 3", 0.13, 1,  1,  "xb",   "x",    "VSS",  False, False),
         ("Md1",  "n", "wdrive",     0.13, 2, 1, "d",  "xb",  "VSS",  False, False),
         ("Mr1",  "n", 1.0,   0.13, 1,  1,  "rs",   "x",    "VREST", False, False),
         ("Mr2",  "n", 1.0,   0.13, 1,  1,  "rs",   "d",    "VREST", False, False),
+        ("Mr5",  "n", 0.3,   0.13, 1,  1,  "r1",   "x",    "VREST", False, False),
         ("Ms",   "n", 1.0,   0.13, 1,  1,  "OUT",  "rs",   "VREST", False, False),
     ],
     "p": [
         ("Mri2", "p", 0.6,   0.13, 1,  1,  "rb",   "RSTN", "VDD",  False, False),
-        ("Mx3",  "p", "wdrive / 2", 0.13, 1,  1,  "x1",   "CLK",  "VDD",  False, False),
-        ("Mx4",  "p", "wdrive / 2", 0.13, 1,  1,  "x",    "rb",   "x1",   False, False),
+        ("Mx4",  "p", "wdrive / 2", 0.13, 1,  1,  "x1",   "rb",   "VDD",  False, False),
+        ("Mx3",  "p", "wdrive / 2", 0.13, 1,  1,  "x",    "CLK",  "x1",   False, False),
         ("Mb2",  "p", "2 * wdrive / 3", 0.13, 1,  1,  "xb",   "x",    "VDD",  False, False),
         ("Md2",  "p", "2 * wdrive", 0.13, 2, 1, "d",  "xb",  "VDD",  False, False),
         ("Mr3",  "p", 0.6,   0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),

@@ -68,7 +68,7 @@ BOOST = {
         ("Mx5",  "n", "wdrive / 6", 0.13, 1,  1,  "x1",   "rb",   "VSS",  False, False),
         ("Mb1",  "n", "wdrive / 3", 0.13, 1,  1,  "xb",   "x",    "VSS",  False, False),
         ("Md1",  "n", "wdrive",     0.13, 2, 1, "d",  "xb",  "VSS",  False, False),
-        ("Mr1",  "n", 1.0,   0.13, 1,  1,  "rs",   "x",    "VREST", False, False),
+        ("Mr1",  "n", "wdrive", 0.13, 1,  1,  "rs",   "x",    "VREST", False, False),
         ("Mr2",  "n", 1.0,   0.13, 1,  1,  "rs",   "d",    "VREST", False, False),
         ("Mr5",  "n", 0.3,   0.13, 1,  1,  "r1",   "x",    "VREST", False, False),
         ("Ms",   "n", 1.0,   0.13, 1,  1,  "OUT",  "rs",   "VREST", False, False),
@@ -79,8 +79,8 @@ BOOST = {
         ("Mx3",  "p", "wdrive / 2", 0.13, 1,  1,  "x",    "CLK",  "x1",   False, False),
         ("Mb2",  "p", "2 * wdrive / 3", 0.13, 1,  1,  "xb",   "x",    "VDD",  False, False),
         ("Md2",  "p", "2 * wdrive", 0.13, 2, 1, "d",  "xb",  "VDD",  False, False),
-        ("Mr3",  "p", 0.6,   0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
-        ("Mr4",  "p", 0.6,   0.13, 1,  1,  "rs",   "d",    "r1",   False, False),
+        ("Mr3",  "p", "wdrive / 3", 0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
+        ("Mr4",  "p", "wdrive / 3", 0.13, 1,  1,  "rs",   "d",    "r1",   False, False),
     ],
 }
 BOOST_CAP = ("Cc", "wcap", "wcap", "OUT", "d")  # cap_cmim w, l; top plate, bottom plate

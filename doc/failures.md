@@ -229,8 +229,26 @@ at tt unless a line says otherwise.
 - Cause: a lower load overdrive expands more, and at ss_cold the tail sits at 0.12 V, so the
   pair's compression no longer cancels it.
 - Fix so far: pair and loads sized together (6.5 um pair, 8.5u/0.2u loads): -43.3 to -44.6 dBc
-  at every corner (-68.9 at ss_hot), short of the -50 dBc budget. rppd degeneration, whose
-  linearity does not depend on mu_n/mu_p, needs a degenerated servo replica alike; not done.
+  at every corner (-68.9 at ss_hot), short of the -50 dBc budget.
+- Chain taken apart (64-sample copies of record at tt, each node read on its own, before F26 and
+  F28): input network -84 dBc at Rank-1's hold edge; Rank-2's held transfer at its real input
+  -48.5 dBc; Rank-1 in track -42.7 dBc (gain 0.46); Rank-1's hold increment, the output's move
+  between the load's stop and the current's, 34 mV with -30 dBc of its own; Rank-1 held -37.3
+  dBc; chain -35.0 dBc, the terms in phase. With Rank-1's schematic in place of its extraction
+  the chain gave -40.8 dBc: the drawn load gate sat 60 to 80 mV under VBL1 in track (F28).
+- Attempt 1: Rank-2's pair degenerated alone (rppd 199 ohm a side on split tails): -30.2 to
+  -37.4 dBc, worse; the pair no longer compressed enough to cancel the loads' expansion.
+- Attempt 2 (kept): degenerated pair (251 ohm a side, split tails, trim units at the midpoint)
+  and a 134 ohm rppd in series with each load pair, loads 7u/0.2u, the servo's replica alike
+  (parameters wdeg, ldeg, wfix, lfix): r2_hd3 -60.4 / -50.0 / -61.2 / -58.1 / -45.8 dBc (tt,
+  ss_cold, ss_hot, ff_cold, ff_hot; at ff_hot the pair is in triode under VBC2's cascode
+  level); record sfdr 37.1 / 38.8 / 39.8 / 36.5 / 39.7 dBc: Rank-1 sets the chain.
+- Attempt 3: Rank-1's hold capacitors doubled: the hold increment 34 to 21 mV, chain -36.8 dBc;
+  its HD3 does not fall with 1/C. Not kept.
+- Attempt 4: Rank-1's load edge delayed (pass gate at a quarter): the current stops first and
+  the held gain falls to 0.14. Not kept.
+- Attempt 5: Rank-1 degenerated as Rank-2 (schematic only): chain -43.3 dBc against -40.8
+  undegenerated, DC -49.1 dBc at ss_cold and 65 mV lower output common mode; not drawn.
 
 ## F21 Branch spread set by the boosted drivers' timing mismatch (ibacs_boost) — open
 - Seen: bench rank2 at tt with one group of devices mismatched at a time (one to three seeds
@@ -238,8 +256,18 @@ at tt unless a line says otherwise.
   0.13 um), trim DACs 0.5 %; whole chain, two seeds, 6.2 % against the 1.5 % row.
 - Cause: a branch's Gk and GLk come from separate boosts whose small NOR and predriver
   devices mismatch by about 4 ps rms, at 1.4 to 1.5 % of gain a ps.
-- Next: larger devices in the boosts' delay path (four times the area halves it) or one
-  predriver shared by Gk and GLk.
+- Attribution of the drivers' timing (drive-only deck, Rank-2's driver with fixed VBL2 and
+  VBC2, spread of Gk's mid-fall less GLk's mid-rise, 4 seeds a group, scaled by 1.45 % a ps):
+  all boost devices 3.10 ps (4.5 %); NOR and reset inverter 4.61 ps; cap driver 1.56 ps;
+  predriver 1.34 ps; the driver's own devices 1.00 ps; restore gate and switch 0.45 ps.
+- Attempt 1: the Rank-2 boosts' NOR, reset inverter and predriver at four times the width:
+  1.95 ps (2.8 %), but Rank-2's held gain fell 11 % at tt (0.878 to 0.778) and its supply rose
+  0.5 mW (bench rank2). Taken back.
+- Attempt 2: cap driver twice as wide, 2.09 ps; front end at eight times, 1.76 ps: diminishing
+  returns past the NOR.
+- Attempt 3: one shared close edge for every branch (each branch adds one gate of its own):
+  1.05 ps (1.5 % from the boosts alone), but the tracked gain fell to 0.70 against 0.85 with a
+  2.5 to 3 % systematic branch spread, cause not found. Not kept; the lead for the row.
 
 ## F22 Drawn wiring slowed Rank-1's clock path by 300 ps (ibacs_r1, extracted)
 - Seen: record at tt with the extracted Rank-1: Rank-1 entered hold about 650 ps after the
@@ -273,7 +301,22 @@ at tt unless a line says otherwise.
 - Cause: the middle node of a series PMOS pair floats while reset holds one device off with
   the clock running, and each clock edge pushes it past the rail.
 - Attempts: the stack order swapped, a bleed device on the middle node, a slower reset
-  inverter; none cured it, and the first order was kept. The row stress stays open.
+  inverter; none cured it, and the first order was kept.
+- Mechanism, from the waveforms: in reset with the clock running the NOR's reset device is held
+  off and X1 floats, so each CLK rise couples into it through XMx3's gate (1.574 V at ff_cold);
+  the restore gate's R1 floats while X is high and D's rise kicks it (1.567 V); Rank-2's blank
+  node BL2 floats in reset and CKD's fall pulls it under VSS (XMb6 1.653 V).
+- Fix (kept): the reset device on the VDD side with X1 clamped to VSS in reset (XMx5); R1 clamped
+  to VREST while X is high (XMr5); BL2 clamped to VSS in reset, BLB's reset pull-down 2 um, CKD's
+  inverter twice as wide (the clamp had pulled CKD under VSS at reset entry), the reset
+  inverter's NMOS 1 um. Whole-circuit stress, the IP's own worst: ff_cold 1.508 to 1.495 V,
+  ff_hot 1.53 to 1.501 V, tt 1.381 V, ss_cold 1.261 V.
+- Left: no floating node. Rank-1's clock pass gate drives CKP about 0.18 V past the rails at
+  ff, which the boost's clock device sees, and 0.1 to 0.15 V Miller bumps on nodes held by
+  small devices (538 of the IP's 688 devices pass 1.32 V at ff_cold, where the limit equals
+  VDD). Also tried: the first stack order with X1 clamped to VDD (Rank-2's held over tracked
+  1.128 at ff_cold), the restore gate restacked with a D-gated clamp (R1 1.51 V). The row stays
+  open; the kit flops' 1.72 V stays in it.
 
 ## F25 Crossed corners (make crossed, not in CI)
 - Run: `make crossed`, the blocks' short benches (loop, hold, bw, and mismatch with no

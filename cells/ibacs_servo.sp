@@ -28,10 +28,12 @@ XRq   R2   N2    VSS  rppd  w=0.5u  l=1.3u   $ 0.75 kohm; input step 200 mV
 * I(X) - I(Y) = gm ((OB - OA) - (R1 - R2)): positive when the replica's gain is high.
 XMt1  T1   IREF  VSS  VSS  sg13_lv_nmos  w=4u       l=0.5u    ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u  $ 100 uA a pair
 XMt2  T2   IREF  VSS  VSS  sg13_lv_nmos  w=4u       l=0.5u    ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u
-XMp1a X    OB    T1   VSS  sg13_lv_nmos  w=3u       l=2u      ng=2  ad=0.57p  as=1.02p  pd=3.76u  ps=7.36u  $ L 2 um: 1 mV offset is 0.5 % of the step
-XMp1b Y    OA    T1   VSS  sg13_lv_nmos  w=3u       l=2u      ng=2  ad=0.57p  as=1.02p  pd=3.76u  ps=7.36u
-XMp2a X    R2    T2   VSS  sg13_lv_nmos  w=3u       l=2u      ng=2  ad=0.57p  as=1.02p  pd=3.76u  ps=7.36u
-XMp2b Y    R1    T2   VSS  sg13_lv_nmos  w=3u       l=2u      ng=2  ad=0.57p  as=1.02p  pd=3.76u  ps=7.36u
+* Pairs 6 um wide, for a low Vgs: it keeps the tails saturated at ss_hot. In triode the
+* tails' currents followed the two pairs' common modes apart and the loop rested 5 % low.
+XMp1a X    OB    T1   VSS  sg13_lv_nmos  w=6u       l=2u      ng=4  ad=1.14p  as=1.59p  pd=7.52u  ps=11.12u $ L 2 um: 1 mV offset is 0.5 % of the step
+XMp1b Y    OA    T1   VSS  sg13_lv_nmos  w=6u       l=2u      ng=4  ad=1.14p  as=1.59p  pd=7.52u  ps=11.12u
+XMp2a X    R2    T2   VSS  sg13_lv_nmos  w=6u       l=2u      ng=4  ad=1.14p  as=1.59p  pd=7.52u  ps=11.12u
+XMp2b Y    R1    T2   VSS  sg13_lv_nmos  w=6u       l=2u      ng=4  ad=1.14p  as=1.59p  pd=7.52u  ps=11.12u
 XMmx  X    X     VDD  VDD  sg13_lv_pmos  w=80u      l=0.5u    ng=8  ad=15.2p  as=18.2p  pd=83.04u ps=103.6u $ mirror, near weak inversion
 XMmy  Y    X     VDD  VDD  sg13_lv_pmos  w=80u      l=0.5u    ng=8  ad=15.2p  as=18.2p  pd=83.04u ps=103.6u
 * The replica's step peaks with VBL and collapses as its loads near off; read alone, the
@@ -42,13 +44,15 @@ XMgd  Y    OA    VDD  VDD  sg13_lv_pmos  w=2u       l=0.5u    ng=1  ad=0.68p  as
 *---- second stage and follower ------------------------------------------------------------
 XMcs  W    Y     VDD  VDD  sg13_lv_pmos  w=40u      l=0.5u    ng=4  ad=7.6p   as=10.6p  pd=41.52u ps=62.12u $ 50 uA, mirror's density
 XMcl  W    IREF  VSS  VSS  sg13_lv_nmos  w=2u       l=0.5u    ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u  $ 50 uA sink
-XMsf  VDD  W     OUT  VSS  sg13_lv_nmos  w=4u       l=0.13u   ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u  $ follower to VBLr
-XMsk  OUT  IREF  VSS  VSS  sg13_lv_nmos  w=4u       l=0.5u    ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u  $ follower sink, about 80 uA
+XMsf  VDD  W     OUT  VSS  sg13_lv_nmos  w=8u       l=0.13u   ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.12u $ follower to VBLr, low Vgs: W's headroom
+XMsk  OUT  IREF  VSS  VSS  sg13_lv_nmos  w=6u       l=0.5u    ng=2  ad=1.14p  as=2.04p  pd=6.76u  ps=13.36u $ follower sink, about 120 uA
 * The follower's pole gm_sf / C_VBL (C_VBL about 0.35 pF in ibacs_bias) is the loop's second
-* pole: an 80 uA sink and a 7 kohm nulling resistor keep the phase margin above 70 deg at
-* ff_cold, where the loop is fastest.
-XCc   WZ   Y     cap_cmim  w={smiller}  l={smiller}  $ Miller capacitor, 0.25 pF at 13 um
-XRz   W    WZ    VSS  rppd  w=0.5u  l=13.3u  $ 7 kohm nulling resistor
+* pole. Above the zero 1 / (Rz Cc) the loop gain flattens near gm_pair * Rz; with high-extreme
+* passives and fast devices (ff, 1.32 V, -40 C, wcs) a 7 kohm Rz let it cross past the
+* follower's pole (26 deg). A short Rz, a larger Cc and a 120 uA follower keep 73 deg or more
+* at the locked corners and their crossings.
+XCc   WZ   Y     cap_cmim  w={smiller}  l={1.7*smiller}  $ Miller capacitor, 0.43 pF at 13 um
+XRz   W    WZ    VSS  rppd  w=0.5u  l=6.5u   $ 3.4 kohm nulling resistor
 
 *---- reset park ---------------------------------------------------------------------------
 * RB high (RSTN low) pulls OUT near VSS, ties Y to X and parks W on a diode at the
@@ -56,7 +60,7 @@ XRz   W    WZ    VSS  rppd  w=0.5u  l=13.3u  $ 7 kohm nulling resistor
 XMrs  OUT  RB    VSS  VSS  sg13_lv_nmos  w=2u       l=0.13u   ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XMyx  Y    RB    X    VSS  sg13_lv_nmos  w=1u       l=0.13u   ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XMrw  W    RB    WR   VSS  sg13_lv_nmos  w=1u       l=0.13u   ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMwd  WR   WR    VSS  VSS  sg13_lv_nmos  w=4u       l=0.13u   ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u  $ diode, the follower's size
+XMwd  WR   WR    VSS  VSS  sg13_lv_nmos  w=4u       l=0.13u   ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u  $ diode, half the follower
 
 *---- estimated wire loads (schematic only) ------------------------------------------------
 XCw1  OA   VSS   cparasitic  c=2f

@@ -25,7 +25,7 @@ XRf IREF NB1 VSS rppd w=0.5u l=19u  $ 10 kohm: with XCnb1, a 6 ns filter between
 XCnb1 NB1 VSS cap_cmim w=20u l=20u  $ 0.6 pF
 XCnb2 NB2 VSS cap_cmim w=30u l=30u  $ 1.35 pF: absorbs the trim units' gate charge at each window
 XCbc2 VBC2 VSS cap_cmim w=20u l=20u  $ 0.6 pF restore reservoir
-XCbl1 VBL1 VSS cap_cmim w=14u l=14u  $ 0.3 pF: the servo follower's load (its pole above the loop's 28 to 127 MHz crossover), and the loads' restore reservoir
+XCbl1 VBL1 VSS cap_cmim w=14u l=14u  $ 0.3 pF: the servo follower's load (its pole above the loop's 26 to 122 MHz crossover), and the loads' restore reservoir
 XCbl2 VBL2 VSS cap_cmim w=14u l=14u  $ 0.3 pF
 * Estimated wire loads (schematic only; removed once the block is drawn)
 XCw1 NB1 VSS cparasitic c=20f  $ estimate: NB1 route to Rank-1, about 150 um

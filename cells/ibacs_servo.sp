@@ -19,7 +19,7 @@ XMlb  OB   FB    VDD  VDD  sg13_lv_pmos  w={wload}  l={lload} ng=1  ad={wload*0.
 * The reference step R1-R2 is nested inside the input step N1-N2, so both pairs of the
 * amplifier sit at one common mode (about VDD - 0.15 V) and one current sets both steps.
 XMs   N2   IREF  VSS  VSS  sg13_lv_nmos  w=0.8u     l=0.5u    ng=1  ad=0.272p as=0.272p pd=2.28u  ps=2.28u  $ string, 20 uA
-XRa   VDD  N1    VSS  rppd  w=0.5u  l=3.4u   $ 1.85 kohm, sets common mode: centres the static error
+XRa   VDD  N1    VSS  rppd  w=0.5u  l=4.2u   $ 2.3 kohm, sets common mode: centres the static error
 XRp   N1   R1    VSS  rppd  w=0.5u  l=1.3u   $ 0.75 kohm
 XRt   R1   R2    VSS  rppd  w=0.5u  l=16.4u  $ 8.5 kohm, target step
 XRq   R2   N2    VSS  rppd  w=0.5u  l=1.3u   $ 0.75 kohm; input step 200 mV

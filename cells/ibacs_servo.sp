@@ -49,7 +49,7 @@ XMsk  OUT  IREF  VSS  VSS  sg13_lv_nmos  w=6u       l=0.5u    ng=2  ad=1.14p  as
 * The follower's pole gm_sf / C_VBL (C_VBL about 0.35 pF in ibacs_bias) is the loop's second
 * pole. Above the zero 1 / (Rz Cc) the loop gain flattens near gm_pair * Rz; with high-extreme
 * passives and fast devices (ff, 1.32 V, -40 C, wcs) a 7 kohm Rz let it cross past the
-* follower's pole (26 deg). A short Rz, a larger Cc and a 120 uA follower keep 74 deg or more
+* follower's pole (26 deg). A short Rz, a larger Cc and a 120 uA follower keep 73 deg or more
 * at the locked corners and their crossings.
 XCc   WZ   Y     cap_cmim  w={smiller}  l={1.7*smiller}  $ Miller capacitor, 0.43 pF at 13 um
 XRz   W    WZ    VSS  rppd  w=0.5u  l=6.5u   $ 3.4 kohm nulling resistor

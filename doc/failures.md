@@ -366,3 +366,17 @@ at tt unless a line says otherwise.
   30 % less a seed). The branch gains rose with their read time, about 0.15 % a ns, branch 0
   reading 0.51 % under the mean at reltol 1e-4 and 0.50 % at 3e-4 against 0.09 % with the
   full timing: the servos' slow tail, not the tolerance. Not adopted.
+
+## F28 Drawn load gate 60 to 80 mV under VBL1 in track (ibacs_boost, extracted)
+- Seen: Rank-1 extracted, DC input, tt (r1_hold deck with the gates saved): the load gate GL
+  sat at 0.22 to 0.24 V through the track against VBL1 0.29 to 0.30 V; with the schematic it
+  sat at VBL1. The loads were then stronger than the servo's replica: Rank-1 tracked at a gain
+  of 0.46 instead of 0.61 and its expansion no longer cancelled the pair's compression (F20).
+- Cause: the restore gate RS, with 1u and 0.6u devices and the drawn wiring, fell 48 ps after
+  the cap driver D rose (the boost's charge leaked into VBL1 through the restore switch) and
+  rose 230 ps into the track, so the switch was on for only about 200 ps of it. A restore
+  switch four times wider made GL lower still (130 mV under), through the same race.
+- Fix: RS's devices scale with the driver: the pull-down from X at wdrive (6 um in Rank-1),
+  the series pull-up at wdrive/3. RS now falls 31 ps before D rises and GL tracks VBL1 within
+  3 mV; Rank-1 redrawn (SIGNOFF PASS). Bench drift at ff_cold 12.8 to 6.8 %; record sfdr at tt
+  37.1 to 37.9 dBc (both before the servo's compensation change).

@@ -333,7 +333,18 @@ at tt unless a line says otherwise.
   the crossover and the loop crosses past the follower's pole. Open: a nulling resistor that
   tracks the follower (an NMOS in triode from the follower's bias) in place of the rppd.
 - Failed 2: the hold bench finds no operating point at ss, 1.32 V, -40 C (gmin and source
-  stepping fail, then "timestep too small"); the other benches there run. Open.
+  stepping fail, then "timestep too small"); the other benches there run.
+- Fixes: failure 2 was the bench's floating trim node (F26). For failure 1 a nulling resistor
+  that tracks the follower was tried and not kept: an NMOS in triode could not be biased (its
+  node sits 0.19 to 0.30 V under VDD), a PMOS in triode gave 22 to 46 deg at ss_cold, and no
+  resistor alone passed about 65 deg at the crossing. Kept: the nulling resistor 7 to 3.4 kohm,
+  the Miller capacitor 1.7 times larger, the follower 8 um on a 120 uA sink, the amplifier's
+  pairs 6 um (their tails stay saturated at ss_hot).
+- Rerun after the fixes (`make crossed`, same eight crossings, F26 to F28 in): every bench runs
+  at every crossing. Phase margin 73.8 deg (ff_cold_lv) to 85.6 deg; bandwidth 2.11 GHz
+  (ss_passives_bcs) to 2.96 GHz; hold feedthrough -61.6 to -59.4 dB with the load's gate 39 mV
+  (ss_passives_bcs) to 347 mV above VDD; chain gain with no mismatch 0.425 (ss_passives_bcs) to
+  0.717 (sf), branch deviations 0.65 % or less (reltol 1e-3 scatter). Nothing fails there.
 
 ## F26 Trim pins on a floating node in every whole-circuit bench (benches)
 - Seen: bench drift at ss_cold had no operating point at its corner run, while record ran

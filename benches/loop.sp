@@ -19,7 +19,7 @@ lb1 OUT1 FB1 1G
 ci1 FB1 inj1 1
 vi1 inj1 0 dc 0 ac 1
 * Rank-2 servo, opened
-xs2 VDD 0 IREF NB2 RB OUT2 FB2 ibacs_servo wpair=0.8125u lpair=0.13u wload=1.75u lload=0.2u wdeg=0.5u ldeg=3.6u wfix=0.5u lfix=1.8u
+xs2 VDD 0 IREF NB2 RB OUT2 FB2 ibacs_servo wpair=0.8125u lpair=0.13u wload=1.75u lload=0.2u wdeg=0.5u ldeg=3.6u wfix=0.5u lfix=1.8u lra=12u
 XCl2 OUT2 0 cap_cmim w=14u l=14u
 lb2 OUT2 FB2 1G
 ci2 FB2 inj2 1

@@ -49,35 +49,40 @@ save v(vdd) v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n
 tran 20p 165n
 meas tran idd avg i(vdd) from=32n to=160n
 
-*---- stops: Rank-1 at a CK fall, Rank-2 at a PH0 fall, past 100 ns --------------------------
+*---- stops: each rank's first close past 100 ns, from its own closing gate -----------------
+* Track levels 300 ps before the gate's mid-swing, crossings searched from there on.
 let ph_mid = 0.5*v(vdd)[0]
 let i1c = @n.xmp1c.nsg13_lv_nmos[ids]
 let g1l = abs(@n.xmp1l.nsg13_lv_pmos[ids])
 let i2c = @n.xmp2c.nsg13_lv_nmos[ids]
 let g2l = abs(@n.xmp2l.nsg13_lv_pmos[ids])
-meas tran r1_ck_fall when v(ck)=$&ph_mid fall=1 td=100n
-meas tran r1_casc_on find i1c at=$&r1_ck_fall
-meas tran r1_load_on find g1l at=$&r1_ck_fall
+meas tran r1_gc_hi max v(xdut.xr1.gc) from=95n to=105n
+meas tran r1_gc_lo min v(xdut.xr1.gc) from=95n to=105n
+let level = 0.5*(r1_gc_hi + r1_gc_lo)
+meas tran r1_close when v(xdut.xr1.gc)=$&level fall=1 td=100n
+let from = r1_close - 300p
+meas tran r1_casc_on find i1c at=$&from
+meas tran r1_load_on find g1l at=$&from
 let level = 0.1*r1_casc_on
-meas tran r1_casc_stop when i1c=$&level fall=1 td=$&r1_ck_fall
+meas tran r1_casc_stop when i1c=$&level fall=1 td=$&from
 let level = 0.1*r1_load_on
-meas tran r1_load_stop when g1l=$&level fall=1 td=$&r1_ck_fall
-meas tran r2_ph_fall when v(ph0)=$&ph_mid fall=1 td=100n
-let from = r2_ph_fall - 0.8n
-meas tran r2_ck_rise when v(ck)=$&ph_mid rise=1 td=$&from
-let from = r2_ck_rise - 50p
+meas tran r1_load_stop when g1l=$&level fall=1 td=$&from
+meas tran r2_g_hi max v(xdut.g0) from=95n to=105n
+meas tran r2_g_lo min v(xdut.g0) from=95n to=105n
+let level = 0.5*(r2_g_hi + r2_g_lo)
+meas tran r2_close when v(xdut.g0)=$&level fall=1 td=100n
+let from = r2_close - 300p
 meas tran r2_casc_on find i2c at=$&from
 meas tran r2_load_on find g2l at=$&from
-let from = r2_ck_rise - 0.2n
 let level = 0.1*r2_casc_on
 meas tran r2_casc_stop when i2c=$&level fall=1 td=$&from
 let level = 0.1*r2_load_on
 meas tran r2_load_stop when g2l=$&level fall=1 td=$&from
-let r1_casc_stop_ps = (r1_casc_stop - r1_ck_fall) * 1e12
-let r1_load_stop_ps = (r1_load_stop - r1_ck_fall) * 1e12
+let r1_casc_stop_ps = (r1_casc_stop - r1_close) * 1e12
+let r1_load_stop_ps = (r1_load_stop - r1_close) * 1e12
 let r1_stop_gap_ps = r1_load_stop_ps - r1_casc_stop_ps
-let r2_casc_stop_ps = (r2_casc_stop - r2_ck_rise) * 1e12
-let r2_load_stop_ps = (r2_load_stop - r2_ck_rise) * 1e12
+let r2_casc_stop_ps = (r2_casc_stop - r2_close) * 1e12
+let r2_load_stop_ps = (r2_load_stop - r2_close) * 1e12
 let r2_stop_gap_ps = r2_load_stop_ps - r2_casc_stop_ps
 print r1_casc_stop_ps r1_load_stop_ps r1_stop_gap_ps r2_casc_stop_ps r2_load_stop_ps r2_stop_gap_ps
 set wr_singlescale

@@ -20,7 +20,7 @@ XM3 NB2 PB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=1
 XM4 NB2 NB2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ Rank-2 reference diode at the unit's density; 100 uA so the trim units' gate charge moves NB2 little
 XM7 VBC2 PB VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 20 uA
 XM8 VBC2 VBC2 VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  $ VBC2 about 0.35 V: Rank-2's input common mode is Rank-1's output, 0.07 V above Rank-1's
-Xs2 VDD VSS IREF NB2 RB VBL2 VBL2 ibacs_servo wpair=0.8125u lpair=0.13u wload=1.75u lload=0.2u wdeg=0.5u ldeg=3.6u wfix=0.5u lfix=1.8u  $ Rank-2 gain servo: an eighth of Rank-2 (pair 6.5u, loads 14u/0.2u and 134 ohm a side, 251 ohm degeneration)
+Xs2 VDD VSS IREF NB2 RB VBL2 VBL2 ibacs_servo wpair=0.8125u lpair=0.13u wload=1.75u lload=0.2u wdeg=0.5u ldeg=3.6u wfix=0.5u lfix=1.8u lra=12u  $ Rank-2 gain servo: an eighth of Rank-2 (pair 6.5u, loads 14u/0.2u and 134 ohm a side, 251 ohm degeneration)
 XRf IREF NB1 VSS rppd w=0.5u l=9.3u  $ 5 kohm: with XCnb1, a 3 ns filter between the input diode and the Rank-1 tail; 10 kohm held NB1, so VBL1, 30 ns off its final value after RSTN
 XCnb1 NB1 VSS cap_cmim w=20u l=20u  $ 0.6 pF
 XCnb2 NB2 VSS cap_cmim w=30u l=30u  $ 1.35 pF: absorbs the trim units' gate charge at each window

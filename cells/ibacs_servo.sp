@@ -7,7 +7,7 @@
 * The replica's sizes are the instance's parameters, at the main rank's current densities.
 * In the product OUT and FB are one net; the loop bench opens it between them.
 .subckt ibacs_servo VDD VSS IREF NBT RB OUT FB wpair=0.5u lpair=0.13u wload=0.75u lload=0.13u smiller=13u
-+ wdeg=20u ldeg=0.5u wfix=50u lfix=0.5u
++ wdeg=20u ldeg=0.5u wfix=50u lfix=0.5u lra=4.2u
 
 *---- replica half-rank --------------------------------------------------------------------
 * Split tails joined by a degeneration rppd pair, as in a degenerated rank: the main rank's
@@ -29,7 +29,7 @@ XRlb  LB   OB    VSS  rppd  w={wfix}  l={lfix}
 * The reference step R1-R2 is nested inside the input step N1-N2, so both pairs of the
 * amplifier sit at one common mode (about VDD - 0.15 V) and one current sets both steps.
 XMs   N2   IREF  VSS  VSS  sg13_lv_nmos  w=0.8u     l=0.5u    ng=1  ad=0.272p as=0.272p pd=2.28u  ps=2.28u  $ string, 20 uA
-XRa   VDD  N1    VSS  rppd  w=0.5u  l=4.2u   $ 2.3 kohm, sets common mode: centres the static error
+XRa   VDD  N1    VSS  rppd  w=0.5u  l={lra}  $ 2.3 kohm at 4.2u, sets common mode: centres the static error
 XRp   N1   R1    VSS  rppd  w=0.5u  l=1.3u   $ 0.75 kohm
 XRt   R1   R2    VSS  rppd  w=0.5u  l=16.4u  $ 8.5 kohm, target step
 XRq   R2   N2    VSS  rppd  w=0.5u  l=1.3u   $ 0.75 kohm; input step 200 mV

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------------------
 * ibacs_boost.sp            AC-coupled boosted gate driver
 *------------------------------------------------------------------------------------------
-.subckt ibacs_boost VDD VSS CLK RSTN OUT VREST  wcap=10u  wdrive=3u
+.subckt ibacs_boost VDD VSS CLK RSTN OUT VREST  wcap=10u  wdrive=3u  wrsn=1u  wrsp=0.6u
 
 *---- reset inverter -----------------------------------------------------------------------
 XMri1  RB    RSTN  VSS    VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ 1 um holds RB at VSS against the NOR's gate coupling
@@ -27,12 +27,13 @@ XMd2   D     XB    VDD    VDD  sg13_lv_pmos  w={2*wdrive}  l=0.13u  ng=2  ad={0.
 *---- restore gate RS = NOR(X, D) between VDD and VREST ------------------------------------
 * RS swings VREST..VDD, so the restore switch sees at most k*VDD. It falls before D rises
 * (no charge lost through the switch) and rises after D has fallen (no clamp while boosted).
-* Both edges scale with the driver: with 1u and 0.6u devices the drawn RS fell 48 ps after D
-* rose and was high for only 200 ps of the track, so OUT sat 60 to 80 mV under VREST (F28).
-XMr1   RS    X     VREST  VSS  sg13_lv_nmos  w={wdrive}    l=0.13u  ng=1  ad={0.34e-6*wdrive}    as={0.34e-6*wdrive}    pd={2*wdrive+0.68u}    ps={2*wdrive+0.68u}    $ RS off ahead of D
+* Rank-1's drawn drivers take wrsn = wdrive, wrsp = wdrive/3: with 1u and 0.6u there the RS
+* fell 48 ps after D rose and was high for only 200 ps of the track, so OUT sat 60 to 80 mV
+* under VREST (F28). Rank-2's schematic drivers keep 1u and 0.6u, which hold its stops closer.
+XMr1   RS    X     VREST  VSS  sg13_lv_nmos  w={wrsn}  l=0.13u  ng=1  ad={0.34e-6*wrsn}  as={0.34e-6*wrsn}  pd={2*wrsn+0.68u}  ps={2*wrsn+0.68u}  $ RS off ahead of D
 XMr2   RS    D     VREST  VSS  sg13_lv_nmos  w=1u    l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ strong against OUT's coupling
-XMr3   R1    X     VDD    VDD  sg13_lv_pmos  w={wdrive/3}  l=0.13u  ng=1  ad={0.34e-6*wdrive/3}  as={0.34e-6*wdrive/3}  pd={2*wdrive/3+0.68u}  ps={2*wdrive/3+0.68u}  $ RS up early in track
-XMr4   RS    D     R1     VDD  sg13_lv_pmos  w={wdrive/3}  l=0.13u  ng=1  ad={0.34e-6*wdrive/3}  as={0.34e-6*wdrive/3}  pd={2*wdrive/3+0.68u}  ps={2*wdrive/3+0.68u}
+XMr3   R1    X     VDD    VDD  sg13_lv_pmos  w={wrsp}  l=0.13u  ng=1  ad={0.34e-6*wrsp}  as={0.34e-6*wrsp}  pd={2*wrsp+0.68u}  ps={2*wrsp+0.68u}  $ RS up early in track
+XMr4   RS    D     R1     VDD  sg13_lv_pmos  w={wrsp}  l=0.13u  ng=1  ad={0.34e-6*wrsp}  as={0.34e-6*wrsp}  pd={2*wrsp+0.68u}  ps={2*wrsp+0.68u}
 XMr5   R1    X     VREST  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ R1 clamp while X is high
 * R1 would float while X is high and D's rise would kick it past VDD through XMr4's gate.
 

@@ -27,8 +27,8 @@ XMk10  CKP   VSS   K3    VDD  sg13_lv_pmos  w=4u    l=0.16u  ng=1  ad=1.36p   as
 * One edge on GL turns the loads off and the dummies on, so the tail current leaves the
 * sample cascodes as the loads stop; GC falls on the complementary edge. Both drivers are alike
 * so their delays track; 300 fF keeps GL's k near 0.9 with six gates on it.
-Xbc    VDD   VSS   CKB   RSTN  GC    VBC1  ibacs_boost  wcap=14u  wdrive=6u                      $ sample cascodes, on in track
-Xbl    VDD   VSS   CKP   RSTN  GL    VBL1  ibacs_boost  wcap=14u  wdrive=6u                      $ 4 loads, 2 dummies
+Xbc    VDD   VSS   CKB   RSTN  GC    VBC1  ibacs_boost  wcap=14u  wdrive=6u  wrsn=6u  wrsp=2u  $ sample cascodes, on in track
+Xbl    VDD   VSS   CKP   RSTN  GL    VBL1  ibacs_boost  wcap=14u  wdrive=6u  wrsn=6u  wrsp=2u  $ 4 loads, 2 dummies
 
 *---- tail and input pair ------------------------------------------------------------------
 XMt    TAIL  NB1   VSS   VSS  sg13_lv_nmos  w=16u   l=0.5u   ng=8  ad=3.04p   as=3.64p   pd=19.04u  ps=23.64u  $ 0.4 mA, 8 bias units

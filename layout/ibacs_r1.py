@@ -68,7 +68,7 @@ BOOST = {
         ("Mx5",  "n", "wdrive / 6", 0.13, 1,  1,  "x1",   "rb",   "VSS",  False, False),
         ("Mb1",  "n", "wdrive / 3", 0.13, 1,  1,  "xb",   "x",    "VSS",  False, False),
         ("Md1",  "n", "wdrive",     0.13, 2, 1, "d",  "xb",  "VSS",  False, False),
-        ("Mr1",  "n", "wdrive", 0.13, 1,  1,  "rs",   "x",    "VREST", False, False),
+        ("Mr1",  "n", "wrsn", 0.13, 1,  1,  "rs",   "x",    "VREST", False, False),
         ("Mr2",  "n", 1.0,   0.13, 1,  1,  "rs",   "d",    "VREST", False, False),
         ("Mr5",  "n", 0.3,   0.13, 1,  1,  "r1",   "x",    "VREST", False, False),
         ("Ms",   "n", 1.0,   0.13, 1,  1,  "OUT",  "rs",   "VREST", False, False),
@@ -79,8 +79,8 @@ BOOST = {
         ("Mx3",  "p", "wdrive / 2", 0.13, 1,  1,  "x",    "CLK",  "x1",   False, False),
         ("Mb2",  "p", "2 * wdrive / 3", 0.13, 1,  1,  "xb",   "x",    "VDD",  False, False),
         ("Md2",  "p", "2 * wdrive", 0.13, 2, 1, "d",  "xb",  "VDD",  False, False),
-        ("Mr3",  "p", "wdrive / 3", 0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
-        ("Mr4",  "p", "wdrive / 3", 0.13, 1,  1,  "rs",   "d",    "r1",   False, False),
+        ("Mr3",  "p", "wrsp", 0.13, 1,  1,  "r1",   "x",    "VDD",  False, False),
+        ("Mr4",  "p", "wrsp", 0.13, 1,  1,  "rs",   "d",    "r1",   False, False),
     ],
 }
 BOOST_CAP = ("Cc", "wcap", "wcap", "OUT", "d")  # cap_cmim w, l; top plate, bottom plate
@@ -94,10 +94,10 @@ CORE_CAPS = [
     ("Cgm",  4.0,  4.0,  "GC",  "VSS",   0),
 ]
 
-#   instance  CLK    OUT   VREST   n row      p row      wcap  wdrive
+#   instance  CLK    OUT   VREST   n row      p row      wcap  wdrive  wrsn  wrsp
 DRIVERS = [
-    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p", 14.0, 6.0),
-    ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p",  14.0, 6.0),
+    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p", 14.0, 6.0,    6.0,  2.0),
+    ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p",  14.0, 6.0,    6.0,  2.0),
 ]
 
 ROWS = ["tail", "pair", "cascode", "load", "load_n", "load_p", "clock_n", "clock_p"]
@@ -250,9 +250,9 @@ def tap(kind, x, y):
 
 #---- rows ---------------------------------------------------------------------------------
 rows = {name: list(RANK1.get(name, [])) for name in ROWS}
-for instance, clock, out, restore, n_row, p_row, wcap, wdrive in DRIVERS:
+for instance, clock, out, restore, n_row, p_row, wcap, wdrive, wrsn, wrsp in DRIVERS:
     ports = {"CLK": clock, "OUT": out, "VREST": restore, "RSTN": "RSTN", "VDD": "VDD", "VSS": "VSS"}
-    values = {"wcap": wcap, "wdrive": wdrive}
+    values = {"wcap": wcap, "wdrive": wdrive, "wrsn": wrsn, "wrsp": wrsp}
     for kind, row in (("n", n_row), ("p", p_row)):
         for entry in BOOST[kind]:
             w = eval(entry[2], {}, values) if isinstance(entry[2], str) else entry[2]
@@ -316,7 +316,7 @@ for first, terminals, _ in channels:
 #---- coupling capacitor places --------------------------------------------------------------
 # Each driver's cap sits right of its own rows; its plates meet their spines at two levels.
 links = []               # (cell, bottom net, bottom level, top net, top level, cap y)
-for instance, _, out, _, n_row, p_row, wcap, wdrive in DRIVERS:
+for instance, _, out, _, n_row, p_row, wcap, wdrive, _, _ in DRIVERS:
     values = {"wcap": wcap, "wdrive": wdrive}
     cap_w, cap_l = (eval(size, {}, values) for size in BOOST_CAP[1:3])
     cap = pcell("cmim", w=f"{cap_w:.2f}u", l=f"{cap_l:.2f}u")

@@ -387,7 +387,10 @@ at tt unless a line says otherwise.
   the cap driver D rose (the boost's charge leaked into VBL1 through the restore switch) and
   rose 230 ps into the track, so the switch was on for only about 200 ps of it. A restore
   switch four times wider made GL lower still (130 mV under), through the same race.
-- Fix: RS's devices scale with the driver: the pull-down from X at wdrive (6 um in Rank-1),
-  the series pull-up at wdrive/3. RS now falls 31 ps before D rises and GL tracks VBL1 within
-  3 mV; Rank-1 redrawn (SIGNOFF PASS). Bench drift at ff_cold 12.8 to 6.8 %; record sfdr at tt
-  37.1 to 37.9 dBc (both before the servo's compensation change).
+- Fix: RS's devices are instance parameters (wrsn, wrsp); Rank-1's two drivers take 6u and
+  2u. RS now falls 31 ps before D rises and GL tracks VBL1 within 3 mV; Rank-1 redrawn
+  (SIGNOFF PASS). Bench drift at ff_cold 12.8 to 6.8 %; record sfdr at tt 37.1 to 37.9 dBc
+  (both before the servo's compensation change).
+- Taken back for Rank-2: the same widths in Rank-2's schematic drivers moved its cascode-off to
+  load-off skew at ss_cold from 17 to 43 ps and bench drift there from 15.6 to 25.1 %; its
+  drivers keep 1u and 0.6u.

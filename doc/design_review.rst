@@ -142,7 +142,7 @@ gives each with its failing case, severity, fix and the test or run that covers 
      - Wider loads, two instances a side, replicas at the main ranks' densities through the
        servo's parameters; the servo amplifier's pairs 6 um, so its tails stay saturated at
        ss_hot, and Rank-2's servo its own common-mode resistor. With the bias block alone at
-       its operating point (exploration deck): VBL1 0.145 to 0.536 V, VBL2 0.191 to 0.440 V, both
+       its operating point (exploration deck): VBL1 0.145 to 0.536 V, VBL2 0.191 to 0.443 V, both
        servos within 0.975 to 1.013 of their target.
      - benches loop, hold, bw, drift at every corner
    * - F-C

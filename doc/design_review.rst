@@ -187,7 +187,8 @@ gives each with its failing case, severity, fix and the test or run that covers 
      - CI took 62 to 65 minutes on 8 cores, 469 CPU-minutes.
      - high
      - Whole-circuit decks at reltol 1e-3 (3x faster); .ci/run prints each bench's runs, core-
-       minutes, longest run and span (tools/bench_times.py). Over the 200 CPU-minute aim: open
+       minutes, longest run and span (tools/bench_times.py). 285 CPU-minutes and 40 minutes on
+       8 cores, over the 200 CPU-minute aim after three recorded attempts (F27): open
        (ci_time).
      - .ci/run's bench times
    * - F-I

@@ -377,6 +377,10 @@ at tt unless a line says otherwise.
   30 % less a seed). The branch gains rose with their read time, about 0.15 % a ns, branch 0
   reading 0.51 % under the mean at reltol 1e-4 and 0.50 % at 3e-4 against 0.09 % with the
   full timing: the servos' slow tail, not the tolerance. Not adopted.
+- Now: 285 CPU-minutes (mismatch 112, record 72, drift 53, stress 30), 40 minutes on 8 cores,
+  longest run 17.8 minutes (clean-clone CI run after F28). NB1's filter at 5 kohm brings VBL1
+  within 0.2 % of its final value 22 to 23 ns after the reset's release (was 31 to 34 ns), a
+  lever for shorter settles not yet taken in the benches.
 
 ## F28 Drawn load gate 60 to 80 mV under VBL1 in track (ibacs_boost, extracted)
 - Seen: Rank-1 extracted, DC input, tt (r1_hold deck with the gates saved): the load gate GL

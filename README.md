@@ -42,46 +42,50 @@ Table 1 gives every row of the specification at the five corners (tt 1.2 V 27 C;
 its extracted layout (capacitance only) and every other block from its schematic with estimated
 wire loads; the whole-circuit benches run at reltol 1e-3 (`signoff/pending`, key reltol).
 The run ended SIGNOFF OPEN for `ibacs` (every failure on the pending list) and SIGNOFF PASS for
-`ibacs_r1`. "-" marks a corner with no figure, with its reason in `signoff/pending`.
+`ibacs_r1`.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
-| function_tt, worst of 128 samples (<= 1 LSB) | 0.80 | | | | | met |
-| function (<= 1 LSB) | 0.80 | 0.64 | 0.60 | 0.61 | 0.50 | met |
-| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 35.0 | 36.8 | 38.0 | 36.0 | 39.5 | open |
-| bandwidth, extracted Rank-1, 25 ohm (>= 1.0 GHz) | 3.07 | 2.04 | 1.76 | 4.53 | 3.87 | met |
-| feedthrough, 480 MHz, extracted Rank-1 (<= -40 dB) | -62.5 | -66.2 | -66.0 | -60.6 | -60.7 | met |
-| r1_feedthrough, Rank-1 alone, extracted (<= -40 dB) | -62.5 | -66.2 | -66.0 | -60.6 | -60.7 | met |
-| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | - | 3.5 | 12.8 | 12.1 | open |
-| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 5.98 | | | | | open |
-| device stress (<= 1.32 V) | 1.59 | 1.33 | - | 1.72 | 1.63 | open |
-| servo phase margin (>= 60 deg) | 87.0 | 79.4 | 91.4 | 70.9 | 82.0 | met |
-| power, clocks and logic cells included (<= 5 mW) | 4.27 mW | | | | | met |
-| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.34 | 1.10 | 1.55 | 1.23 | 1.76 | stretch, unmet |
+| function_tt, worst of 128 samples (<= 1 LSB) | 0.46 | | | | | met |
+| function (<= 1 LSB) | 0.46 | 0.32 | 0.66 | 0.47 | 0.32 | met |
+| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 39.1 | 42.00 | 42.06 | 40.0 | 41.6 | open |
+| bandwidth, extracted Rank-1, 25 ohm (>= 1.0 GHz) | 2.57 | 2.33 | 1.62 | 3.43 | 2.86 | met |
+| feedthrough, 480 MHz, extracted Rank-1 (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.2 | -57.2 | met |
+| r1_feedthrough, Rank-1 alone, extracted (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.2 | -57.2 | met |
+| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | 3.1 | 21.1 | 12.1 | 13.1 | open |
+| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 3.79 | | | | | open |
+| device stress (<= 1.32 V) | 1.60 | 1.34 | 1.29 | 1.73 | 1.64 | open |
+| servo phase margin (>= 60 deg) | 79.6 | 81.1 | 82.0 | 73.3 | 73.3 | met |
+| power, clocks and logic cells included (<= 5 mW) | 4.45 mW | | | | | met |
+| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.35 | 1.08 | 1.47 | 1.22 | 1.73 | stretch, unmet |
 
-The stress bench splits its figure between the IP's own devices (1.38 V tt, 1.33 ss_cold, 1.51
-ff_cold, 1.53 ff_hot) and the synthesised logic's kit flip-flops (1.59, 1.33, 1.72, 1.63 V). The
-record prints, at tt: chain gain 0.50, SNDR 34.8 dB, smallest window gap 295 ps and
-close-to-track margin 134 ps at the transistor gates (ss_cold 462 and 230 ps, ff_cold 200 and
-83 ps). The planted faults (a servo Miller capacitor a hundredth of its size; a pair unit drawn
-with the other side's nets) are caught by rows stability and the layout's LVS.
+sfdr at ss_cold is 41.9998 dBc, under its limit by 0.0002 dB. The stress bench splits its
+figure between the IP's own devices (1.39 V tt, 1.27 ss_cold, 1.26 ss_hot, 1.50 ff_cold, 1.51
+ff_hot) and the synthesised logic's kit flip-flops (1.60, 1.34, 1.29, 1.73, 1.64 V). The record
+prints, at tt: chain gain 0.66, SNDR 38.8 dB, smallest window gap 307 ps and close-to-track
+margin 188 ps at the transistor gates (ss_cold 486 and 321 ps, ff_cold 206 and 120 ps). It also
+prints each rank's two stops at one close, from probe devices that copy the cascode's and the
+load's terminal voltages; Table 2 gives the load's stop less the current's.
 
-Each rank's held sample is now stopped by one driver edge (doc/failures.md F15, F19): Rank-2's
-held over tracked gain is 0.958 to 1.064 over the corners (bench rank2), Rank-1's 1.01 to 1.25
-(an exploration deck, schematic), and the whole chain's held gain at tt is 0.50 against 0.54, the
-product of the two ranks' tracked gains on those benches. The
-rows still open, each with its analysis and attempts, are in `signoff/pending` and
-doc/failures.md; the review findings and the runs that cover them are in doc/design_review.rst.
-Runs at eight crossed corners (`make crossed`) are recorded in doc/failures.md F25.
+| stop gap, load less current (ps) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Rank-1 | -0.3 | -5.5 | -19.4 | -2.9 | -6.2 |
+| Rank-2, branch 0 | 6.7 | 13.3 | 9.5 | 3.5 | 5.8 |
 
-That CI run took 42 minutes on 8 cores and 305 core-minutes (mismatch 136, record 75, drift 35,
-stress 32; longest run 18.9 minutes), over the 200 core-minute aim; `.ci/run` prints each bench's
+The planted faults (a servo Miller capacitor a hundredth of its size; a pair unit drawn with the
+other side's nets) are caught by rows stability and the layout's LVS. The rows still open, each
+with its analysis and recorded attempts, are in `signoff/pending` and doc/failures.md; the review
+findings and the runs that cover them are in doc/design_review.rst. The blocks' short benches at
+eight crossed corners (`make crossed`) all run and meet their rows there (doc/failures.md F25).
+
+That CI run took 40 minutes on 8 cores and 285 core-minutes (mismatch 112, record 72, drift 53,
+stress 30; longest run 17.8 minutes), over the 200 core-minute aim; `.ci/run` prints each bench's
 runs, core-minutes and longest run after each verdict.
 
 ## 3. Rank-1 layout
 
 `layout/ibacs_r1.py` draws `ibacs_r1` with its two boosted drivers from the kit's PCells
-(`make layout`; picture `doc/plots/ibacs_r1_layout.png`, `make plots`), 44.2 um x 88.8 um. The
+(`make layout`; picture `doc/plots/ibacs_r1_layout.png`, `make plots`), 45.0 um x 96.6 um. The
 core sits at the bottom: the tail, the input pair in common centroid (ABBA), the sample and dummy
 cascodes and the loads mirrored about one axis, and the hold capacitors on either side. The load
 driver, the cascode driver and the clock buffer are rows above it, each coupling capacitor beside
@@ -105,7 +109,7 @@ reasons. `make crossed` runs the blocks' short benches at the crossed corners of
 `signoff/crossed/ibacs_crossed.toml` (not in CI). `benches/logic_smoke.sh` runs the phase logic
 in both views (d_cosim and standard-cell transistors) and compares them; `benches/r2drv_tb.sp` is
 the Rank-2 driver's own timing bench; `signoff sim signoff/ibacs.toml rank2` and `r2_hd3` time
-Rank-2's stops and sweep its DC third harmonic. `.ci/run` installs what the project uses, builds
+Rank-2's stops and sweep its DC third harmonic, and `r1_hd3` sweeps Rank-1's. `.ci/run` installs what the project uses, builds
 the logic and the layout from source and calls `make test`.
 
 ## 5. Tools

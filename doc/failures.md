@@ -379,7 +379,8 @@ at tt unless a line says otherwise.
   full timing: the servos' slow tail, not the tolerance. Not adopted.
 - Now: 285 CPU-minutes (mismatch 112, record 72, drift 53, stress 30), 40 minutes on 8 cores,
   longest run 17.8 minutes (clean-clone CI run after F28). NB1's filter at 5 kohm brings VBL1
-  within 0.2 % of its final value 22 to 23 ns after the reset's release (was 31 to 34 ns), a
+  within 0.2 % of its final value 23 ns (tt) and 22 ns (ss_hot) after the reset's release
+  (was 32 and 34 ns; whole circuit, before the common-mode retune), a
   lever for shorter settles not yet taken in the benches.
 
 ## F28 Drawn load gate 60 to 80 mV under VBL1 in track (ibacs_boost, extracted)

@@ -34,8 +34,8 @@ let hd3_dbc = 20*log10(abs(a3)/abs(a1))
 let cm_v = mean(0.5*(v(o0p) + v(o0n)))
 let vbl2_v = mean(v(vbl2))
 let vbc2_v = mean(v(vbc2))
-let tail_v = mean(v(xr2.tail))
-let pair_vds_v = mean(v(xr2.d1) - v(xr2.tail))
+let tail_v = mean(v(xr2.taila))
+let pair_vds_v = mean(v(xr2.d1) - v(xr2.taila))
 print gain_dc hd3_dbc cm_v vbl2_v vbc2_v tail_v pair_vds_v
 .endc
 .end

@@ -48,7 +48,7 @@ XMq3 VPR GL3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 .include $ROOT/cells/ibacs_phase_cosim.sp
 
 .control
-save i(vdd) v(vdd) v(ck) v(vip) v(xr2.d1) v(xr2.tail) v(g1) v(gl1) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n)
+save i(vdd) v(vdd) v(ck) v(vip) v(xr2.d1) v(xr2.taila) v(g1) v(gl1) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n)
 + v(out3p) v(out3n) v(g0) v(gl0) v(gd) v(vbl2) v(vbc2)
 + @n.xmq0.nsg13_lv_pmos[ids] @n.xmq1.nsg13_lv_pmos[ids] @n.xmq2.nsg13_lv_pmos[ids]
 + @n.xmq3.nsg13_lv_pmos[ids]
@@ -295,7 +295,7 @@ let s_casc_gd  = v(g0) - v(out0n)
 let s_load_gd  = v(gl0) - v(out0n)
 let s_load_gs  = v(gl0) - v(vdd)
 let s_pair_gd  = v(vip) - v(xr2.d1)
-let s_pair_ds  = v(xr2.d1) - v(xr2.tail)
+let s_pair_ds  = v(xr2.d1) - v(xr2.taila)
 let s_casc_ds  = v(out0n) - v(xr2.d1)
 let s_all = abs(s_gap_gs)
 let s_all = s_all * (s_all ge abs(s_gap_gd)) + abs(s_gap_gd) * (s_all lt abs(s_gap_gd))

@@ -45,13 +45,12 @@ XMp2l VPR   P2L  VDD  VDD  sg13_lv_pmos  w=7u  l=0.2u   ng=1  ad=2.38p  as=2.38p
 * mismatch it raises every branch's gain 3.6 % and scatters the branches by 0.4 % (1e-4: 0.08 %).
 .option reltol=1e-3
 .control
-save v(vdd) v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.xr1.gc) v(xdut.xr1.gl) i(vdd) @n.xmp1c.nsg13_lv_nmos[ids] @n.xmp1l.nsg13_lv_pmos[ids] @n.xmp2c.nsg13_lv_nmos[ids] @n.xmp2l.nsg13_lv_pmos[ids]
+save v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.xr1.gc) v(xdut.xr1.gl) i(vdd) @n.xmp1c.nsg13_lv_nmos[ids] @n.xmp1l.nsg13_lv_pmos[ids] @n.xmp2c.nsg13_lv_nmos[ids] @n.xmp2l.nsg13_lv_pmos[ids]
 tran 20p 165n
 meas tran idd avg i(vdd) from=32n to=160n
 
 *---- stops: each rank's first close past 100 ns, from its own closing gate -----------------
 * Track levels 300 ps before the gate's mid-swing, crossings searched from there on.
-let ph_mid = 0.5*v(vdd)[0]
 let i1c = @n.xmp1c.nsg13_lv_nmos[ids]
 let g1l = abs(@n.xmp1l.nsg13_lv_pmos[ids])
 let i2c = @n.xmp2c.nsg13_lv_nmos[ids]

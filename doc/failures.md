@@ -267,7 +267,7 @@ at tt unless a line says otherwise.
   returns past the NOR.
 - Attempt 3: one shared close edge for every branch (each branch adds one gate of its own):
   1.05 ps (1.5 % from the boosts alone), but the tracked gain fell to 0.70 against 0.85 with a
-  2.5 to 3 % systematic branch spread, cause not found. Not kept; the lead for the row.
+  2.5 to 3 % systematic branch spread, cause not found. Not kept; the most promising route for the row.
 
 ## F22 Drawn wiring slowed Rank-1's clock path by 300 ps (ibacs_r1, extracted)
 - Seen: record at tt with the extracted Rank-1: Rank-1 entered hold about 650 ps after the

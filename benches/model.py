@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+#-------------------------------------------------------------------------------------------
+# model.py                  Model parameters from block runs, against transistors
+#-------------------------------------------------------------------------------------------
+"""Rows model_gain and model_sndr. Figures: gain_err_pct, sndr_480_db, model_gain<k>,
+circuit_gain<k> and every key of the model's parameter file."""
+
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from ibacs import MeasureError, ngspice, spectrum  # noqa: E402
+
+#---- stimulus ------------------------------------------------------------------------------
+VD1, VD2 = 0.1, 0.2          # Rank-1 held levels, differential V
+STEP = 0.2                   # whole-circuit and model DC step, +100 mV to -100 mV
+READ_HI, READ_LO = 30e-9, 41e-9
+FS = 1e9
+RECORD = 1024                # samples in the model's tone record
+CYCLES = 491                 # coherent: 479.49 MHz, prime to the record
+SETTLE = 30e-9
+SEED = 1
+SOURCES = ["model/ibacs_model.sv", "rtl/ibacs_phase.sv", "benches/model_tb.sv"]
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def finite(name, value):
+    if not math.isfinite(value):
+        fail(f"{name} is not finite ({value})")
+    return value
+
+
+#---- ngspice runs --------------------------------------------------------------------------
+def deck_body(name):
+    body = (ROOT / "benches" / name).read_text().split("\n", 1)[1]
+    if "$ROOT/cells/ibacs_phase_cosim.sp" in body:
+        # The cosim view names its library by $ROOT, which only the sign-off tool fills in.
+        cosim = (ROOT / "cells/ibacs_phase_cosim.sp").read_text().replace("$ROOT", str(ROOT))
+        body = body.replace(".include $ROOT/cells/ibacs_phase_cosim.sp", cosim)
+    body = body.replace("$ROOT", str(ROOT))
+    if "$ROOT" in body:
+        fail(f"benches/{name} keeps a $ROOT the bench cannot fill in")
+    return body
+
+
+def simulate(run, name, params=None, names=()):
+    """Run benches/NAME with the corner's header and netlist; return the last value of each name."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    body = deck_body(name)
+    if params:
+        line = ".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items())
+        body = body.replace(".control", f"{line}\n.control", 1)  # the last .param wins
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    stdcell = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    deck = folder / f"model_{run}.sp"
+    deck.write_text(f"* model {run}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n.include {stdcell}\n{body}")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        log = ngspice.run(deck, folder)
+    except MeasureError as error:
+        fail(f"run {run}: {error}")
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"run {run}: {seconds:.0f} s of CPU", file=sys.stderr)
+    values = {}
+    for key in names:
+        found = re.findall(rf"(?m)^{key}\s*=\s*(\S+)", log)
+        if not found:
+            fail(f"run {run}: {key} is missing from the log")
+        values[key] = finite(f"{run} {key}", float(found[-1]))
+    return values
+
+
+#---- Rank-1 --------------------------------------------------------------------------------
+def rank1():
+    wave = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "model_v1.txt"
+    wave.unlink(missing_ok=True)
+    names = ["y_p1", "y_m1", "y_p2", "y_m2", "r1_cm_v", "r1_feedthrough"]
+    v = simulate("r1", "model_r1.sp", {"vd1": VD1, "vd2": VD2}, names)
+    if not wave.is_file():
+        fail("the Rank-1 run wrote no output waveform for the Rank-2 run")
+
+    # odd part h(x) = g (x - a3 x^3) at two levels
+    h1, h2 = (v["y_p1"] - v["y_m1"]) / 2, (v["y_p2"] - v["y_m2"]) / 2
+    ratio = h2 / h1
+    a3 = (VD2 - ratio * VD1) / (VD2 ** 3 - ratio * VD1 ** 3)
+    gain = h1 / (VD1 - a3 * VD1 ** 3)
+    if not 0 < gain < 2:
+        fail(f"Rank-1 held gain {gain} is out of range")
+
+    # even part: the offset, referred to the input
+    even = (v["y_p1"] + v["y_m1"]) / 2
+    offset = even / (gain * (1 - 3 * a3 * VD1 ** 2))
+    return {"r1_gain": gain, "r1_offset_mv": 1e3 * offset, "r1_a3": a3,
+            "r1_feedthrough": v["r1_feedthrough"], "r1_cm_v": v["r1_cm_v"]}, v
+
+
+#---- track mode: poles, Rank-2 transfer and trim step --------------------------------------
+def poly3(path):
+    """Branch 0's output against Rank-1's, fitted as y = c0 + g x + c2 x^2 - g a3 x^3."""
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 9 or data.shape[1] != 3:
+        fail(f"{path.name} holds no sweep")
+    p3, p2, p1, p0 = np.polyfit(data[:, 1], data[:, 2], 3)
+    return p1, -p3 / p1
+
+
+def track(r1):
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    for stale in ("model_r2_code16.txt", "model_r2_code17.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    full_scale = abs(r1["r1_gain"] * (VD2 - r1["r1_a3"] * VD2 ** 3))
+    v = simulate("track", "model_track.sp", {"xa": full_scale}, ["r1_tau_ps", "r2_tau_ps"])
+    g16, a3 = poly3(folder / "model_r2_code16.txt")
+    g17, _ = poly3(folder / "model_r2_code17.txt")
+    step = 100 * (g17 / g16 - 1)
+    if not step > 0:
+        fail(f"one more trim code does not raise the gain: step {step} %")
+    return {"r1_tau_ps": v["r1_tau_ps"], "r2_tau_ps": v["r2_tau_ps"], "r2_a3": a3, "r2_trim_step_pct": step}
+
+
+#---- Rank-2 held gains ---------------------------------------------------------------------
+def rank2(levels, a3):
+    """Each branch at code 16, fed with Rank-1's output; gains against Rank-1's held levels."""
+    vhi, vlo = levels["y_p1"], levels["y_m1"]
+    names = [f"y{k}_{side}" for k in range(4) for side in ("hi", "lo")] + [f"r2_cm{k}" for k in range(4)]
+    v = simulate("r2", "model_r2.sp", None, names)
+    params = {}
+    for k in range(4):
+        rise = v[f"y{k}_hi"] - v[f"y{k}_lo"]
+        gain = rise / ((vhi - vlo) - a3 * (vhi ** 3 - vlo ** 3))
+        if not 0 < gain < 2:
+            fail(f"Rank-2 branch {k} held gain {gain} is out of range")
+        params[f"r2_gain{k}"] = gain
+        params[f"r2_offset{k}_mv"] = 1e3 * ((v[f"y{k}_hi"] + v[f"y{k}_lo"]) / (2 * gain) - (vhi + vlo) / 2)
+    params["r2_cm_v"] = sum(v[f"r2_cm{k}"] for k in range(4)) / 4
+    return params
+
+
+#---- noise estimate ------------------------------------------------------------------------
+def noise():
+    return {"noise_vin_rms_mv": simulate("noise", "noise.sp", None, ["vin_rms_mv"])["vin_rms_mv"]}
+
+
+#---- whole circuit -------------------------------------------------------------------------
+def circuit():
+    v = simulate("circuit", "mismatch.sp", None, [f"gain{k}" for k in range(4)])
+    return [v[f"gain{k}"] for k in range(4)]
+
+
+#---- model ---------------------------------------------------------------------------------
+KEYS = ["vdd", "r1_gain", "r1_offset_mv", "r1_tau_ps", "r1_a3", "r1_feedthrough", "r1_cm_v",
+        "r2_gain0", "r2_gain1", "r2_gain2", "r2_gain3", "r2_offset0_mv", "r2_offset1_mv",
+        "r2_offset2_mv", "r2_offset3_mv", "r2_tau_ps", "r2_a3", "r2_trim_step_pct", "r2_cm_v",
+        "noise_vin_rms_mv", "seed"]
+
+
+def write_params(params):
+    path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "model_params.txt"
+    lines = [f"# ibacs_model parameters, corner {os.environ['SIGNOFF_CORNER']}, from block runs",
+             *(f"{key:<18} {params[key]:.9g}" for key in KEYS)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def compile_model():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    image = folder / "model.vvp"
+    image.unlink(missing_ok=True)
+    sources = [str(ROOT / source) for source in SOURCES]
+    for source in sources:
+        if not pathlib.Path(source).is_file():
+            fail(f"{source} is missing")
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True)
+    except OSError as error:
+        fail(f"iverilog did not start: {error}")
+    if done.returncode or not image.is_file():
+        fail(f"iverilog failed: {(done.stderr or done.stdout).strip()[:400]}")
+    return image
+
+
+def held(image, params_path, *args):
+    """Every held read of the model bench: (branch, PHk fall in s, value in V)."""
+    try:
+        done = subprocess.run(["vvp", "-n", str(image), f"+params={params_path}", *args],
+                              capture_output=True, text=True, timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        fail(f"vvp did not finish: {error}")
+    text = done.stdout + done.stderr
+    if done.returncode or re.search(r"(?im)^(fatal|error)|\bFATAL\b", text):
+        fail(f"the model run failed: {text.strip()[-400:]}")
+    reads = [(int(k), float(t) * 1e-12, float(y)) for k, t, y in re.findall(r"(?m)^held (\d) (\S+) (\S+)$", done.stdout)]
+    if not reads:
+        fail("the model run printed no held sample")
+    return reads
+
+
+def first_after(reads, branch, time):
+    for k, t, y in reads:
+        if k == branch and t > time:
+            return y
+    fail(f"the model holds no sample of branch {branch} after {time * 1e9:g} ns")
+
+
+def model_gains(image, params_path):
+    reads = held(image, params_path, "+stop=47")
+    return [(first_after(reads, k, READ_HI) - first_after(reads, k, READ_LO)) / STEP for k in range(4)]
+
+
+def model_sndr(image, params_path):
+    if math.gcd(CYCLES, RECORD) != 1:
+        fail("the tone record is not coherent")
+    fin = CYCLES / RECORD * FS
+    stop = (SETTLE + (RECORD + 8) / FS) * 1e9
+    reads = sorted((t, y) for _, t, y in held(image, params_path, f"+fin={fin!r}", "+amplitude=0.2", f"+stop={stop:g}"))
+    record = [(t, y) for t, y in reads if t > SETTLE][:RECORD]
+    if len(record) < RECORD:
+        fail(f"the tone record holds {len(record)} samples, not {RECORD}")
+    gaps = np.diff([t for t, _ in record])
+    if np.max(np.abs(gaps - 1 / FS)) > 50e-12:
+        fail("the held samples are not one a clock period")
+    return fin, finite("sndr", spectrum.sndr_db([y for _, y in record], CYCLES))
+
+
+#---- bench ---------------------------------------------------------------------------------
+def main():
+    params = {"vdd": float(os.environ["SIGNOFF_VDD"])}
+    r1, levels = rank1()
+    params |= r1
+    params |= track(r1)
+    params |= rank2(levels, params["r2_a3"])
+    params |= noise()
+    params["seed"] = SEED
+    for key in KEYS:
+        finite(key, params[key])
+    params_path = write_params(params)
+
+    image = compile_model()
+    model = model_gains(image, params_path)
+    fin, sndr = model_sndr(image, params_path)
+    circuit_gains = circuit()
+
+    for key in KEYS:
+        print(f"{key} = {params[key]:.6g}")
+    for k in range(4):
+        if not circuit_gains[k] > 0:
+            fail(f"the circuit's branch {k} gain is {circuit_gains[k]}")
+        print(f"model_gain{k} = {model[k]:.6g}")
+        print(f"circuit_gain{k} = {circuit_gains[k]:.6g}")
+    print(f"fin_hz = {fin:.9g}")
+    print(f"sndr_480_db = {sndr:.4g}")
+    error = max(abs(m / c - 1) for m, c in zip(model, circuit_gains)) * 100
+    print(f"gain_err_pct = {error:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -15,6 +15,7 @@ RTL       := rtl/ibacs_phase.sv
 RTL_COSIM := rtl/ibacs_phase_cosim.sv
 
 .PHONY: setup logic layout plots clean record test unit signoff crossed
+.PHONY: model-linearity model-spectrum model-trim
 
 #---- Python packages ----------------------------------------------------------------------
 # The measurement code and its tests import these; both README commands install them first.
@@ -73,6 +74,15 @@ layout:
 
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/plots/ibacs_r1_layout.png
+
+#---- model records -------------------------------------------------------------------------
+# Records too long for CI, on the real-number model in Icarus (build/model). PARAMS names the
+# model's parameter file (the model bench writes one a corner); without it the model's own
+# tt defaults apply. The static records run with the noise off.
+PARAMS ?=
+
+model-linearity model-spectrum model-trim: setup
+	python3 model/records.py $(@:model-%=%) $(if $(PARAMS),--params $(PARAMS))
 
 #---- main job and tests -------------------------------------------------------------------
 # The whole circuit at typical: every analog block as transistors, the logic in d_cosim.

@@ -2,11 +2,6 @@
 #-------------------------------------------------------------------------------------------
 # logic.py                  Phase ring: Verilator bench, Icarus reset test
 #-------------------------------------------------------------------------------------------
-"""Builds everything it runs from source in $SIGNOFF_DIR (or the folder given): the Verilator
-bench benches/logic_tb.sv around the model, the Icarus reset test benches/logic_reset_tb.sv on
-the RTL and on the gate netlist that `make` synthesises into that folder. Prints failures,
-unknown_outputs and the figures behind them; exits non-zero if any build or run fails or a
-figure is missing."""
 
 import os
 import pathlib
@@ -30,7 +25,7 @@ def fail(message):
 
 
 def run(command, log, cwd=None):
-    """Runs a command with its output in log; fails on a non-zero exit or a time-out."""
+    """A tool's run, its output in log; a non-zero exit or a time-out fails the bench."""
     try:
         done = subprocess.run([str(c) for c in command], cwd=cwd, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S)
@@ -90,10 +85,10 @@ def gate_netlist(folder):
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
+    name = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not name or not pathlib.Path(name).is_dir():
         fail("no run folder: give one or set SIGNOFF_DIR")
-    folder = folder.resolve()
+    folder = pathlib.Path(name).resolve()
     for tool in ("verilator", "iverilog", "vvp", "yosys", "make"):
         if shutil.which(tool) is None:
             fail(f"{tool} not found")

@@ -40,15 +40,27 @@ module ibacs_model #(
     return c == 8'd32 || c == 8'd9 || c == 8'd13 || c == 8'd10;
   endfunction
 
+  function bit is_digit(byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  // [sign] digits [. digits] [e [sign] digits]
   function bit is_number(string s);
-    bit digit, other;
-    digit = 0;
-    other = 0;
-    for (int i = 0; i < s.len(); i++)
-      if (s[i] >= "0" && s[i] <= "9") digit = 1;
-      else if (!(s[i] == "." || s[i] == "e" || s[i] == "E" || s[i] == "+" || s[i] == "-"))
-        other = 1;
-    return digit && !other;
+    int i, digits, exponent;
+    i        = 0;
+    digits   = 0;
+    exponent = 1;
+    if (s[i] == "+" || s[i] == "-") i++;
+    while (is_digit(s[i])) begin i++; digits++; end
+    if (s[i] == ".") i++;
+    while (is_digit(s[i])) begin i++; digits++; end
+    if (digits > 0 && (s[i] == "e" || s[i] == "E")) begin
+      i++;
+      if (s[i] == "+" || s[i] == "-") i++;
+      exponent = 0;
+      while (is_digit(s[i])) begin i++; exponent++; end
+    end
+    return digits > 0 && exponent > 0 && i == s.len();
   endfunction
 
   // an if chain: Icarus 13 does not match strings in a case

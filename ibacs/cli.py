@@ -1,9 +1,6 @@
-"""Shared command-line plumbing: figure printing and error exits.
-
-Figures are collected first and printed only when the whole measurement
-has succeeded, so a failed run never prints a partial or default figure.
-"""
-
+#-------------------------------------------------------------------------------------------
+# cli.py                    Figure printing and error exits
+#-------------------------------------------------------------------------------------------
 import argparse
 import math
 import sys
@@ -11,47 +8,41 @@ import sys
 from . import MeasureError
 
 EXIT_BAD_INPUT = 2
-EXIT_CRASH = 3
+EXIT_CRASH     = 3
 
 
-def note(msg):
-    """A diagnostic line on stderr."""
-    print(msg, file=sys.stderr)
+def note(message):
+    print(message, file=sys.stderr)
 
 
+# Every value must be finite; nothing is printed until all are.
 def emit(figures):
-    """Print ``name = value`` lines; every value must be a finite float."""
     lines = []
     for name, value in figures:
-        v = float(value)
-        if not math.isfinite(v):
-            raise MeasureError(f"figure {name} is not finite ({v})")
-        lines.append(f"{name} = {v:.10g}")
+        number = float(value)
+        if not math.isfinite(number):
+            raise MeasureError(f"figure {name} is not finite ({number})")
+        lines.append(f"{name} = {number:.10g}")
     sys.stdout.write("".join(line + "\n" for line in lines))
 
 
+# A failed measurement prints no figure: bad input exits 2, a crash 3.
 def run(main, argv=None):
-    """Run ``main(argv) -> [(name, value), ...]`` and print its figures.
-
-    Bad input (``MeasureError``, ``OSError``) exits with status 2; any
-    other exception is a crash and exits with status 3. Neither prints a
-    figure.
-    """
     try:
         figures = main(argv)
         emit(figures)
-    except (MeasureError, OSError) as exc:
-        print(f"error: {exc}", file=sys.stderr)
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
         return EXIT_BAD_INPUT
-    except Exception as exc:  # a crash is never a pass
-        print(f"error: internal failure: {type(exc).__name__}: {exc}",
+    except Exception as error:  # a crash is never a pass
+        print(f"error: internal failure: {type(error).__name__}: {error}",
               file=sys.stderr)
         return EXIT_CRASH
     return 0
 
 
+# Usage errors as one 'error: ...' line, like the rest.
 class Parser(argparse.ArgumentParser):
-    """Argument parser whose usage errors are ``error: ...`` lines like the rest."""
 
     def error(self, message):
         usage = " ".join(self.format_usage().split()[1:])

@@ -1,26 +1,22 @@
-"""Edge times of gate and clock waveforms.
-
-Crossings are found by linear interpolation between the two samples that
-straddle the level. A sample lying exactly on the level keeps the side of
-the sample before it, so a waveform that only touches the level makes no
-crossing and a waveform that passes through it makes exactly one.
-"""
-
+#-------------------------------------------------------------------------------------------
+# edges.py                  Edge times of gate and clock waveforms
+#-------------------------------------------------------------------------------------------
 import numpy as np
 
 from . import MeasureError
 
 
+# mid level, (min + max) / 2
 def mid(v):
-    """Mid level of a gate waveform: (min + max) / 2."""
     v = np.asarray(v, dtype=float)
     if v.size == 0:
         raise MeasureError("mid level of an empty waveform")
     return 0.5 * (float(np.min(v)) + float(np.max(v)))
 
 
+# Crossings are interpolated linearly. A sample exactly on the level keeps the side of the
+# sample before it, so a waveform that only touches the level makes no crossing.
 def crossings(t, v, level, direction):
-    """Times where ``v`` crosses ``level`` going ``'rise'`` or ``'fall'``."""
     if direction not in ("rise", "fall"):
         raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
     t = np.asarray(t, dtype=float)
@@ -28,34 +24,28 @@ def crossings(t, v, level, direction):
     if t.shape != v.shape or t.ndim != 1:
         raise MeasureError("time and value arrays differ in shape")
     side = np.sign(v - level)
-    nz = np.nonzero(side)[0]
-    if nz.size < 2:
+    off_level = np.nonzero(side)[0]
+    if off_level.size < 2:
         return np.empty(0)
-    # Sides of the samples strictly off the level, in order; a change of
-    # side between consecutive such samples is one crossing.
-    s = side[nz]
-    change = np.nonzero(s[1:] != s[:-1])[0]
+
+    # one crossing a change of side
+    sides = side[off_level]
+    change = np.nonzero(sides[1:] != sides[:-1])[0]
     want = 1.0 if direction == "rise" else -1.0
-    change = change[s[change + 1] == want]
-    i0 = nz[change]          # last sample strictly on the old side
-    i1 = i0 + 1              # next sample (on the level or past it)
-    frac = (level - v[i0]) / (v[i1] - v[i0])
-    return t[i0] + frac * (t[i1] - t[i0])
+    change = change[sides[change + 1] == want]
+    before = off_level[change]          # last sample strictly on the old side
+    after = before + 1
+    fraction = (level - v[before]) / (v[after] - v[before])
+    return t[before] + fraction * (t[after] - t[before])
 
 
 def edges_at_mid(t, v, direction):
-    """Crossings of the waveform's own mid level."""
     return crossings(t, v, mid(v), direction)
 
 
+# Signed skew t_b - t_a of each edge of t_a (from 'after' on) to its nearest edge of t_b.
+# The pairing must be one to one.
 def skew(t_a, t_b, after=None):
-    """Signed skew ``t_b - t_a`` of each edge in ``t_a`` to its nearest edge in ``t_b``.
-
-    ``t_a`` and ``t_b`` are edge times (e.g. from ``crossings``); only the
-    edges of ``t_a`` at or after ``after`` are used. Each edge of ``t_b``
-    may pair with one edge of ``t_a`` only; a pairing that is not one to
-    one is an error.
-    """
     t_a = np.asarray(t_a, dtype=float)
     t_b = np.asarray(t_b, dtype=float)
     if after is not None:
@@ -65,9 +55,9 @@ def skew(t_a, t_b, after=None):
     if t_b.size == 0:
         raise MeasureError("no edge to measure skew to")
     j = np.searchsorted(t_b, t_a)
-    lo = np.clip(j - 1, 0, t_b.size - 1)
-    hi = np.clip(j, 0, t_b.size - 1)
-    pick = np.where(np.abs(t_b[lo] - t_a) <= np.abs(t_b[hi] - t_a), lo, hi)
+    low = np.clip(j - 1, 0, t_b.size - 1)
+    high = np.clip(j, 0, t_b.size - 1)
+    pick = np.where(np.abs(t_b[low] - t_a) <= np.abs(t_b[high] - t_a), low, high)
     if np.unique(pick).size != pick.size:
         raise MeasureError("edges do not pair one to one (an edge is missing)")
     return t_b[pick] - t_a

@@ -1,27 +1,6 @@
-"""Branch gains of the four-way demultiplexer.
-
-From DC levels: each branch's differential output is read at two DC
-inputs a step ``dv`` apart; the branch gain is the output step over
-``dv``.
-
-``dev_pct`` is branch 0's gain less the four-branch mean, in % of that
-mean, times sqrt(4/3): for independent branch gains of spread sigma,
-``g0 - mean`` has spread sigma * sqrt(3/4), so the factor makes the figure
-an estimate of one branch's own deviation.
-
-Command line::
-
-    python3 -m ibacs.gain FILE [--ref REF_FILE] [--dv DV]
-
-FILE holds ``name = value`` lines as ngspice ``print`` or ``.meas`` writes
-them (other lines are ignored). Names read, for branch k = 0..3:
-``o<k>p_hi``, ``o<k>n_hi`` (outputs at the high DC input), ``o<k>p_lo``,
-``o<k>n_lo`` (at the low DC input), and ``dv`` (input step, V) unless
-``--dv`` is given. Figures: ``branch_gain_<k>``, ``gain_dev_pct`` and,
-with ``--ref`` (a file of the same names, e.g. the typical corner),
-``gain_drift_pct``.
-"""
-
+#-------------------------------------------------------------------------------------------
+# gain.py                   Branch gains from held DC levels
+#-------------------------------------------------------------------------------------------
 import math
 import re
 
@@ -30,23 +9,24 @@ import numpy as np
 from . import MeasureError
 from .cli import Parser, run
 
-NBRANCH = 4
+BRANCHES = 4
 _LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 
+# output step over input step dv
 def branch_gains(levels_plus, levels_minus, dv):
-    """Per-branch gain: (output at high input - output at low input) / dv."""
-    hi = np.asarray(levels_plus, dtype=float)
-    lo = np.asarray(levels_minus, dtype=float)
-    if hi.shape != lo.shape or hi.ndim != 1 or hi.size == 0:
+    high = np.asarray(levels_plus, dtype=float)
+    low = np.asarray(levels_minus, dtype=float)
+    if high.shape != low.shape or high.ndim != 1 or high.size == 0:
         raise MeasureError("high and low level lists differ in length")
     if not (dv != 0 and math.isfinite(dv)):
         raise MeasureError(f"input step dv = {dv} is not usable")
-    return (hi - lo) / dv
+    return (high - low) / dv
 
 
+# Branch 0 less the mean, in % of the mean. For independent branches of spread sigma,
+# g0 - mean spreads by sigma sqrt(3/4): the factor sqrt(4/3) gives one branch's own.
 def dev_pct(gains):
-    """Branch 0's gain less the mean, in % of the mean, times sqrt(4/3)."""
     g = np.asarray(gains, dtype=float)
     if g.size < 2:
         raise MeasureError("gain deviation needs at least two branches")
@@ -56,67 +36,68 @@ def dev_pct(gains):
     return (g[0] - mean) / mean * 100.0 * math.sqrt(g.size / (g.size - 1))
 
 
+# worst branch |g / g_ref - 1|, %
 def drift_pct(gains, ref_gains):
-    """Worst branch |g / g_ref - 1|, in %."""
     g = np.asarray(gains, dtype=float)
-    r = np.asarray(ref_gains, dtype=float)
-    if g.shape != r.shape or g.size == 0:
+    reference = np.asarray(ref_gains, dtype=float)
+    if g.shape != reference.shape or g.size == 0:
         raise MeasureError("gain and reference lists differ in length")
-    if np.any(r == 0):
+    if np.any(reference == 0):
         raise MeasureError("a reference gain is zero")
-    return float(np.max(np.abs(g / r - 1.0))) * 100.0
+    return float(np.max(np.abs(g / reference - 1.0))) * 100.0
 
 
+# name = value lines, as ngspice print and meas write them; other lines are ignored.
 def read_values(path, names):
-    """``{name: value}`` for each of ``names`` from a file of ``name = value`` lines."""
-    want = {n.lower(): n for n in names}
+    want = {name.lower(): name for name in names}
     found = {}
-    with open(path, "r", encoding="ascii", errors="replace") as fh:
-        for line_no, line in enumerate(fh, 1):
-            m = _LINE.match(line)
-            if not m or m.group(1).lower() not in want:
+    with open(path, "r", encoding="ascii", errors="replace") as handle:
+        for line_number, line in enumerate(handle, 1):
+            match = _LINE.match(line)
+            if not match or match.group(1).lower() not in want:
                 continue
-            key = m.group(1).lower()
+            key = match.group(1).lower()
             try:
-                val = float(m.group(2))
+                value = float(match.group(2))
             except ValueError:
-                raise MeasureError(f"{path}: line {line_no}: value of {key} "
-                                   f"'{m.group(2)}' is not a number") from None
-            if not math.isfinite(val):
-                raise MeasureError(f"{path}: line {line_no}: {key} = {val}")
+                raise MeasureError(f"{path}: line {line_number}: value of {key} "
+                                   f"'{match.group(2)}' is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: line {line_number}: {key} = {value}")
             if key in found:
                 raise MeasureError(f"{path}: {key} given twice")
-            found[key] = val
-    missing = [n for n in want if n not in found]
+            found[key] = value
+    missing = [name for name in want if name not in found]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    return {want[k]: v for k, v in found.items()}
+    return {want[key]: value for key, value in found.items()}
 
 
+# o<k>p_hi, o<k>n_hi, o<k>p_lo, o<k>n_lo and dv
 def gains_from_file(path, dv=None):
-    names = [f"o{k}{s}_{lvl}" for k in range(NBRANCH) for s in "pn"
-             for lvl in ("hi", "lo")]
+    names = [f"o{k}{side}_{level}" for k in range(BRANCHES) for side in "pn"
+             for level in ("hi", "lo")]
     if dv is None:
         names.append("dv")
-    v = read_values(path, names)
-    hi = [v[f"o{k}p_hi"] - v[f"o{k}n_hi"] for k in range(NBRANCH)]
-    lo = [v[f"o{k}p_lo"] - v[f"o{k}n_lo"] for k in range(NBRANCH)]
-    return branch_gains(hi, lo, v["dv"] if dv is None else dv)
+    values = read_values(path, names)
+    high = [values[f"o{k}p_hi"] - values[f"o{k}n_hi"] for k in range(BRANCHES)]
+    low = [values[f"o{k}p_lo"] - values[f"o{k}n_lo"] for k in range(BRANCHES)]
+    return branch_gains(high, low, values["dv"] if dv is None else dv)
 
 
 def main(argv=None):
-    ap = Parser(prog="python3 -m ibacs.gain",
-                                 description="Branch gains from DC levels.")
-    ap.add_argument("file")
-    ap.add_argument("--ref", help="file of reference levels (same names)")
-    ap.add_argument("--dv", type=float, help="input step, V (else read 'dv')")
-    a = ap.parse_args(argv)
-    g = gains_from_file(a.file, a.dv)
-    figs = [(f"branch_gain_{k}", g[k]) for k in range(NBRANCH)]
-    figs.append(("gain_dev_pct", dev_pct(g)))
-    if a.ref:
-        figs.append(("gain_drift_pct", drift_pct(g, gains_from_file(a.ref, a.dv))))
-    return figs
+    parser = Parser(prog="python3 -m ibacs.gain",
+                    description="Branch gains from DC levels.")
+    parser.add_argument("file")
+    parser.add_argument("--ref", help="file of reference levels (same names)")
+    parser.add_argument("--dv", type=float, help="input step, V (else read 'dv')")
+    args = parser.parse_args(argv)
+    g = gains_from_file(args.file, args.dv)
+    figures = [(f"branch_gain_{k}", g[k]) for k in range(BRANCHES)]
+    figures.append(("gain_dev_pct", dev_pct(g)))
+    if args.ref:
+        figures.append(("gain_drift_pct", drift_pct(g, gains_from_file(args.ref, args.dv))))
+    return figures
 
 
 if __name__ == "__main__":

@@ -1,17 +1,13 @@
-"""Run one ngspice deck in batch mode for a command bench, and refuse a run that went wrong.
-
-``run(deck, folder)`` runs ``ngspice -b deck`` in ``folder``, writes the log beside the deck
-(same name, ``.log``) and returns its text. A non-zero exit, an error line, 'Timestep too small',
-an aborted simulation or a failed ``meas`` raises MeasureError naming the first such line: a
-command bench must exit non-zero when a simulation fails, never print a figure from it.
-"""
-
+#-------------------------------------------------------------------------------------------
+# ngspice.py                One batch ngspice run, refused on failure
+#-------------------------------------------------------------------------------------------
 import pathlib
 import re
 import subprocess
 
 from . import MeasureError
 
+# ngspice exits 0 after most of these: the log is read for them.
 BAD = re.compile(r"\s*(Error|ERROR)\b|.*Timestep too small|.*simulation\(s\) aborted|.*\bfailed!\s*$"
                  r"|.*Message: .*(failed to|cannot open)")
 

@@ -1,12 +1,6 @@
-"""Coherent spectrum and sine fits of a sampled record.
-
-The record ``x[0..n-1]`` holds an integer number of input cycles, so the
-DFT needs no window and the carrier lies in one bin. Bin powers are
-one-sided: ``P[k] = 2 |X[k]|^2 / n^2`` for ``0 < k < n/2`` and
-``|X[k]|^2 / n^2`` at DC and at n/2; a full-scale sine of amplitude A
-thus has power A^2 / 2.
-"""
-
+#-------------------------------------------------------------------------------------------
+# spectrum.py               Coherent spectrum and sine fits of a record
+#-------------------------------------------------------------------------------------------
 import math
 from typing import NamedTuple
 
@@ -17,17 +11,13 @@ from . import MeasureError
 
 class _FitTuple(NamedTuple):
     amplitude: float
-    phase: float
-    offset: float
-    residual: float      # rms of x minus the fitted sine
+    phase:     float
+    offset:    float
+    residual:  float     # rms of x less the fitted sine
 
 
+# x[i] ~ amplitude cos(2 pi cycles i / n + phase) + offset; unpacks as the four fields.
 class Fit(_FitTuple):
-    """``x[i] ~ amplitude * cos(2 pi cycles i / n + phase) + offset``.
-
-    Unpacks as (amplitude, phase, offset, residual); ``cycles`` and ``n``
-    are attributes.
-    """
 
     def __new__(cls, amplitude, phase, offset, residual, cycles, n):
         self = super().__new__(cls, amplitude, phase, offset, residual)
@@ -35,21 +25,22 @@ class Fit(_FitTuple):
         self.n = int(n)
         return self
 
-    def curve(self, idx=None):
-        """The fitted sine at sample indices ``idx`` (default 0..n-1)."""
-        i = np.arange(self.n) if idx is None else np.asarray(idx, dtype=float)
+    # fitted sine at indices
+    def curve(self, index=None):
+        i = np.arange(self.n) if index is None else np.asarray(index, dtype=float)
         return (self.amplitude * np.cos(2 * np.pi * self.cycles * i / self.n
                                         + self.phase) + self.offset)
 
 
+# bin k folded into 0..n/2
 def fold(k, n):
-    """Bin ``k`` (any integer) folded into 0..n/2."""
     k = int(k) % n
     return n - k if k > n // 2 else k
 
 
+# One-sided bin powers of a coherent record, no window: 2 |X[k]|^2 / n^2 inside,
+# |X[k]|^2 / n^2 at DC and n/2, so a sine of amplitude A has A^2 / 2.
 def powers(x):
-    """One-sided bin powers of a real record, bins 0..n//2."""
     x = np.asarray(x, dtype=float)
     n = x.size
     if n < 4:
@@ -68,12 +59,8 @@ def _carrier(p, signal_bin, n):
     return k
 
 
+# Three-parameter fit at a known frequency: cycles in n samples (the bin if coherent).
 def sine_fit(x, cycles, n=None):
-    """Three-parameter least-squares sine fit at a known frequency.
-
-    ``cycles`` is the number of input cycles in ``n`` samples (the bin for
-    a coherent record). Returns a ``Fit``.
-    """
     x = np.asarray(x, dtype=float)
     n = x.size if n is None else int(n)
     if x.size != n:
@@ -82,18 +69,18 @@ def sine_fit(x, cycles, n=None):
         raise MeasureError(f"record of {n} samples is too short for a sine fit")
     w = 2 * np.pi * cycles * np.arange(n) / n
     basis = np.column_stack([np.cos(w), np.sin(w), np.ones(n)])
-    coef, _, rank, _ = np.linalg.lstsq(basis, x, rcond=None)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, x, rcond=None)
     if rank < 3:
         raise MeasureError(f"sine fit at {cycles} cycles in {n} samples is singular")
-    a, b, c = coef
-    resid = x - basis @ coef
+    a, b, c = coefficients
+    residual = x - basis @ coefficients
     # a cos w + b sin w = A cos(w + phi) with A = hypot(a, b), phi = atan2(-b, a)
     return Fit(float(math.hypot(a, b)), float(math.atan2(-b, a)), float(c),
-               float(np.sqrt(np.mean(resid ** 2))), float(cycles), n)
+               float(np.sqrt(np.mean(residual ** 2))), float(cycles), n)
 
 
+# carrier over the largest other bin, DC excluded, dB
 def sfdr_dbc(x, signal_bin):
-    """Carrier power over the largest other bin (DC excluded), in dB."""
     x = np.asarray(x, dtype=float)
     p = powers(x)
     k = _carrier(p, signal_bin, x.size)
@@ -102,8 +89,8 @@ def sfdr_dbc(x, signal_bin):
     return 10 * math.log10(p[k] / spur) if spur > 0 else math.inf
 
 
+# carrier over all other bins, DC excluded, dB
 def sndr_db(x, signal_bin):
-    """Carrier power over the power of all other bins (DC excluded), in dB."""
     x = np.asarray(x, dtype=float)
     p = powers(x)
     k = _carrier(p, signal_bin, x.size)
@@ -111,8 +98,8 @@ def sndr_db(x, signal_bin):
     return 10 * math.log10(p[k] / noise) if noise > 0 else math.inf
 
 
+# harmonic at its aliased bin over the carrier, dB
 def harmonic_dbc(x, signal_bin, order):
-    """Power of harmonic ``order`` (at its aliased bin) relative to the carrier, in dB."""
     x = np.asarray(x, dtype=float)
     n = x.size
     p = powers(x)
@@ -125,16 +112,12 @@ def harmonic_dbc(x, signal_bin, order):
 
 
 def hd3_dbc(x, signal_bin):
-    """Third harmonic relative to the carrier, in dB (negative)."""
     return harmonic_dbc(x, signal_bin, 3)
 
 
+# Worst |x - fit| in 6-bit LSBs of full_scale; by default the input tone is full scale,
+# twice the fitted amplitude.
 def max_err_lsb(x, fit, full_scale=None):
-    """Worst |x - fitted sine| in 6-bit LSBs (LSB = full_scale / 64).
-
-    ``full_scale`` defaults to twice the fitted amplitude: the input tone
-    is full scale.
-    """
     x = np.asarray(x, dtype=float)
     if x.size != fit.n:
         raise MeasureError(f"record has {x.size} samples, fit has {fit.n}")

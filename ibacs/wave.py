@@ -1,13 +1,6 @@
-"""Reader for ngspice ``wrdata`` files.
-
-The benches write waveforms with ``set wr_singlescale`` and
-``set wr_vecnames``: one header line of whitespace-separated vector names,
-the first being ``time``, then one row of floats per time point.
-
-Names match case-insensitively; a requested name ``ck`` also matches a
-column written as ``v(ck)`` when no column is named ``ck`` itself.
-"""
-
+#-------------------------------------------------------------------------------------------
+# wave.py                   Reader and writer of ngspice wrdata files
+#-------------------------------------------------------------------------------------------
 import math
 
 import numpy as np
@@ -19,19 +12,19 @@ class WaveError(MeasureError):
     """A waveform file that cannot be used."""
 
 
-def _is_number(tok):
+def _is_number(token):
     try:
-        float(tok)
+        float(token)
     except ValueError:
         return False
     return True
 
 
+# A name ck also matches a column v(ck), when no column is ck itself.
 def _column(header, name):
-    """Index of ``name`` in ``header`` (lower-case names)."""
     key = name.lower()
-    for cand in (key, f"v({key})"):
-        hits = [i for i, h in enumerate(header) if h == cand]
+    for candidate in (key, f"v({key})"):
+        hits = [i for i, heading in enumerate(header) if heading == candidate]
         if len(hits) > 1:
             raise WaveError(f"column '{name}' appears {len(hits)} times")
         if hits:
@@ -39,92 +32,87 @@ def _column(header, name):
     return None
 
 
+# Written with wr_singlescale and wr_vecnames: a header of names, time first, then rows.
+# names=None returns every column under its lower-case name.
 def read(path, names=None):
-    """Read a wrdata file into ``{name: array}``.
-
-    ``names`` lists the columns wanted (``time`` is always returned).
-    With ``names=None`` every column is returned under its lower-case
-    header name. Raises ``WaveError`` on a missing or empty file, a
-    missing header, an absent name, a row with the wrong number of fields
-    or a non-number, a time column that is not strictly increasing, or
-    fewer than two rows.
-    """
     try:
-        with open(path, "r", encoding="ascii", errors="replace") as fh:
-            lines = fh.read().splitlines()
+        with open(path, "r", encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
     except FileNotFoundError:
         raise WaveError(f"{path}: no such file") from None
     except IsADirectoryError:
         raise WaveError(f"{path}: is a directory") from None
-    rows = [(i + 1, ln) for i, ln in enumerate(lines) if ln.strip()]
+    rows = [(i + 1, line) for i, line in enumerate(lines) if line.strip()]
     if not rows:
         raise WaveError(f"{path}: empty file")
-    head_no, header = rows[0][0], rows[0][1].split()
-    if any(_is_number(tok) for tok in header):
-        raise WaveError(f"{path}: header missing (line {head_no} holds numbers)")
-    header = [h.lower() for h in header]
+
+    #---- header ---------------------------------------------------------------------------
+    header_number, header = rows[0][0], rows[0][1].split()
+    if any(_is_number(token) for token in header):
+        raise WaveError(f"{path}: header missing (line {header_number} holds numbers)")
+    header = [heading.lower() for heading in header]
     if header[0] != "time":
         raise WaveError(f"{path}: first column is '{header[0]}', not 'time'")
-    ncol = len(header)
+    width = len(header)
     body = rows[1:]
     if len(body) < 2:
         raise WaveError(f"{path}: {len(body)} data row(s), need at least 2")
 
     if names is None:
-        wanted = [(h, i) for i, h in enumerate(header)]
+        wanted = [(heading, i) for i, heading in enumerate(header)]
         if len(set(header)) != len(header):
             raise WaveError(f"{path}: duplicate column names in header")
     else:
         wanted = [("time", 0)]
         missing = []
         for name in names:
-            idx = _column(header, name)
-            if idx is None:
+            index = _column(header, name)
+            if index is None:
                 missing.append(name)
             else:
-                wanted.append((name, idx))
+                wanted.append((name, index))
         if missing:
             raise WaveError(f"{path}: column(s) {', '.join(missing)} absent "
                             f"(header has: {' '.join(header)})")
 
-    for line_no, line in body:
-        nf = len(line.split())
-        if nf != ncol:
-            raise WaveError(f"{path}: line {line_no} has {nf} fields, "
-                            f"header has {ncol} (garbled or truncated row)")
+    #---- rows -----------------------------------------------------------------------------
+    for line_number, line in body:
+        fields = len(line.split())
+        if fields != width:
+            raise WaveError(f"{path}: line {line_number} has {fields} fields, "
+                            f"header has {width} (garbled or truncated row)")
     try:
-        data = np.loadtxt([ln for _, ln in body], dtype=float, ndmin=2,
+        data = np.loadtxt([line for _, line in body], dtype=float, ndmin=2,
                           comments=None)
     except ValueError:
         data = None
-    if data is None or data.shape != (len(body), ncol) or not np.all(np.isfinite(data)):
-        for line_no, line in body:
-            for tok in line.split():
+    if data is None or data.shape != (len(body), width) or not np.all(np.isfinite(data)):
+        for line_number, line in body:
+            for token in line.split():
                 try:
-                    ok = math.isfinite(float(tok))
+                    finite = math.isfinite(float(token))
                 except ValueError:
-                    ok = False
-                if not ok:
-                    raise WaveError(f"{path}: line {line_no}: '{tok}' "
+                    finite = False
+                if not finite:
+                    raise WaveError(f"{path}: line {line_number}: '{token}' "
                                     f"is not a finite number")
         raise WaveError(f"{path}: unreadable data")
 
     t = data[:, 0]
     bad = np.nonzero(np.diff(t) <= 0)[0]
     if bad.size:
-        line_no = body[bad[0] + 1][0]
+        line_number = body[bad[0] + 1][0]
         raise WaveError(f"{path}: time not strictly increasing at line "
-                        f"{line_no} ({t[bad[0]]:.6e} then {t[bad[0] + 1]:.6e})")
-    return {name: data[:, idx].copy() for name, idx in wanted}
+                        f"{line_number} ({t[bad[0]]:.6e} then {t[bad[0] + 1]:.6e})")
+    return {name: data[:, index].copy() for name, index in wanted}
 
 
 def write(path, columns):
-    """Write ``{name: array}`` (``time`` first) in the wrdata layout."""
     names = list(columns)
     if not names or names[0] != "time":
         raise ValueError("first column must be 'time'")
-    data = np.column_stack([np.asarray(columns[n], dtype=float) for n in names])
-    with open(path, "w", encoding="ascii") as fh:
-        fh.write(" " + "".join(f"{n:<16}" for n in names).rstrip() + "\n")
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(" " + "".join(f"{name:<16}" for name in names).rstrip() + "\n")
         for row in data:
-            fh.write(" " + " ".join(f"{x: .8e}" for x in row) + " \n")
+            handle.write(" " + " ".join(f"{x: .8e}" for x in row) + " \n")

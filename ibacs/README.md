@@ -23,7 +23,7 @@ and `set wr_vecnames` (`wave.read`); names match case-insensitively, and
 Library functions: `edges.crossings`, `edges.mid`, `edges.skew`;
 `spectrum.sine_fit`, `sfdr_dbc`, `sndr_db`, `hd3_dbc`, `max_err_lsb`;
 `gain.branch_gains`, `dev_pct`, `drift_pct`; `stress.flatten`,
-`stress.controls`. Each module's docstring gives its definitions: which
+`stress.controls`. Each module's comments give its definitions: which
 edge, which sample, which fit, and what is an error.
 
 ## Record columns

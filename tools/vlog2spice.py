@@ -1,23 +1,7 @@
 #!/usr/bin/env python3
-"""Turn a flat Yosys gate-level Verilog netlist into a SPICE subcircuit of kit
-standard cells.
-
-Each cell instance becomes an X line whose pins follow the order of the
-cell's .subckt line in the kit's standard-cell SPICE file; the power pins VDD
-and VSS are tied to the subcircuit's supply ports of the same names. Pin
-directions come from the Liberty file, so that an output pin Yosys left open
-gets a private net while an open input pin is an error.
-
-Fails (exit status 1, message on stderr) on: an unknown cell, a pin that is
-not on the cell's .subckt line, an open input pin, a constant (tie cells are
-expected to be mapped by hilomap), a top-level port bit with no SPICE name,
-two top-level ports shorted together, or any Verilog it cannot parse.
-
-Usage:
-  vlog2spice.py --netlist N.v --top TOP --spice CELLS.spice --liberty L.lib
-                --subckt NAME --port vlog_bit=SPICE_PIN ... -o OUT.sp
-"""
-
+#-------------------------------------------------------------------------------------------
+# vlog2spice.py             Gate netlist to a subcircuit of kit cells
+#-------------------------------------------------------------------------------------------
 import argparse
 import re
 import sys
@@ -25,110 +9,112 @@ import sys
 SUPPLIES = ("VDD", "VSS")
 
 
-def die(msg):
-    sys.stderr.write("vlog2spice: error: %s\n" % msg)
+def die(message):
+    sys.stderr.write("vlog2spice: error: %s\n" % message)
     sys.exit(1)
 
 
-def read_subckts(path):
-    """Cell name -> list of pins, from the .subckt lines of the kit file."""
+#---- kit files ----------------------------------------------------------------------------
+# cell name to pins, from the .subckt lines
+def read_subcircuits(path):
     cells = {}
-    with open(path) as f:
-        for line in f:
-            tok = line.split()
-            if len(tok) >= 2 and tok[0].lower() == ".subckt":
-                cells[tok[1]] = tok[2:]
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) >= 2 and fields[0].lower() == ".subckt":
+                cells[fields[1]] = fields[2:]
     if not cells:
         die("no .subckt lines in %s" % path)
     return cells
 
 
+# (cell, pin) to input, output or inout, from the Liberty file
 def read_directions(path):
-    """(cell, pin) -> 'input' | 'output' | 'inout', from the Liberty file."""
-    dirs = {}
+    directions = {}
     cell = pin = None
-    cell_re = re.compile(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)')
-    pin_re = re.compile(r'^\s*pin\s*\(\s*"?([\w$]+)"?\s*\)')
-    dir_re = re.compile(r'^\s*direction\s*:\s*"?(\w+)"?')
-    with open(path) as f:
-        for line in f:
-            m = cell_re.match(line)
-            if m:
-                cell, pin = m.group(1), None
+    cell_pattern = re.compile(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)')
+    pin_pattern = re.compile(r'^\s*pin\s*\(\s*"?([\w$]+)"?\s*\)')
+    direction_pattern = re.compile(r'^\s*direction\s*:\s*"?(\w+)"?')
+    with open(path) as handle:
+        for line in handle:
+            match = cell_pattern.match(line)
+            if match:
+                cell, pin = match.group(1), None
                 continue
-            m = pin_re.match(line)
-            if m:
-                pin = m.group(1)
+            match = pin_pattern.match(line)
+            if match:
+                pin = match.group(1)
                 continue
-            m = dir_re.match(line)
-            if m and cell and pin:
-                dirs[(cell, pin)] = m.group(1)
+            match = direction_pattern.match(line)
+            if match and cell and pin:
+                directions[(cell, pin)] = match.group(1)
                 pin = None
-    if not dirs:
+    if not directions:
         die("no pin directions in %s" % path)
-    return dirs
+    return directions
 
 
+#---- Verilog ------------------------------------------------------------------------------
 TOKEN = re.compile(r"""
-    (?P<ws>\s+)
-  | (?P<esc>\\\S+)
-  | (?P<const>\d*'[sS]?[bB][01xXzZ_]+)
-  | (?P<num>\d+)
-  | (?P<id>[A-Za-z_][\w$]*)
-  | (?P<punct>[()\[\]{}:;,.=])
+    (?P<space>\s+)
+  | (?P<escaped>\\\S+)
+  | (?P<constant>\d*'[sS]?[bB][01xXzZ_]+)
+  | (?P<number>\d+)
+  | (?P<name>[A-Za-z_][\w$]*)
+  | (?P<punctuation>[()\[\]{}:;,.=])
 """, re.VERBOSE)
 
 
 def tokenize(text):
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", " ", text)
-    pos, toks = 0, []
-    while pos < len(text):
-        m = TOKEN.match(text, pos)
-        if not m:
-            die("cannot parse netlist near: %r" % text[pos:pos + 40])
-        pos = m.end()
-        kind = m.lastgroup
-        if kind == "ws":
+    position, tokens = 0, []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            die("cannot parse netlist near: %r" % text[position:position + 40])
+        position = match.end()
+        kind = match.lastgroup
+        if kind == "space":
             continue
-        val = m.group(kind)
-        if kind == "esc":
-            val = val[1:]          # escaped identifier: drop the backslash
-            kind = "id"
-        toks.append((kind, val))
-    return toks
+        value = match.group(kind)
+        if kind == "escaped":
+            value = value[1:]      # escaped identifier: drop the backslash
+            kind = "name"
+        tokens.append((kind, value))
+    return tokens
 
 
 class Parser:
-    def __init__(self, toks):
-        self.t, self.i = toks, 0
+    def __init__(self, tokens):
+        self.tokens, self.index = tokens, 0
 
     def peek(self):
-        return self.t[self.i][1] if self.i < len(self.t) else None
+        return self.tokens[self.index][1] if self.index < len(self.tokens) else None
 
     def take(self, want=None):
-        if self.i >= len(self.t):
+        if self.index >= len(self.tokens):
             die("netlist ends early")
-        kind, val = self.t[self.i]
-        if want is not None and val != want:
-            die("expected %r, found %r" % (want, val))
-        self.i += 1
-        return kind, val
+        kind, value = self.tokens[self.index]
+        if want is not None and value != want:
+            die("expected %r, found %r" % (want, value))
+        self.index += 1
+        return kind, value
 
-    def ident(self):
-        kind, val = self.take()
-        if kind != "id":
-            die("expected a name, found %r" % val)
-        return val
+    def name(self):
+        kind, value = self.take()
+        if kind != "name":
+            die("expected a name, found %r" % value)
+        return value
 
     def number(self):
-        kind, val = self.take()
-        if kind != "num":
-            die("expected a number, found %r" % val)
-        return int(val)
+        kind, value = self.take()
+        if kind != "number":
+            die("expected a number, found %r" % value)
+        return int(value)
 
-    def rng(self):
-        """Optional [msb:lsb] -> (msb, lsb) or None."""
+    # optional [msb:lsb]
+    def bit_range(self):
         if self.peek() != "[":
             return None
         self.take("[")
@@ -139,73 +125,73 @@ class Parser:
         return msb, lsb
 
 
-def bits_of(rng):
-    if rng is None:
+def bits_of(span):
+    if span is None:
         return [None]
-    msb, lsb = rng
+    msb, lsb = span
     step = -1 if msb >= lsb else 1
     return list(range(msb, lsb + step, step))
 
 
+# (ports, widths, cells, assigns) of module top
 def parse_module(text, top):
-    """Return (ports, widths, cells, assigns) of module `top`."""
-    p = Parser(tokenize(text))
+    parser = Parser(tokenize(text))
     widths, ports, cells, assigns = {}, [], [], []
     found = False
-    while p.peek() is not None:
-        if p.peek() != "module":
-            die("unexpected %r outside a module" % p.peek())
-        p.take("module")
-        name = p.ident()
-        body = name == top
+    while parser.peek() is not None:
+        if parser.peek() != "module":
+            die("unexpected %r outside a module" % parser.peek())
+        parser.take("module")
+        module = parser.name()
+        body = module == top
         found = found or body
-        if p.peek() == "(":
-            p.take("(")
-            while p.peek() != ")":
-                pname = p.ident()
+        if parser.peek() == "(":
+            parser.take("(")
+            while parser.peek() != ")":
+                port = parser.name()
                 if body:
-                    ports.append(pname)
-                if p.peek() != ")":
-                    p.take(",")
-            p.take(")")
-        p.take(";")
-        while p.peek() != "endmodule":
-            word = p.peek()
+                    ports.append(port)
+                if parser.peek() != ")":
+                    parser.take(",")
+            parser.take(")")
+        parser.take(";")
+        while parser.peek() != "endmodule":
+            word = parser.peek()
             if word in ("input", "output", "inout", "wire"):
-                p.take()
-                r = p.rng()
+                parser.take()
+                span = parser.bit_range()
                 while True:
-                    widths[p.ident()] = r
-                    if p.peek() != ",":
+                    widths[parser.name()] = span
+                    if parser.peek() != ",":
                         break
-                    p.take(",")
-                p.take(";")
+                    parser.take(",")
+                parser.take(";")
             elif word == "assign":
-                p.take()
-                lhs = expr(p, widths)
-                p.take("=")
-                rhs = expr(p, widths)
-                p.take(";")
-                if len(lhs) != len(rhs):
+                parser.take()
+                left = expression(parser, widths)
+                parser.take("=")
+                right = expression(parser, widths)
+                parser.take(";")
+                if len(left) != len(right):
                     die("assign of unequal widths")
-                assigns.extend(zip(lhs, rhs))
+                assigns.extend(zip(left, right))
             else:
-                ctype = p.ident()
-                inst = p.ident()
-                p.take("(")
-                conns = {}
-                while p.peek() != ")":
-                    p.take(".")
-                    pin = p.ident()
-                    p.take("(")
-                    conns[pin] = expr(p, widths) if p.peek() != ")" else []
-                    p.take(")")
-                    if p.peek() != ")":
-                        p.take(",")
-                p.take(")")
-                p.take(";")
-                cells.append((ctype, inst, conns))
-        p.take("endmodule")
+                cell_type = parser.name()
+                instance = parser.name()
+                parser.take("(")
+                connections = {}
+                while parser.peek() != ")":
+                    parser.take(".")
+                    pin = parser.name()
+                    parser.take("(")
+                    connections[pin] = expression(parser, widths) if parser.peek() != ")" else []
+                    parser.take(")")
+                    if parser.peek() != ")":
+                        parser.take(",")
+                parser.take(")")
+                parser.take(";")
+                cells.append((cell_type, instance, connections))
+        parser.take("endmodule")
         if not body:
             widths, cells, assigns = {}, [], []
         else:
@@ -215,98 +201,101 @@ def parse_module(text, top):
     return ports, widths, cells, assigns
 
 
-def expr(p, widths):
-    """A net expression -> list of bit names, MSB first."""
-    kind, val = p.t[p.i]
-    if kind == "const":
-        p.take()
-        return ["'const:" + val]
-    if val == "{":
-        p.take("{")
-        out = expr(p, widths)
-        while p.peek() == ",":
-            p.take(",")
-            out += expr(p, widths)
-        p.take("}")
-        return out
-    name = p.ident()
+# net expression to bit names, MSB first
+def expression(parser, widths):
+    kind, value = parser.tokens[parser.index]
+    if kind == "constant":
+        parser.take()
+        return ["'const:" + value]
+    if value == "{":
+        parser.take("{")
+        bits = expression(parser, widths)
+        while parser.peek() == ",":
+            parser.take(",")
+            bits += expression(parser, widths)
+        parser.take("}")
+        return bits
+    name = parser.name()
     if name not in widths:
         die("net %s is not declared" % name)
-    if p.peek() == "[":
-        p.take("[")
-        msb = p.number()
+    if parser.peek() == "[":
+        parser.take("[")
+        msb = parser.number()
         lsb = msb
-        if p.peek() == ":":
-            p.take(":")
-            lsb = p.number()
-        p.take("]")
+        if parser.peek() == ":":
+            parser.take(":")
+            lsb = parser.number()
+        parser.take("]")
         return ["%s[%d]" % (name, b) for b in bits_of((msb, lsb))]
     return [name if b is None else "%s[%d]" % (name, b)
             for b in bits_of(widths[name])]
 
 
+#---- main ---------------------------------------------------------------------------------
+# Fails on an unknown cell or pin, an open input, a constant (ties come from hilomap), a
+# port bit with no SPICE name, two ports shorted together, or Verilog it cannot parse.
 def main():
-    ap = argparse.ArgumentParser(description=__doc__,
-                                 formatter_class=argparse.RawTextHelpFormatter)
-    ap.add_argument("--netlist", required=True)
-    ap.add_argument("--top", required=True)
-    ap.add_argument("--spice", required=True)
-    ap.add_argument("--liberty", required=True)
-    ap.add_argument("--subckt", required=True)
-    ap.add_argument("--port", action="append", default=[],
-                    help="vlog_bit=SPICE_PIN, in subcircuit pin order")
-    ap.add_argument("-o", "--output", required=True)
-    a = ap.parse_args()
+    parser = argparse.ArgumentParser(
+        description="Turn a flat Yosys gate netlist into a SPICE subcircuit of kit standard cells.")
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--spice", required=True)
+    parser.add_argument("--liberty", required=True)
+    parser.add_argument("--subckt", required=True)
+    parser.add_argument("--port", action="append", default=[],
+                        help="vlog_bit=SPICE_PIN, in subcircuit pin order")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args()
 
-    kit = read_subckts(a.spice)
-    dirs = read_directions(a.liberty)
-    with open(a.netlist) as f:
-        ports, widths, cells, assigns = parse_module(f.read(), a.top)
+    kit = read_subcircuits(args.spice)
+    directions = read_directions(args.liberty)
+    with open(args.netlist) as handle:
+        ports, widths, cells, assigns = parse_module(handle.read(), args.top)
 
-    # Union-find over bit names, so that `assign` aliases share one node.
+    # Union-find over bit names, so that assign aliases share one node.
     parent = {}
 
-    def find(x):
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
+    def find(bit):
+        parent.setdefault(bit, bit)
+        while parent[bit] != bit:
+            parent[bit] = parent[parent[bit]]
+            bit = parent[bit]
+        return bit
 
-    for lhs, rhs in assigns:
-        for b in (lhs, rhs):
-            if b.startswith("'const:"):
+    for left, right in assigns:
+        for bit in (left, right):
+            if bit.startswith("'const:"):
                 die("constant %s in an assign: map ties with hilomap"
-                    % b[7:])
-        parent[find(lhs)] = find(rhs)
+                    % bit[7:])
+        parent[find(left)] = find(right)
 
-    # Top-level port bits take the SPICE names given with --port.
-    portmap = {}
-    for item in a.port:
+    #---- ports ----------------------------------------------------------------------------
+    port_map = {}
+    for item in args.port:
         if "=" not in item:
             die("--port needs vlog_bit=SPICE_PIN, got %r" % item)
-        vb, sp = item.split("=", 1)
-        portmap[vb] = sp
-    pins = list(SUPPLIES) + [portmap[k] for k in portmap]
+        verilog_bit, spice_pin = item.split("=", 1)
+        port_map[verilog_bit] = spice_pin
+    pins = list(SUPPLIES) + [port_map[bit] for bit in port_map]
     port_bits = []
-    for pname in ports:
-        port_bits += [pname if b is None else "%s[%d]" % (pname, b)
-                      for b in bits_of(widths[pname])]
-    for vb in port_bits:
-        if vb not in portmap:
-            die("top-level port bit %s has no --port name" % vb)
-    for vb in portmap:
-        if vb not in port_bits:
-            die("--port %s is not a port bit of %s" % (vb, a.top))
+    for port in ports:
+        port_bits += [port if b is None else "%s[%d]" % (port, b)
+                      for b in bits_of(widths[port])]
+    for bit in port_bits:
+        if bit not in port_map:
+            die("top-level port bit %s has no --port name" % bit)
+    for bit in port_map:
+        if bit not in port_bits:
+            die("--port %s is not a port bit of %s" % (bit, args.top))
 
     names = {}
-    for vb, sp in portmap.items():
-        root = find(vb)
+    for bit, spice_pin in port_map.items():
+        root = find(bit)
         if root in names:
             die("ports %s and %s are shorted in the netlist"
-                % (names[root], sp))
-        names[root] = sp
-    used = set(n.upper() for n in pins)
+                % (names[root], spice_pin))
+        names[root] = spice_pin
+    used = set(name.upper() for name in pins)
 
     def node(bit):
         if bit.startswith("'const:"):
@@ -314,60 +303,63 @@ def main():
         root = find(bit)
         if root not in names:
             base = "n_" + re.sub(r"[^A-Za-z0-9_]", "_", root).strip("_")
-            cand, k = base, 1
-            while cand.upper() in used:
-                cand, k = "%s_%d" % (base, k), k + 1
-            used.add(cand.upper())
-            names[root] = cand
+            candidate, k = base, 1
+            while candidate.upper() in used:
+                candidate, k = "%s_%d" % (base, k), k + 1
+            used.add(candidate.upper())
+            names[root] = candidate
         return names[root]
 
-    lines, inst_used, count = [], set(), {}
-    for ctype, inst, conns in cells:
-        if ctype not in kit:
-            die("cell %s (instance %s) is not in %s" % (ctype, inst, a.spice))
-        kpins = kit[ctype]
-        for s in SUPPLIES:
-            if s not in kpins:
-                die("cell %s has no %s pin" % (ctype, s))
-        for pin in conns:
-            if pin not in kpins or pin in SUPPLIES:
+    #---- instances ------------------------------------------------------------------------
+    # An output pin Yosys left open gets a private net; an open input is an error.
+    lines, instances_used, count = [], set(), {}
+    for cell_type, instance, connections in cells:
+        if cell_type not in kit:
+            die("cell %s (instance %s) is not in %s" % (cell_type, instance, args.spice))
+        kit_pins = kit[cell_type]
+        for supply in SUPPLIES:
+            if supply not in kit_pins:
+                die("cell %s has no %s pin" % (cell_type, supply))
+        for pin in connections:
+            if pin not in kit_pins or pin in SUPPLIES:
                 die("pin %s of %s (instance %s) is not a signal pin of its "
-                    ".subckt line" % (pin, ctype, inst))
-            if len(conns[pin]) > 1:
+                    ".subckt line" % (pin, cell_type, instance))
+            if len(connections[pin]) > 1:
                 die("pin %s of instance %s is %d bits wide"
-                    % (pin, inst, len(conns[pin])))
-        xname = "X" + re.sub(r"[^A-Za-z0-9_]", "_", inst)
-        while xname.upper() in inst_used:
-            xname += "_"
-        inst_used.add(xname.upper())
+                    % (pin, instance, len(connections[pin])))
+        spice_name = "X" + re.sub(r"[^A-Za-z0-9_]", "_", instance)
+        while spice_name.upper() in instances_used:
+            spice_name += "_"
+        instances_used.add(spice_name.upper())
         nodes = []
-        for pin in kpins:
+        for pin in kit_pins:
             if pin in SUPPLIES:
                 nodes.append(pin)
-            elif conns.get(pin):
-                nodes.append(node(conns[pin][0]))
+            elif connections.get(pin):
+                nodes.append(node(connections[pin][0]))
             else:
-                d = dirs.get((ctype, pin))
-                if d != "output":
+                direction = directions.get((cell_type, pin))
+                if direction != "output":
                     die("pin %s of %s (instance %s) is open and is %s"
-                        % (pin, ctype, inst, d or "not in the Liberty file"))
-                nodes.append(node("%s/%s" % (inst, pin)))
-        lines.append("%s %s %s" % (xname, " ".join(nodes), ctype))
-        count[ctype] = count.get(ctype, 0) + 1
+                        % (pin, cell_type, instance, direction or "not in the Liberty file"))
+                nodes.append(node("%s/%s" % (instance, pin)))
+        lines.append("%s %s %s" % (spice_name, " ".join(nodes), cell_type))
+        count[cell_type] = count.get(cell_type, 0) + 1
 
-    with open(a.output, "w") as f:
-        f.write("* %s -- GENERATED FILE, do not edit.\n" % a.subckt)
-        f.write("* Generated by tools/vlog2spice.py from the gate netlist "
-                "%s (module %s).\n" % (a.netlist, a.top))
-        f.write("* Cells from the kit's sg13g2_stdcell; pin order of their "
-                ".subckt lines in %s.\n" % a.spice)
-        f.write("* %d cells: %s\n" % (len(lines), ", ".join(
-            "%d %s" % (n, c) for c, n in sorted(count.items()))))
-        f.write(".subckt %s %s\n" % (a.subckt, " ".join(pins)))
-        for ln in lines:
-            f.write(ln + "\n")
-        f.write(".ends %s\n" % a.subckt)
-    print("vlog2spice: wrote %s (%d cells)" % (a.output, len(lines)))
+    #---- output ---------------------------------------------------------------------------
+    with open(args.output, "w") as handle:
+        handle.write("* %s -- GENERATED FILE, do not edit.\n" % args.subckt)
+        handle.write("* Generated by tools/vlog2spice.py from the gate netlist "
+                     "%s (module %s).\n" % (args.netlist, args.top))
+        handle.write("* Cells from the kit's sg13g2_stdcell; pin order of their "
+                     ".subckt lines in %s.\n" % args.spice)
+        handle.write("* %d cells: %s\n" % (len(lines), ", ".join(
+            "%d %s" % (number, cell) for cell, number in sorted(count.items()))))
+        handle.write(".subckt %s %s\n" % (args.subckt, " ".join(pins)))
+        for line in lines:
+            handle.write(line + "\n")
+        handle.write(".ends %s\n" % args.subckt)
+    print("vlog2spice: wrote %s (%d cells)" % (args.output, len(lines)))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
-"""Shared test plumbing: run a command-line entry point in-process or as a module."""
-
+#-------------------------------------------------------------------------------------------
+# conftest.py               Command-line runs for the tests
+#-------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys
@@ -13,28 +14,28 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 
+# name = number lines; any other line fails
 def figures(stdout):
-    """``{name: value}`` from ``name = number`` lines; any other line fails."""
-    out = {}
+    found = {}
     for line in stdout.splitlines():
-        name, eq, val = line.partition(" = ")
-        assert eq, f"not a figure line: {line!r}"
-        out[name] = float(val)
-    return out
+        name, equals, value = line.partition(" = ")
+        assert equals, f"not a figure line: {line!r}"
+        found[name] = float(value)
+    return found
 
 
+# module.main in-process through the shared wrapper: (status, stdout, stderr)
 @pytest.fixture
 def run_main(capsys):
-    """Run ``module.main`` through the shared CLI wrapper; (rc, figures, stderr)."""
-    def _run(module, args):
-        rc = cli.run(module.main, [str(a) for a in args])
-        cap = capsys.readouterr()
-        return rc, cap.out, cap.err
-    return _run
+    def run(module, args):
+        status = cli.run(module.main, [str(a) for a in args])
+        captured = capsys.readouterr()
+        return status, captured.out, captured.err
+    return run
 
 
+# python3 -m name from the project's root: (status, stdout, stderr)
 def run_module(name, args):
-    """``python3 -m name args`` from the repository root; (rc, stdout, stderr)."""
-    p = subprocess.run([sys.executable, "-m", name] + [str(a) for a in args],
-                       cwd=ROOT, capture_output=True, text=True, timeout=120)
-    return p.returncode, p.stdout, p.stderr
+    process = subprocess.run([sys.executable, "-m", name] + [str(a) for a in args],
+                             cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return process.returncode, process.stdout, process.stderr

@@ -17,9 +17,9 @@ def make_run(folder, start, end, log="run.log"):
 
 
 def run_tool(folder):
-    p = subprocess.run([sys.executable, "tools/bench_times.py", str(folder)],
-                       capture_output=True, text=True)
-    return p.returncode, p.stdout, p.stderr
+    process = subprocess.run([sys.executable, "tools/bench_times.py", str(folder)],
+                             capture_output=True, text=True)
+    return process.returncode, process.stdout, process.stderr
 
 
 def test_core_minutes_and_longest_run(tmp_path):
@@ -28,8 +28,8 @@ def test_core_minutes_and_longest_run(tmp_path):
     make_run(spec / "record" / "ss_cold", 1000, 2200)   # 20 min
     make_run(spec / "loop" / "tt", 5000, 5060)          # 1 min
     make_run(spec / "drift" / "tt", 100, 400, log="command.log")   # 5 min, a command bench
-    rc, out, err = run_tool(tmp_path)
-    assert rc == 0, err
+    status, out, err = run_tool(tmp_path)
+    assert status == 0, err
     rows = {line.split()[0]: line.split()[1:] for line in out.splitlines()[1:]}
     assert rows["record"] == ["2", "30.0", "20.0", "20.0"]
     assert rows["loop"] == ["1", "1.0", "1.0", "1.0"]
@@ -41,18 +41,18 @@ def test_run_without_end_fails(tmp_path):
     spec = tmp_path / "spec" / "record" / "tt"
     make_run(spec, 1000, 1600)
     (spec / "run.log").unlink()
-    rc, out, err = run_tool(tmp_path)
-    assert rc != 0 and "did not end" in err
+    status, out, err = run_tool(tmp_path)
+    assert status != 0 and "did not end" in err
 
 
 def test_command_bench_without_end_fails(tmp_path):
     spec = tmp_path / "spec" / "stress" / "tt"
     make_run(spec, 1000, 1600, log="command.log")
     (spec / "command.log").unlink()
-    rc, out, err = run_tool(tmp_path)
-    assert rc != 0 and "did not end" in err
+    status, out, err = run_tool(tmp_path)
+    assert status != 0 and "did not end" in err
 
 
 def test_missing_folder_fails(tmp_path):
-    rc, out, err = run_tool(tmp_path / "nothing")
-    assert rc != 0 and "no spec folder" in err
+    status, out, err = run_tool(tmp_path / "nothing")
+    assert status != 0 and "no spec folder" in err

@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------------------
+# test_bw.py                Tracking bandwidth: tone fit and refusals
+#-------------------------------------------------------------------------------------------
 import math
 
 import pytest
@@ -11,31 +14,31 @@ TONES = [0.23e9, 1.37e9, 2.11e9, 3.29e9, 4.45e9]   # aliases 0.23, 0.37, 0.11, 0
 
 @pytest.fixture(scope="module")
 def sampler(tmp_path_factory):
-    p = tmp_path_factory.mktemp("bw") / "bw.txt"
-    settle = synth.one_pole_sampler(p, tones=TONES, f3=1.7e9, nsamples=32)
-    return p, settle
+    path = tmp_path_factory.mktemp("bw") / "bw.txt"
+    settle = synth.one_pole_sampler(path, tones=TONES, f3=1.7e9, nsamples=32)
+    return path, settle
 
 
 def bw_args(sampler, tones):
-    p, settle = sampler
-    return [p, "--fs", 1e9, "--tones", ",".join(repr(f) for f in tones),
+    path, settle = sampler
+    return [path, "--fs", 1e9, "--tones", ",".join(repr(f) for f in tones),
             "--settle", settle, "--nsamples", 32, "--read-delay", 0.2e-9]
 
 
 def test_one_pole_bandwidth_from_off_grid_tones(sampler):
-    rc, out, err = run_module("ibacs.bw", bw_args(sampler, TONES))
-    assert rc == 0, err
-    f = figures(out)
-    assert f["f3db_ghz"] == pytest.approx(1.7, rel=0.01)
-    assert f["amp_0"] == pytest.approx(0.1 / (1 + (0.23 / 1.7) ** 2) ** 0.5, rel=1e-3)
-    assert f["droop_db_4"] == pytest.approx(-10 * math.log10(
+    status, out, err = run_module("ibacs.bw", bw_args(sampler, TONES))
+    assert status == 0, err
+    found = figures(out)
+    assert found["f3db_ghz"] == pytest.approx(1.7, rel=0.01)
+    assert found["amp_0"] == pytest.approx(0.1 / (1 + (0.23 / 1.7) ** 2) ** 0.5, rel=1e-3)
+    assert found["droop_db_4"] == pytest.approx(-10 * math.log10(
         1 + (4.45 / 1.7) ** 2), abs=0.01)
 
 
 @pytest.mark.parametrize("bad", [1.5e9, 2.0e9, 0.5e9])
 def test_tones_on_half_rate_grid_refused(sampler, bad):
-    rc, out, err = run_module("ibacs.bw", bw_args(sampler, [0.23e9, bad, 2.11e9]))
-    assert rc != 0 and out == ""
+    status, out, err = run_module("ibacs.bw", bw_args(sampler, [0.23e9, bad, 2.11e9]))
+    assert status != 0 and out == ""
     assert "within one bin" in err
 
 
@@ -53,7 +56,7 @@ def test_flat_response_has_no_roll_off():
 
 def test_one_pole_fit_exact():
     f3, a0 = 1.7e9, 0.8
-    fr = [1e8, 5e8, 1e9, 2e9]
-    amps = [a0 / (1 + (f / f3) ** 2) ** 0.5 for f in fr]
-    a, f = bw.one_pole(fr, amps)
-    assert a == pytest.approx(a0, rel=1e-9) and f == pytest.approx(f3, rel=1e-9)
+    frequencies = [1e8, 5e8, 1e9, 2e9]
+    amplitudes = [a0 / (1 + (f / f3) ** 2) ** 0.5 for f in frequencies]
+    a0_fit, f3_fit = bw.one_pole(frequencies, amplitudes)
+    assert a0_fit == pytest.approx(a0, rel=1e-9) and f3_fit == pytest.approx(f3, rel=1e-9)

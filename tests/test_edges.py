@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------------------
+# test_edges.py             Edge crossings and skew
+#-------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
@@ -37,5 +40,5 @@ def test_off_skew_of_branch_gates():
     t = np.arange(0, 40) * 1.0
     g = np.where((t % 10) < 5, 1.2, 0.0)       # cascode off at 4.5, 14.5, 24.5, 34.5
     gl = np.where(((t - 2) % 10) < 5, 0.0, 1.2)  # load off two steps later
-    s = skew.off_skew(t, g, gl, settle=10)
-    assert np.allclose(s, 2.0)
+    skews = skew.off_skew(t, g, gl, settle=10)
+    assert np.allclose(skews, 2.0)

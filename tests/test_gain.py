@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------------------
+# test_gain.py              Branch gains, deviation and drift
+#-------------------------------------------------------------------------------------------
 import math
 import os
 
@@ -21,26 +24,26 @@ def test_drift_worst_in_either_order():
 
 
 def test_gain_cli_from_levels():
-    rc, out, err = run_module("ibacs.gain", [os.path.join(CASES, "gain_levels.txt"),
+    status, out, err = run_module("ibacs.gain", [os.path.join(CASES, "gain_levels.txt"),
                                              "--ref", os.path.join(CASES, "gain_levels_ref.txt")])
-    assert rc == 0, err
-    f = figures(out)
+    assert status == 0, err
+    found = figures(out)
     g = [1.81, 1.78, 1.80, 1.82]
-    assert [f[f"branch_gain_{k}"] for k in range(4)] == pytest.approx(g, rel=1e-9)
-    assert f["gain_dev_pct"] == pytest.approx(gain.dev_pct(g), rel=1e-9)
-    assert f["gain_drift_pct"] == pytest.approx((1.82 / 1.8 - 1) * 100, rel=1e-9)
+    assert [found[f"branch_gain_{k}"] for k in range(4)] == pytest.approx(g, rel=1e-9)
+    assert found["gain_dev_pct"] == pytest.approx(gain.dev_pct(g), rel=1e-9)
+    assert found["gain_drift_pct"] == pytest.approx((1.82 / 1.8 - 1) * 100, rel=1e-9)
 
 
 def test_gain_cli_missing_name_fails(tmp_path):
-    p = tmp_path / "short.txt"
-    p.write_text("".join(open(os.path.join(CASES, "gain_levels.txt")).readlines()[:-1]))
-    rc, out, err = run_module("ibacs.gain", [p])
-    assert rc != 0 and out == "" and "o3n_lo" in err
+    path = tmp_path / "short.txt"
+    path.write_text("".join(open(os.path.join(CASES, "gain_levels.txt")).readlines()[:-1]))
+    status, out, err = run_module("ibacs.gain", [path])
+    assert status != 0 and out == "" and "o3n_lo" in err
 
 
 def test_gain_file_bad_value_fails(tmp_path):
-    p = tmp_path / "bad.txt"
-    p.write_text(open(os.path.join(CASES, "gain_levels.txt")).read()
+    path = tmp_path / "bad.txt"
+    path.write_text(open(os.path.join(CASES, "gain_levels.txt")).read()
                  .replace("o1p_hi = 6.445000e-01", "o1p_hi = failed"))
     with pytest.raises(MeasureError, match="o1p_hi"):
-        gain.gains_from_file(p)
+        gain.gains_from_file(path)

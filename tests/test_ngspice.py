@@ -1,11 +1,11 @@
-"""ibacs.ngspice: a deck that runs gives its log; a failed measure or a broken deck is an error."""
-
+#-------------------------------------------------------------------------------------------
+# test_ngspice.py           Batch ngspice runs and their failures
+#-------------------------------------------------------------------------------------------
 import shutil
 
 import pytest
 
 from ibacs import MeasureError, ngspice
-
 
 
 def _need_ngspice():

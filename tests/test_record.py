@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------------------
+# test_record.py            Record analysis on synthetic waveforms
+#-------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
@@ -5,15 +8,14 @@ import synth
 from conftest import figures, run_module
 from ibacs import MeasureError, record
 
-FS, N, CYC, AMP = 1e9, 128, 31, 0.2
+FS, N, CYCLES, AMP = 1e9, 128, 31, 0.2
 
 
 @pytest.fixture(scope="module")
-def recs(tmp_path_factory):
-    """Synthetic records: path and settle time by name."""
-    d = tmp_path_factory.mktemp("rec")
-    out = {}
-    for name, kw in {
+def records(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rec")
+    made = {}
+    for name, options in {
         "hd3": dict(hd3_dbc=-45.0),
         "branch2": dict(gains=(2, 1, 1, 1)),
         "gain2": dict(amp=2 * AMP),
@@ -29,149 +31,149 @@ def recs(tmp_path_factory):
         "late_rank1_close": dict(hold=680e-12, track=1180e-12, g_on=700e-12, gl_on=710e-12,
                                  g_off=1200e-12, gl_off=1210e-12, ph_off=1220e-12),
     }.items():
-        p = d / f"{name}.txt"
-        fin, settle = synth.record(p, fs=FS, nsamples=N, cycles=CYC, **kw)
-        out[name] = (p, fin, settle)
-    return out
+        path = folder / f"{name}.txt"
+        fin, settle = synth.record(path, fs=FS, nsamples=N, cycles=CYCLES, **options)
+        made[name] = (path, fin, settle)
+    return made
 
 
-def args(rec, amp_in=AMP, **extra):
-    p, fin, settle = rec
-    a = [p, "--fin", repr(fin), "--fs", FS, "--settle", settle, "--nsamples", N,
-         "--read-delay", 1.5e-9, "--amp-in", amp_in]
-    for k, v in extra.items():
-        a += [f"--{k.replace('_', '-')}", v]
-    return a
+def args(record_case, amp_in=AMP, **extra):
+    path, fin, settle = record_case
+    arguments = [path, "--fin", repr(fin), "--fs", FS, "--settle", settle, "--nsamples", N,
+                 "--read-delay", 1.5e-9, "--amp-in", amp_in]
+    for key, value in extra.items():
+        arguments += [f"--{key.replace('_', '-')}", value]
+    return arguments
 
 
-def test_third_harmonic_reads_back(recs, run_main):
-    rc, out, err = run_main(record, args(recs["hd3"]))
-    assert rc == 0, err
-    f = figures(out)
-    assert f["sfdr_dbc"] == pytest.approx(45.0, abs=1e-5)   # 9-digit wrdata text
-    assert f["hd3_dbc"] == pytest.approx(-45.0, abs=1e-5)
-    assert f["gain"] == pytest.approx(1.0, abs=1e-6)
-    assert f["window_gap_ps"] == pytest.approx(610.0, abs=1e-3)
-    assert f["close_track_ps"] == pytest.approx(70.0, abs=1e-3)
+def test_third_harmonic_reads_back(records, run_main):
+    status, out, err = run_main(record, args(records["hd3"]))
+    assert status == 0, err
+    found = figures(out)
+    assert found["sfdr_dbc"] == pytest.approx(45.0, abs=1e-5)   # 9-digit wrdata text
+    assert found["hd3_dbc"] == pytest.approx(-45.0, abs=1e-5)
+    assert found["gain"] == pytest.approx(1.0, abs=1e-6)
+    assert found["window_gap_ps"] == pytest.approx(610.0, abs=1e-3)
+    assert found["close_track_ps"] == pytest.approx(70.0, abs=1e-3)
 
 
-def test_one_branch_gain_of_two_is_caught(recs, run_main):
-    rc, out, err = run_main(record, args(recs["branch2"]))
-    assert rc == 0, err
-    f = figures(out)
-    assert f["branch_gain_0"] == pytest.approx(2.0, rel=1e-6)
-    assert f["branch_gain_1"] == pytest.approx(1.0, rel=1e-6)
-    assert f["max_err_lsb"] > 10.0
+def test_one_branch_gain_of_two_is_caught(records, run_main):
+    status, out, err = run_main(record, args(records["branch2"]))
+    assert status == 0, err
+    found = figures(out)
+    assert found["branch_gain_0"] == pytest.approx(2.0, rel=1e-6)
+    assert found["branch_gain_1"] == pytest.approx(1.0, rel=1e-6)
+    assert found["max_err_lsb"] > 10.0
     # (2 - 1.25) / 1.25 * 100 * sqrt(4/3)
-    assert f["branch_gain_dev_pct"] == pytest.approx(60 * np.sqrt(4 / 3), rel=1e-6)
+    assert found["branch_gain_dev_pct"] == pytest.approx(60 * np.sqrt(4 / 3), rel=1e-6)
 
 
-def test_whole_record_gain_of_two(recs, run_main):
-    rc, out, err = run_main(record, args(recs["gain2"]))
-    assert rc == 0, err
-    f = figures(out)
-    assert f["gain"] == pytest.approx(2.0, rel=1e-6)
-    assert f["max_err_lsb"] < 1e-3
+def test_whole_record_gain_of_two(records, run_main):
+    status, out, err = run_main(record, args(records["gain2"]))
+    assert status == 0, err
+    found = figures(out)
+    assert found["gain"] == pytest.approx(2.0, rel=1e-6)
+    assert found["max_err_lsb"] < 1e-3
 
 
-def test_rotated_order_and_branch_offsets(recs, run_main):
-    rc, out, err = run_main(record, args(recs["rot3"]))
-    assert rc == 0, err
-    f = figures(out)
-    assert f["branch_offset_mv_max"] == pytest.approx(4.0, abs=1e-4)
-    assert f["branch_offset_spread_mv"] == pytest.approx(6.0, abs=1e-4)
+def test_rotated_order_and_branch_offsets(records, run_main):
+    status, out, err = run_main(record, args(records["rot3"]))
+    assert status == 0, err
+    found = figures(out)
+    assert found["branch_offset_mv_max"] == pytest.approx(4.0, abs=1e-4)
+    assert found["branch_offset_spread_mv"] == pytest.approx(6.0, abs=1e-4)
     assert "(n + 3) mod 4" in err
 
 
-def test_swapped_branch_order_is_an_error(recs, run_main):
-    rc, out, err = run_main(record, args(recs["swapped"]))
-    assert rc != 0 and out == ""
+def test_swapped_branch_order_is_an_error(records, run_main):
+    status, out, err = run_main(record, args(records["swapped"]))
+    assert status != 0 and out == ""
     assert "branch order" in err
 
 
-def test_truncated_record_fails(recs, run_main):
-    rc, out, err = run_main(record, args(recs["truncated"]))
-    assert rc != 0 and out == ""
+def test_truncated_record_fails(records, run_main):
+    status, out, err = run_main(record, args(records["truncated"]))
+    assert status != 0 and out == ""
     assert "truncated" in err
 
 
-def test_truncated_file_fails(recs, tmp_path, run_main):
-    src = recs["hd3"][0].read_text().splitlines(keepends=True)
-    p = tmp_path / "cut.txt"
-    p.write_text("".join(src[:-1]) + src[-1][:30])   # last row cut mid-line
-    rc, out, err = run_main(record, args((p,) + recs["hd3"][1:]))
-    assert rc != 0 and out == "" and "fields" in err
+def test_truncated_file_fails(records, tmp_path, run_main):
+    source = records["hd3"][0].read_text().splitlines(keepends=True)
+    path = tmp_path / "cut.txt"
+    path.write_text("".join(source[:-1]) + source[-1][:30])   # last row cut mid-line
+    status, out, err = run_main(record, args((path,) + records["hd3"][1:]))
+    assert status != 0 and out == "" and "fields" in err
 
 
-def test_window_closing_after_rank1_track_fails(recs):
-    rc, out, err = run_module("ibacs.record", args(recs["late_close"]))
-    assert rc != 0 and out == ""
+def test_window_closing_after_rank1_track_fails(records):
+    status, out, err = run_module("ibacs.record", args(records["late_close"]))
+    assert status != 0 and out == ""
     assert "close_track_ps" in err and "after Rank-1 enters track" in err
 
 
-def test_overlapping_windows_fail(recs):
-    rc, out, err = run_module("ibacs.record", args(recs["overlap"]))
-    assert rc != 0 and out == ""
+def test_overlapping_windows_fail(records):
+    status, out, err = run_module("ibacs.record", args(records["overlap"]))
+    assert status != 0 and out == ""
     assert "window_gap_ps" in err and "overlap" in err
     assert "close_track_ps" not in err
 
 
-def test_last_phase_fall_past_the_end_is_skipped(recs, run_main):
+def test_last_phase_fall_past_the_end_is_skipped(records, run_main):
     # The run ends after the last window closes and before its PH fall (slow corner).
-    rc, out, err = run_main(record, args(recs["last_ph_past_end"]))
-    assert rc == 0, err
-    f = figures(out)
-    assert f["close_track_ps"] == pytest.approx(70.0, abs=1e-3)
-    assert f["max_err_lsb"] == pytest.approx(0.0, abs=1e-4)
+    status, out, err = run_main(record, args(records["last_ph_past_end"]))
+    assert status == 0, err
+    found = figures(out)
+    assert found["close_track_ps"] == pytest.approx(70.0, abs=1e-3)
+    assert found["max_err_lsb"] == pytest.approx(0.0, abs=1e-4)
 
 
-def test_phase_fall_missing_inside_the_record_fails(recs):
+def test_phase_fall_missing_inside_the_record_fails(records):
     # Strobe of sample 100 lost: its held value is never read.
-    rc, out, err = run_module("ibacs.record", args(recs["lost_ph"]))
-    assert rc != 0 and out == ""
+    status, out, err = run_module("ibacs.record", args(records["lost_ph"]))
+    assert status != 0 and out == ""
     assert "missing" in err
 
 
-def test_rank1_latency_past_half_a_period(recs, run_main):
+def test_rank1_latency_past_half_a_period(records, run_main):
     # Rank-1 holds from 680 ps after the ck fall to 1180 ps; the window closes at 950 ps.
-    rc, out, err = run_main(record, args(recs["late_rank1"]))
-    assert rc == 0, err
+    status, out, err = run_main(record, args(records["late_rank1"]))
+    assert status == 0, err
     assert figures(out)["close_track_ps"] == pytest.approx(230.0, abs=1e-3)
 
 
-def test_rank1_latency_close_in_track_fails(recs):
-    rc, out, err = run_module("ibacs.record", args(recs["late_rank1_close"]))
-    assert rc != 0 and out == ""
+def test_rank1_latency_close_in_track_fails(records):
+    status, out, err = run_module("ibacs.record", args(records["late_rank1_close"]))
+    assert status != 0 and out == ""
     assert "close_track_ps" in err and "after Rank-1 enters track" in err
 
 
-def test_incoherent_or_shared_factor_refused(recs, run_main):
-    p, fin, settle = recs["hd3"]
+def test_incoherent_or_shared_factor_refused(records, run_main):
+    path, fin, settle = records["hd3"]
     for bad_fin in (fin * 1.001, 32 * FS / N):
-        rc, out, err = run_main(record, args((p, bad_fin, settle)))
-        assert rc != 0 and out == "" and "error:" in err
+        status, out, err = run_main(record, args((path, bad_fin, settle)))
+        assert status != 0 and out == "" and "error:" in err
 
 
-def _win(branch, t_open, t_close):
+def _window(branch, t_open, t_close):
     return record.Window(branch, t_open, t_close, "cascode")
 
 
 def test_window_gap_worst_in_either_order():
-    a = [_win(0, 0.0, 1.0), _win(1, 1.5, 2.0), _win(2, 2.2, 3.0)]  # gaps 0.5, 0.2
-    b = [_win(0, 0.0, 1.0), _win(1, 1.2, 2.0), _win(2, 2.5, 3.0)]  # gaps 0.2, 0.5
-    for wins in (a, b, list(reversed(a)), list(reversed(b))):
-        gap, _, _ = record.window_gap(wins, settle=-1.0, t_end=10.0)
+    a = [_window(0, 0.0, 1.0), _window(1, 1.5, 2.0), _window(2, 2.2, 3.0)]  # gaps 0.5, 0.2
+    b = [_window(0, 0.0, 1.0), _window(1, 1.2, 2.0), _window(2, 2.5, 3.0)]  # gaps 0.2, 0.5
+    for windows in (a, b, list(reversed(a)), list(reversed(b))):
+        gap, _, _ = record.window_gap(windows, settle=-1.0, t_end=10.0)
         assert gap == pytest.approx(0.2)
 
 
 def test_close_track_worst_in_either_order():
     holds = np.array([0.0, 1.0, 2.0])
     starts = np.array([0.5, 1.5, 2.5])
-    w_a = [_win(0, 0.1, 0.40), _win(1, 1.1, 1.30)]   # margins 0.10, 0.20
-    w_b = [_win(0, 0.1, 0.30), _win(1, 1.1, 1.40)]   # margins 0.20, 0.10
-    for wins in (w_a, w_b, w_a[::-1], w_b[::-1]):
-        m, _, _ = record.close_track(wins, starts, holds, -1.0)
-        assert m == pytest.approx(0.10)
+    w_a = [_window(0, 0.1, 0.40), _window(1, 1.1, 1.30)]   # margins 0.10, 0.20
+    w_b = [_window(0, 0.1, 0.30), _window(1, 1.1, 1.40)]   # margins 0.20, 0.10
+    for windows in (w_a, w_b, w_a[::-1], w_b[::-1]):
+        margin, _, _ = record.close_track(windows, starts, holds, -1.0)
+        assert margin == pytest.approx(0.10)
 
 
 def test_coherent_bin_rules():
@@ -182,16 +184,16 @@ def test_coherent_bin_rules():
         record.coherent_bin(31.01e9 / 128, 1e9, 128)
 
 
-def test_skew_cli_on_branch_gates(recs):
-    p, _, settle = recs["hd3"]
-    rc, out, err = run_module("ibacs.skew", [p, "--branch", 2, "--settle", settle])
-    assert rc == 0, err
-    f = figures(out)
-    assert f["off_skew_ps_min"] == pytest.approx(10.0, abs=1e-3)   # load off 10 ps later
-    assert f["off_skew_ps_max"] == pytest.approx(10.0, abs=1e-3)
+def test_skew_cli_on_branch_gates(records):
+    path, _, settle = records["hd3"]
+    status, out, err = run_module("ibacs.skew", [path, "--branch", 2, "--settle", settle])
+    assert status == 0, err
+    found = figures(out)
+    assert found["off_skew_ps_min"] == pytest.approx(10.0, abs=1e-3)   # load off 10 ps later
+    assert found["off_skew_ps_max"] == pytest.approx(10.0, abs=1e-3)
 
 
-def test_usage_error_prints_no_figure(recs):
-    p, fin, settle = recs["hd3"]
-    rc, out, err = run_module("ibacs.record", [p, "--fin", fin, "--settle", settle])
-    assert rc != 0 and out == "" and err.startswith("error: ") and "--amp-in" in err
+def test_usage_error_prints_no_figure(records):
+    path, fin, settle = records["hd3"]
+    status, out, err = run_module("ibacs.record", [path, "--fin", fin, "--settle", settle])
+    assert status != 0 and out == "" and err.startswith("error: ") and "--amp-in" in err

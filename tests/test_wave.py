@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------------------
+# test_wave.py              Waveform reader and its refusals
+#-------------------------------------------------------------------------------------------
 import os
 
 import numpy as np
@@ -12,10 +15,10 @@ def case(name):
 
 
 def test_reads_columns_case_insensitive_and_v_form():
-    w = wave.read(case("wave_good.txt"), ["CK", "ph0"])
-    assert set(w) == {"time", "CK", "ph0"}
-    assert np.allclose(w["time"], [0, 1e-11, 2e-11, 3e-11])
-    assert np.allclose(w["ph0"], [0, 0, 1.2, 1.2])   # written as v(ph0)
+    waves = wave.read(case("wave_good.txt"), ["CK", "ph0"])
+    assert set(waves) == {"time", "CK", "ph0"}
+    assert np.allclose(waves["time"], [0, 1e-11, 2e-11, 3e-11])
+    assert np.allclose(waves["ph0"], [0, 0, 1.2, 1.2])   # written as v(ph0)
 
 
 def test_missing_file_fails():
@@ -58,14 +61,14 @@ def test_too_few_rows_and_empty_fail():
 @pytest.mark.parametrize("name", ["no_such_wave.txt", "wave_garbled.txt",
                                   "wave_short_row.txt"])
 def test_cli_bad_wave_prints_no_figure(name):
-    rc, out, err = run_module("ibacs.record", [case(name), "--fin", "1e8",
+    status, out, err = run_module("ibacs.record", [case(name), "--fin", "1e8",
                                                "--settle", "0", "--amp-in", "0.2"])
-    assert rc != 0 and out == "" and err.startswith("error: ")
+    assert status != 0 and out == "" and err.startswith("error: ")
 
 
 def test_cli_missing_column_prints_no_figure():
-    rc, out, err = run_module("ibacs.bw", [case("wave_good.txt"), "--tones",
+    status, out, err = run_module("ibacs.bw", [case("wave_good.txt"), "--tones",
                                            "1e8,2e8,3e8", "--settle", "0",
                                            "--read-delay", "1e-10"])
-    assert rc != 0 and out == ""
+    assert status != 0 and out == ""
     assert "vop" in err and err.startswith("error: ")

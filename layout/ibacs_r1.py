@@ -210,16 +210,16 @@ def device(entry, x, y):
     # Drains leave upwards; split sources leave downwards, past the gate bar.
     terminals = []
     for strip, is_drain in zip(strips, drains):
-        sx = x + strip.center().x
+        strip_x = x + strip.center().x
         if is_drain or not split:
-            vy = y + finger - 0.145
-            box("Metal1", sx - 0.13, vy - 0.145, sx + 0.13, vy + 0.215)  # M1.d area
-            terminals.append(("up", drain if is_drain else source, sx, vy))
+            via_y = y + finger - 0.145
+            box("Metal1", strip_x - 0.13, via_y - 0.145, strip_x + 0.13, via_y + 0.215)  # M1.d area
+            terminals.append(("up", drain if is_drain else source, strip_x, via_y))
         else:
-            vy = y + 0.145
-            box("Metal1", sx - 0.13, vy - 0.145, sx + 0.13, vy + 0.215)
-            terminals.append(("down", source, sx, vy))
-        via("Metal1", "Metal2", sx, vy, rotate=True)
+            via_y = y + 0.145
+            box("Metal1", strip_x - 0.13, via_y - 0.145, strip_x + 0.13, via_y + 0.215)
+            terminals.append(("down", source, strip_x, via_y))
+        via("Metal1", "Metal2", strip_x, via_y, rotate=True)
 
     # Gate bar below the active, one contact and one via at its centre.
     bottom = gates[0].bottom
@@ -227,11 +227,11 @@ def device(entry, x, y):
     left = min(gates[0].left, centre - 0.15)
     right = max(gates[-1].right, centre + 0.15)
     box("GatPoly", x + left, y + bottom - 0.38, x + right, y + bottom)
-    gx, gy = x + centre, y + bottom - 0.19
-    box("Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
-    box("Metal1", gx - 0.105, gy - 0.545, gx + 0.105, gy + 0.13)
-    via("Metal1", "Metal2", gx, gy - 0.40, rotate=True)
-    terminals.append(("down", gate, gx, gy - 0.40))
+    gate_x, gate_y = x + centre, y + bottom - 0.19
+    box("Cont", gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
+    box("Metal1", gate_x - 0.105, gate_y - 0.545, gate_x + 0.105, gate_y + 0.13)
+    via("Metal1", "Metal2", gate_x, gate_y - 0.40, rotate=True)
+    terminals.append(("down", gate, gate_x, gate_y - 0.40))
     return active.width(), max(finger, 1.0), terminals
 
 
@@ -321,33 +321,33 @@ for instance, _, out, _, n_row, p_row, wcap, wdrive, _, _ in DRIVERS:
     cap_w, cap_l = (eval(size, {}, values) for size in BOOST_CAP[1:3])
     cap = pcell("cmim", w=f"{cap_w:.2f}u", l=f"{cap_l:.2f}u")
     middle = (extent[n_row][0] + extent[p_row][1]) / 2
-    cy = middle - cap_l / 2
-    links.append((cap, f"{instance}_d", cy + 2.0, out, cy + cap_l - 2.5, cy))
+    cap_y = middle - cap_l / 2
+    links.append((cap, f"{instance}_d", cap_y + 2.0, out, cap_y + cap_l - 2.5, cap_y))
 
 core = [t[2] for _, terminals, row in channels if row in CENTRED for t in terminals]
 centre = (min(core) + max(core)) / 2
 reach = (max(core) - min(core)) / 2 + 0.4 + max(abs(side) for side in LOCAL.values()) * SPINE
 hold = []                # (cell, x, y, w, top net, top level, bottom net, bottom level)
 for name, w, l, top_net, bottom_net, side in CORE_CAPS:
-    cy = (extent["cascode"][0] + extent["load"][1]) / 2 - l / 2 if side else extent["tail"][0] + 0.5
-    cx = centre + reach + 1.6 if side > 0 else centre - reach - 1.6 - w if side < 0 else None
+    hold_y = (extent["cascode"][0] + extent["load"][1]) / 2 - l / 2 if side else extent["tail"][0] + 0.5
+    hold_x = centre + reach + 1.6 if side > 0 else centre - reach - 1.6 - w if side < 0 else None
     cell = pcell("cmim", w=f"{w:.2f}u", l=f"{l:.2f}u")
-    hold.append((cell, cx, cy, w, top_net, cy + l - 1.5, bottom_net, cy + 1.5))
+    hold.append((cell, hold_x, hold_y, w, top_net, hold_y + l - 1.5, bottom_net, hold_y + 1.5))
 
 #---- spines -------------------------------------------------------------------------------
 # One Metal4 spine a net that spans channels or reaches a capacitor: the core's nets on
 # mirrored sides of the core, every other one over the median of its terminals, moved
 # sideways by whole pitches until it clears the spines already placed.
 levels, columns = {}, {}
-for net, ty, terminals in tracks:
-    levels.setdefault(net, []).append(ty)
+for net, track_y, terminals in tracks:
+    levels.setdefault(net, []).append(track_y)
     columns.setdefault(net, []).extend(t[2] for t in terminals)
-for _, bottom_net, by, top_net, ty, _ in links:
-    levels[bottom_net].append(by)
-    levels[top_net].append(ty)
-for _, _, _, _, top_net, ty, bottom_net, by in hold:
-    levels[top_net].append(ty)
-    levels[bottom_net].append(by)
+for _, bottom_net, bottom_y, top_net, top_y, _ in links:
+    levels[bottom_net].append(bottom_y)
+    levels[top_net].append(top_y)
+for _, _, _, _, top_net, top_y, bottom_net, bottom_y in hold:
+    levels[top_net].append(top_y)
+    levels[bottom_net].append(bottom_y)
 
 spine_x, taken = {}, []
 for net, side in LOCAL.items():
@@ -361,7 +361,8 @@ for net in sorted(levels, key=lambda n: min(levels[n]) - max(levels[n])):
     want = round(sorted(columns[net])[len(columns[net]) // 2] / SPINE) * SPINE
     for step in range(400):
         x = want + (step + 1) // 2 * SPINE * (1 if step % 2 else -1)
-        if all(abs(x - tx) > SPINE - 0.01 or high < tl or low > th for tx, tl, th in taken):
+        if all(abs(x - taken_x) > SPINE - 0.01 or high < taken_low or low > taken_high
+               for taken_x, taken_low, taken_high in taken):
             break
     else:
         raise AssertionError(f"no spine place for {net}")
@@ -370,20 +371,20 @@ for net in sorted(levels, key=lambda n: min(levels[n]) - max(levels[n])):
 
 #---- wires --------------------------------------------------------------------------------
 labelled = set()
-for net, ty, terminals in tracks:
+for net, track_y, terminals in tracks:
     xs = [t[2] for t in terminals]
-    for _, _, tx, vy in terminals:
-        box("Metal2", tx - WIRE / 2, vy, tx + WIRE / 2, ty)
-        via("Metal2", "Metal3", tx, ty)
+    for _, _, terminal_x, via_y in terminals:
+        box("Metal2", terminal_x - WIRE / 2, via_y, terminal_x + WIRE / 2, track_y)
+        via("Metal2", "Metal3", terminal_x, track_y)
     if net in spine_x:
         xs.append(spine_x[net])
-        via("Metal3", "Metal4", spine_x[net], ty)
+        via("Metal3", "Metal4", spine_x[net], track_y)
     low, high = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.6)  # M3.d area
-    box("Metal3", low, ty - WIRE / 2, high, ty + WIRE / 2)
+    box("Metal3", low, track_y - WIRE / 2, high, track_y + WIRE / 2)
     if net in PORTS and net not in labelled:
         labelled.add(net)
         top.shapes(layout.layer(*LAYER["Metal3.text"])).insert(
-            db.DText(net, db.DTrans((min(xs) + max(xs)) / 2, ty)))
+            db.DText(net, db.DTrans((min(xs) + max(xs)) / 2, track_y)))
 assert labelled == set(PORTS), f"ports without a track: {set(PORTS) - labelled}"
 
 for net, x in spine_x.items():
@@ -392,23 +393,23 @@ for net, x in spine_x.items():
 #---- coupling capacitors ------------------------------------------------------------------
 # Bottom plate (Metal5) and top plate (TopMetal1) reach their spines by straight wires.
 cap_x = max(max(t[2] for _, _, terminals in tracks for t in terminals), max(spine_x.values())) + 2.0
-for cap, bottom_net, by, top_net, ty, cy in links:
-    place(cap, cap_x, cy)
-    box("Metal5", spine_x[bottom_net] - 0.2, by - 0.2, cap_x, by + 0.2)
-    via("Metal4", "Metal5", spine_x[bottom_net], by)
-    box("TopMetal1", spine_x[top_net] - 0.82, ty - 0.82, cap_x + 1.0, ty + 0.82)
-    via("Metal4", "Metal5", spine_x[top_net], ty)
-    via("Metal5", "TopMetal1", spine_x[top_net], ty)
+for cap, bottom_net, bottom_y, top_net, top_y, cap_y in links:
+    place(cap, cap_x, cap_y)
+    box("Metal5", spine_x[bottom_net] - 0.2, bottom_y - 0.2, cap_x, bottom_y + 0.2)
+    via("Metal4", "Metal5", spine_x[bottom_net], bottom_y)
+    box("TopMetal1", spine_x[top_net] - 0.82, top_y - 0.82, cap_x + 1.0, top_y + 0.82)
+    via("Metal4", "Metal5", spine_x[top_net], top_y)
+    via("Metal5", "TopMetal1", spine_x[top_net], top_y)
 
-for cell, cx, cy, w, top_net, ty, bottom_net, by in hold:
-    cx = cap_x if cx is None else cx
-    place(cell, cx, cy)
-    box("Metal5", spine_x[bottom_net], by - 0.2, cx + w / 2, by + 0.2)
-    via("Metal4", "Metal5", spine_x[bottom_net], by)
-    box("TopMetal1", spine_x[top_net], ty - 0.82, cx + w / 2, ty + 0.82)
-    box("Metal5", spine_x[top_net] - 0.31, ty - 0.31, spine_x[top_net] + 0.31, ty + 0.31)
-    via("Metal4", "Metal5", spine_x[top_net], ty)
-    via("Metal5", "TopMetal1", spine_x[top_net], ty)
+for cell, hold_x, hold_y, w, top_net, top_y, bottom_net, bottom_y in hold:
+    hold_x = cap_x if hold_x is None else hold_x
+    place(cell, hold_x, hold_y)
+    box("Metal5", spine_x[bottom_net], bottom_y - 0.2, hold_x + w / 2, bottom_y + 0.2)
+    via("Metal4", "Metal5", spine_x[bottom_net], bottom_y)
+    box("TopMetal1", spine_x[top_net], top_y - 0.82, hold_x + w / 2, top_y + 0.82)
+    box("Metal5", spine_x[top_net] - 0.31, top_y - 0.31, spine_x[top_net] + 0.31, top_y + 0.31)
+    via("Metal4", "Metal5", spine_x[top_net], top_y)
+    via("Metal5", "TopMetal1", spine_x[top_net], top_y)
 
 #---- output -------------------------------------------------------------------------------
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)

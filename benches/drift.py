@@ -1,21 +1,8 @@
 #!/usr/bin/env python3
-"""drift: gain drift over supply and temperature, trim set once at 27 C, 1.2 V (row gain_drift).
-
-Command bench, once per corner, from the project's root. It reuses the DC-level deck of the
-mismatch bench (benches/mismatch.sp: +-100 mV held levels, each branch read 1.5 ns after its
-strobe) with SIGNOFF_HEADER and SIGNOFF_NETLIST:
-
-1. reference: this corner's process (and passives) at 27 C and 1.2 V, every branch at code 16;
-2. trim solve: a branch whose gain is more than half a step from the four-branch mean gets a
-   second reference run at code 20, which gives each branch's step; codes are then
-   16 + round((mean - g_k) / step_k), checked by a third run. With no mismatch the branches agree
-   within half a step and keep code 16;
-3. this corner (its vdd and temperature) at the solved codes.
-Printed: gain_drift_pct = worst branch |g_corner / g_reference - 1| in %, each branch's codes and
-gains, and each branch's cascode-off to load-off skew at both conditions (review R4).
-At the trim condition itself (27 C, 1.2 V) the corner run is the reference run.
-"""
-
+#-------------------------------------------------------------------------------------------
+# drift.py                  Gain drift over supply and temperature, trim at 27 C
+#-------------------------------------------------------------------------------------------
+import argparse
 import os
 import pathlib
 import re
@@ -25,7 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ibacs import MeasureError, ngspice  # noqa: E402
 
-STEP_GUESS = 0.005  # gain per code, used only to decide whether a branch needs a trim solve
+STEP_GUESS = 0.005  # gain a code; only decides whether a branch needs a trim solve
+SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "PDK_ROOT")
 
 
 def fail(message):
@@ -33,16 +21,18 @@ def fail(message):
     sys.exit(1)
 
 
+# this corner's header, or at temp and vdd
 def header(temp=None, vdd=None):
     text = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     if temp is not None:
-        text, n = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
-        text, m = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
-        if n != 1 or m != 1:
+        text, temps = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
+        text, supplies = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+        if temps != 1 or supplies != 1:
             fail("the header's .temp or .param vdd line is not where it was expected")
     return text
 
 
+# The mismatch bench's DC-level deck at the given trim codes: (gains, skews).
 def run(name, head, codes):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     body = (ROOT / "benches/mismatch.sp").read_text().split("\n", 1)[1]
@@ -51,8 +41,8 @@ def run(name, head, codes):
     body = body.replace(".include $ROOT/cells/ibacs_phase_cosim.sp", cosim).replace("$ROOT", str(ROOT))
     if "$ROOT" in body or "ibacs_phase.so" not in body:
         fail("the mismatch deck no longer includes the cosim view as expected")
-    params = " ".join(f"t{k}{b}={{vdd*{(codes[k] >> b) & 1}}}" for k in range(4) for b in range(5))
-    body = body.replace(".control", f".param {params}\n.control", 1)  # the last .param wins
+    parameters = " ".join(f"t{k}{b}={{vdd*{(codes[k] >> b) & 1}}}" for k in range(4) for b in range(5))
+    body = body.replace(".control", f".param {parameters}\n.control", 1)  # the last .param wins
     deck = folder / f"drift_{name}.sp"
     stdcell = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     deck.write_text(f"* drift {name}\n{head}\n.include {os.environ['SIGNOFF_NETLIST']}\n.include {stdcell}\n{body}")
@@ -70,21 +60,32 @@ def run(name, head, codes):
 
 
 def main():
+    argparse.ArgumentParser(description="Gain drift of each branch over this corner's supply and "
+                            "temperature, trimmed at 27 C and 1.2 V (command bench).").parse_args()
+    for name in SIGNOFF:
+        if not os.environ.get(name):
+            fail(f"{name} is not set (run by signoff)")
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+
+    #---- reference and trim solve ---------------------------------------------------------
+    # A branch more than half a step from the mean gets a run at code 20 for its step; the
+    # solved codes are checked by a third run.
     reference = header(27, 1.2)
     codes = [16] * 4
-    g16, skew_ref = run("ref16", reference, codes)
-    mean = sum(g16) / 4
-    gains_ref = g16
-    if any(abs(g / mean - 1) > STEP_GUESS / 2 for g in g16):
-        g20, _ = run("ref20", reference, [20] * 4)
-        steps = [(b - a) / 4 for a, b in zip(g16, g20)]
-        if any(s <= 0 for s in steps):
+    gains_16, skew_ref = run("ref16", reference, codes)
+    mean = sum(gains_16) / 4
+    gains_ref = gains_16
+    if any(abs(g / mean - 1) > STEP_GUESS / 2 for g in gains_16):
+        gains_20, _ = run("ref20", reference, [20] * 4)
+        steps = [(gain_20 - gain_16) / 4 for gain_16, gain_20 in zip(gains_16, gains_20)]
+        if any(step <= 0 for step in steps):
             fail(f"trim does not raise the gain: steps {steps}")
-        codes = [max(0, min(31, 16 + round((mean - g) / s))) for g, s in zip(g16, steps)]
-        for k, s in enumerate(steps):
-            print(f"trim_step{k}_pct = {100 * s / g16[k]:.6g}")
+        codes = [max(0, min(31, 16 + round((mean - g) / step))) for g, step in zip(gains_16, steps)]
+        for k, step in enumerate(steps):
+            print(f"trim_step{k}_pct = {100 * step / gains_16[k]:.6g}")
         gains_ref, skew_ref = run("ref_trimmed", reference, codes)
+
+    #---- this corner ----------------------------------------------------------------------
     at_reference = abs(temp - 27) < 0.01 and abs(vdd - 1.2) < 1e-6
     gains, skew = (gains_ref, skew_ref) if at_reference else run("corner", header(), codes)
     if at_reference:
@@ -95,7 +96,7 @@ def main():
         print(f"gain{k} = {gains[k]:.6g}")
         print(f"skew{k}_ps = {skew[k]:.6g}")
         print(f"skew_ref{k}_ps = {skew_ref[k]:.6g}")
-    drift = max(abs(g / r - 1) for g, r in zip(gains, gains_ref)) * 100
+    drift = max(abs(g / g_ref - 1) for g, g_ref in zip(gains, gains_ref)) * 100
     print(f"gain_drift_pct = {drift:.6g}")
 
 

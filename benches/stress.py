@@ -1,25 +1,8 @@
 #!/usr/bin/env python3
-"""stress: device stress and power-up of the whole circuit (row stress; review R2, R3).
-
-Command bench: runs once per corner from the project's root with the sign-off tool's
-SIGNOFF_HEADER (models, temperature, vdd), SIGNOFF_NETLIST (the cells) and SIGNOFF_DIR. It
-writes and runs two whole-circuit decks, the phase logic as kit standard-cell transistors so
-that every sg13_lv device of the IP is scanned:
-
-  vdd_first   VDD ramps 0 -> vdd over 0..10 ns, IREF arrives at 15 ns;
-  iref_first  IREF is present from t = 0, VDD ramps over 5..15 ns.
-
-In both CK starts at 12 ns, in reset, and RSTN releases at 20 ns (full-scale 242 MHz tone).
-vdd_first goes on: RSTN low again at 45 ns, CK stops at 47 ns and restarts at 52 ns, in reset;
-RSTN releases at 55 ns; the run ends at 80 ns. iref_first ends at 48 ns. From t = 0 every device's |Vgs|, |Vgd| and |Vds| maxima are
-taken (ibacs.stress). Printed: vmax_v, the worst over both runs, and per run the settled VBL1,
-VBL2 and each servo's replica gain over its target. A run whose servos do not settle on their
-target (replica gain within 3 % of 0.85, VBL at least 0.6 V below VDD, the rising side of
-the replica's gain curve) fails the bench: a gain servo must never rest with its loads off.
-vmax_own_v and vmax_kit_cells_v split vmax_v between the IP's own devices and those inside
-the phase logic's kit standard cells.
-"""
-
+#-------------------------------------------------------------------------------------------
+# stress.py                 Device stress and power-up of the whole circuit
+#-------------------------------------------------------------------------------------------
+import argparse
 import os
 import pathlib
 import re
@@ -29,13 +12,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from ibacs import ngspice, stress  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-TRIM = " ".join(("VDD" if b == 4 else "0") for k in range(4) for b in range(5))  # code 16, on the supply nets
-OUTS = " ".join(f"OUT{k}P OUT{k}N" for k in range(4))
-TOP_LINE = f"xdut VDD 0 INP INN CK RSTN IREF {TRIM} {OUTS} PH0 PH1 PH2 PH3 ibacs_top"
+TRIM     = " ".join(("VDD" if b == 4 else "0") for k in range(4) for b in range(5))  # code 16, on the supply nets
+OUTPUTS  = " ".join(f"OUT{k}P OUT{k}N" for k in range(4))
+TOP_LINE = f"xdut VDD 0 INP INN CK RSTN IREF {TRIM} {OUTPUTS} PH0 PH1 PH2 PH3 ibacs_top"
 # A servo on its target has its replica loads well on: VBL at least this far below VDD, more
 # than |Vtp| at every corner. The second stable state has the loads near off.
 VBL_DRIVE = 0.6
-RUNS = {"vdd_first": (80, ((12, 47), (52, 80))), "iref_first": (48, ((12, 48),))}  # end (ns), CK bursts (ns)
+# Power-up orders, each started in reset: end (ns) and CK bursts (ns). vdd_first also resets
+# again and restarts the clock in reset.
+RUNS = {"vdd_first": (80, ((12, 47), (52, 80))), "iref_first": (48, ((12, 48),))}
+SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT")
 
 
 def fail(message):
@@ -43,8 +29,8 @@ def fail(message):
     sys.exit(1)
 
 
+# CK at 1 GHz, 40 ps edges, in bursts (ns)
 def clock(vdd, bursts):
-    """CK: 1 GHz, 40 ps edges, running in the given bursts (ns); a pwl, through 50 ohm."""
     points = ["0 0"]
     for start, stop in bursts:
         for k in range(start, stop):
@@ -67,12 +53,12 @@ def deck(order, vdd, include):
              else "pwl(0 0 20n 0 20.05n {vdd})")
     servo = []
     for r in (1, 2):
-        s = f"xdut.xbias.xs{r}"
-        servo += [f"let step{r} = v({s}.ob) - v({s}.oa)", f"let target{r} = v({s}.r1) - v({s}.r2)",
+        instance = f"xdut.xbias.xs{r}"
+        servo += [f"let step{r} = v({instance}.ob) - v({instance}.oa)", f"let target{r} = v({instance}.r1) - v({instance}.r2)",
                   f"meas tran st{r} avg step{r} from={end - 5}n to={end}n", f"meas tran tg{r} avg target{r} from={end - 5}n to={end}n",
                   f"meas tran vbl{r}_end avg v(xdut.vbl{r}) from={end - 5}n to={end}n",
                   f"let gain_ratio{r} = st{r} / tg{r}", f"print gain_ratio{r} vbl{r}_end"]
-    saves = " ".join(f"v(xdut.xbias.xs{r}.{n})" for r in (1, 2) for n in ("oa", "ob", "r1", "r2")) + " v(xdut.vbl1) v(xdut.vbl2)"
+    saves = " ".join(f"v(xdut.xbias.xs{r}.{node})" for r in (1, 2) for node in ("oa", "ob", "r1", "r2")) + " v(xdut.vbl1) v(xdut.vbl2)"
     return f"""* stress, {order}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -105,6 +91,11 @@ tran 20p {end}n
 
 
 def main():
+    argparse.ArgumentParser(description="Worst device voltage over two power-up orders, and the servos' "
+                            "settled state (command bench).").parse_args()
+    for name in SIGNOFF:
+        if not os.environ.get(name):
+            fail(f"{name} is not set (run by signoff)")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     stdcell = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -112,7 +103,7 @@ def main():
     for path in (gates, stdcell):
         if not path.is_file():
             fail(f"{path} is missing (run make logic)")
-    text = "\n".join(pathlib.Path(p).read_text() for p in (os.environ["SIGNOFF_NETLIST"], ROOT / "cells/ibacs_top.sp", gates, stdcell))
+    text = "\n".join(pathlib.Path(path).read_text() for path in (os.environ["SIGNOFF_NETLIST"], ROOT / "cells/ibacs_top.sp", gates, stdcell))
     devices = stress.flatten(text, TOP_LINE)
     if len(devices) < 100:
         fail(f"only {len(devices)} devices found under ibacs_top")
@@ -124,6 +115,8 @@ def main():
     own = [d.name for d in devices if not d.name.startswith("xdut.xph.")]
     if not kit_cells:
         fail("no device of the phase logic (xdut.xph) found")
+
+    #---- both power-up orders -------------------------------------------------------------
     worst_all, worst_own, worst_kit, fails = 0.0, 0.0, 0.0, []
     for order in ("vdd_first", "iref_first"):
         path = folder / f"stress_{order}.sp"
@@ -143,6 +136,8 @@ def main():
         worst_all = max(worst_all, value)
         worst_own = max(worst_own, value_own)
         worst_kit = max(worst_kit, value_kit)
+
+        # A servo must settle on its target with its replica loads on, never rest with them off.
         for r in (1, 2):
             ratio = re.search(rf"(?m)^gain_ratio{r}\s*=\s*(\S+)", log)
             vbl = re.search(rf"(?m)^vbl{r}_end\s*=\s*(\S+)", log)

@@ -313,7 +313,7 @@ for first, terminals, _ in channels:
     for i, net in enumerate(sorted({t[1] for t in terminals})):
         tracks.append((net, first + i * TRACK, [t for t in terminals if t[1] == net]))
 
-#---- coupling capacitor places --------------------------------------------------------------
+#---- coupling capacitor places ------------------------------------------------------------
 # Each driver's cap sits right of its own rows; its plates meet their spines at two levels.
 links = []               # (cell, bottom net, bottom level, top net, top level, cap y)
 for instance, _, out, _, n_row, p_row, wcap, wdrive, _, _ in DRIVERS:

@@ -11,6 +11,7 @@ export PLATFORM           = ihp-sg13g2
 export VERILOG_FILES      = $(FLOW_DIR)/../rtl/ibacs_phase.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/ibacs_phase.sdc
+# SDC_FILE is unset by the clock-tree step: the path goes again under its own name.
 export IBACS_SDC          = $(SDC_FILE)
 
 #---- corners: the kit's own Liberty -------------------------------------------------------

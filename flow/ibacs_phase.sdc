@@ -11,21 +11,21 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 #---- drive and load -----------------------------------------------------------------------
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {ck rst_n}]
-set_load         0.010                         [get_ports {en[*]}]  ;# retiming flop's input gate and wire
+set_load         0.010                         [get_ports {en[*]}]  ;# retiming flop's input and wire
 
 #---- enables ------------------------------------------------------------------------------
 # EN leaves one period early and is retimed on the next CK rise by the driver's transistor
 # flop, so CK to EN at this block's pins is bounded by the period less that flop's setup,
 # taken as 100 ps. The capture edge is the CK pin's own, so the tree's delay counts against EN.
 set_output_delay -clock ck -max  0.100 [get_ports {en[*]}]
-# The same flop's master gate closes two local clock inverters after CK rises: EN is held
-# for 100 ps past the launching edge.
+# The same flop's master gate closes two local clock inverters after CK rises, so EN must
+# not change within 100 ps of that rise (taken as 100 ps).
 set_output_delay -clock ck -min -0.100 [get_ports {en[*]}]
 
 #---- reset --------------------------------------------------------------------------------
 # rst_n is asynchronous: it clears the two-flop synchroniser at once and its release is
-# resolved there, so its recovery and removal to CK are not timed. The path keeps a bound
-# of one period and no hold check.
+# resolved there. Its recovery to CK is replaced by a bound of one period, and its removal
+# is not checked.
 set_max_delay 1.000 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 

@@ -14,7 +14,7 @@ LOGIC     := build/logic
 RTL       := rtl/ibacs_phase.sv
 RTL_COSIM := rtl/ibacs_phase_cosim.sv
 
-.PHONY: setup logic layout plots clean record test unit signoff crossed
+.PHONY: setup logic layout plots datasheet-plots clean record test unit signoff crossed
 .PHONY: model-linearity model-spectrum model-trim
 
 #---- Python packages ----------------------------------------------------------------------
@@ -74,6 +74,13 @@ layout:
 
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/plots/ibacs_r1_layout.png
+
+# Datasheet curves from a finished sign-off run of signoff/ibacs.toml (tracking response,
+# held-sample spectra at tt and at WORST, branch gains over the mismatch seeds).
+RUN   ?= build/signoff/ibacs
+WORST ?= tt
+datasheet-plots: setup
+	python3 doc/plots/plots.py $(RUN) --worst $(WORST)
 
 #---- model records -------------------------------------------------------------------------
 # Records too long for CI, on the real-number model in Icarus (build/model). PARAMS names the

@@ -105,34 +105,51 @@ same extracted netlist.
 Both install the Python packages they import first (`make setup`, from `requirements.txt`).
 `make test` runs `python3 -m pytest -q tests`, then `signoff run` on each configuration in
 `signoff/`, prints each one's bench times, and prints `signoff/pending`, the open items with their
-reasons. `make crossed` runs the blocks' short benches at the crossed corners of
-`signoff/crossed/ibacs_crossed.toml` (not in CI). `benches/logic_smoke.sh` runs the phase logic
-in both views (d_cosim and standard-cell transistors) and compares them; `benches/r2drv_tb.sp` is
-the Rank-2 driver's own timing bench; `signoff sim signoff/ibacs.toml rank2` and `r2_hd3` time
-Rank-2's stops and sweep its DC third harmonic, and `r1_hd3` sweeps Rank-1's. `.ci/run` installs what the project uses, builds
-the logic and the layout from source and calls `make test`.
+reasons. `.ci/run` installs what the project uses, builds the logic and the layout from source and
+calls `make test`.
+
+Table 3 lists the commands that are not part of CI.
+
+| command | what it runs |
+|---|---|
+| `make crossed` | the blocks' short benches at the crossed corners of `signoff/crossed/ibacs_crossed.toml` |
+| `make model-linearity PARAMS=F` | the model's INL over a slow ramp through all four branches |
+| `make model-spectrum PARAMS=F` | the model's long coherent records near 240 MHz and at 480 MHz |
+| `make model-trim PARAMS=F` | each branch's gain over trim codes 0 to 31 on the model |
+| `make datasheet-plots RUN=build/signoff/ibacs WORST=C` | the datasheet's curves from a finished sign-off run |
+| `python3 flow/run.py` | the logic's OpenROAD flow alone (into `build/flow`) |
+| `benches/logic_smoke.sh` | the phase logic in both views (d_cosim and standard-cell transistors), compared |
+| `ngspice benches/r2drv_tb.sp` | the Rank-2 driver's own timing bench |
+| `signoff sim signoff/ibacs.toml rank2`, `r2_hd3`, `r1_hd3` | Rank-2's stops and held gain, each rank's DC third harmonic |
+
+`PARAMS` is a parameter file of the model, as the bench `model` writes one for each corner into
+its run folder (`model_params.txt`).
 
 ## 5. Tools
 
 - `signoff`, the sign-off command of this machine, is required: it runs the benches at the
   specification's corners and judges every row. Its last line is the verdict, and only a last
   line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
-- ngspice 45 (with `vlnggen` and d_cosim), Verilator, Yosys with read_slang, KLayout with its
-  Python module (`PYTHON_EXE`), Magic and netgen (used by `signoff`), Python 3 with numpy and
-  pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- ngspice 45 (with `vlnggen` and d_cosim), Verilator 5, Icarus Verilog 13, Yosys with
+  read_slang, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), KLayout
+  with its Python module (`PYTHON_EXE`), Magic and netgen (used by `signoff`), Python 3 with
+  numpy, pytest and matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## 6. Repository
 
-The folders hold the following.
+The folders hold the following. The house style of every source and document is in
+`DEVELOPERS.md`.
 
 | folder | what |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `ibacs_top.sp` is the level above the leaves |
 | `rtl/` | `ibacs_phase.sv` and its d_cosim wrapper |
+| `model/` | `ibacs_model.sv`, the real-number model, with its record harness |
+| `flow/` | the logic's OpenROAD flow: configuration, SDC and run script |
 | `benches/` | one deck (or command) a bench, named as in `signoff/ibacs.toml` |
 | `ibacs/` | measurement code (record analysis, bandwidth, gains, skew, stress scan) |
 | `layout/` | the script that draws the Rank-1 core, and its picture script |
 | `tests/` | unit tests of the measurement code; `tests/cases/` their inputs; `tests/faults/` the planted faults |
 | `tools/` | the generator of the logic's standard-cell netlist; the bench-time report |
 | `signoff/` | `ibacs.toml` and `ibacs_r1.toml` with the locked limits files copied unchanged, `pending`; `crossed/` |
-| `doc/` | `design_review.rst` (review findings and their runs), `failures.md` (design failures, cause and fix), `plots/` |
+| `doc/` | `datasheet.md`, `design_review.rst` (review findings and their runs), `failures.md` (design failures, cause and fix), `plots/` and their script |

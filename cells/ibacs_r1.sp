@@ -1,6 +1,6 @@
-*------------------------------------------------------------------------------------------
+*-------------------------------------------------------------------------------------------
 * ibacs_r1.sp               Rank-1 cascode sampler with clock buffer and drivers
-*------------------------------------------------------------------------------------------
+*-------------------------------------------------------------------------------------------
 .subckt ibacs_r1 VDD VSS INP INN CK RSTN VOP VON VBL1 VBC1 NB1
 
 *---- clock buffer -------------------------------------------------------------------------
@@ -49,7 +49,7 @@ XMl1b  VON   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as
 XMl2a  VOP   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
 XMl2b  VOP   GL    VDD   VDD  sg13_lv_pmos  w=3u    l=0.13u  ng=1  ad=1.02p   as=1.02p   pd=6.68u   ps=6.68u
 
-*---- gate load match -----------------------------------------------------------------------
+*---- gate load match ----------------------------------------------------------------------
 * GC carries about the gate load of GL, so the two drivers' edges keep pace at every corner.
 XCgm   GC    VSS   cap_cmim  w=4u  l=4u
 

@@ -1,40 +1,48 @@
-* hold: Rank-1 hold-mode feedthrough at 480 MHz (row feedthrough; review finding R2)
-*
-* Rank-1 with its bias, loaded by Rank-2's input (held statically, gap branch on). Reset for 3 ns
-* with CK running; CK then runs until 31.5 ns, so the gain servo and every boosted level settle,
-* and stops low: Rank-1 holds, with its drivers in their real hold state (loads and sample
-* cascodes off, dummies on). A full-scale 480 MHz tone (400 mVpp differential) drives the input
-* through 25 ohm a side throughout. Feedthrough = peak-to-peak held output / peak-to-peak input,
-* from 33 ns to 43 ns. The load, dummy and sample-cascode gate levels in that window are printed.
-vdd VDD 0 {vdd}
-iref VDD IREF 50u
-vrst RSTN 0 pwl(0 0 3n 0 3.05n {vdd})
-vck ck0 0 pwl(0 0 0.500n 0 0.540n {vdd} 1.000n {vdd} 1.040n 0 1.500n 0 1.540n {vdd} 2.000n {vdd} 
-+ 2.040n 0 2.500n 0 2.540n {vdd} 3.000n {vdd} 3.040n 0 3.500n 0 3.540n {vdd} 4.000n {vdd} 4.040n 0 
-+ 4.500n 0 4.540n {vdd} 5.000n {vdd} 5.040n 0 5.500n 0 5.540n {vdd} 6.000n {vdd} 6.040n 0 6.500n 0 
-+ 6.540n {vdd} 7.000n {vdd} 7.040n 0 7.500n 0 7.540n {vdd} 8.000n {vdd} 8.040n 0 8.500n 0 8.540n {vdd} 
-+ 9.000n {vdd} 9.040n 0 9.500n 0 9.540n {vdd} 10.000n {vdd} 10.040n 0 10.500n 0 10.540n {vdd} 
-+ 11.000n {vdd} 11.040n 0 11.500n 0 11.540n {vdd} 12.000n {vdd} 12.040n 0 12.500n 0 12.540n {vdd} 
-+ 13.000n {vdd} 13.040n 0 13.500n 0 13.540n {vdd} 14.000n {vdd} 14.040n 0 14.500n 0 14.540n {vdd} 
-+ 15.000n {vdd} 15.040n 0 15.500n 0 15.540n {vdd} 16.000n {vdd} 16.040n 0 16.500n 0 16.540n {vdd} 
-+ 17.000n {vdd} 17.040n 0 17.500n 0 17.540n {vdd} 18.000n {vdd} 18.040n 0 18.500n 0 18.540n {vdd} 
-+ 19.000n {vdd} 19.040n 0 19.500n 0 19.540n {vdd} 20.000n {vdd} 20.040n 0 20.500n 0 20.540n {vdd} 
-+ 21.000n {vdd} 21.040n 0 21.500n 0 21.540n {vdd} 22.000n {vdd} 22.040n 0 22.500n 0 22.540n {vdd} 
-+ 23.000n {vdd} 23.040n 0 23.500n 0 23.540n {vdd} 24.000n {vdd} 24.040n 0 24.500n 0 24.540n {vdd} 
-+ 25.000n {vdd} 25.040n 0 25.500n 0 25.540n {vdd} 26.000n {vdd} 26.040n 0 26.500n 0 26.540n {vdd} 
-+ 27.000n {vdd} 27.040n 0 27.500n 0 27.540n {vdd} 28.000n {vdd} 28.040n 0 28.500n 0 28.540n {vdd} 
-+ 29.000n {vdd} 29.040n 0 29.500n 0 29.540n {vdd} 30.000n {vdd} 30.040n 0 30.500n 0 30.540n {vdd} 
+*-------------------------------------------------------------------------------------------
+* hold.sp                   Rank-1 hold feedthrough at 480 MHz
+*-------------------------------------------------------------------------------------------
+
+*---- supply and reset ---------------------------------------------------------------------
+vdd   VDD   0     {vdd}
+iref  VDD   IREF  50u
+vrst  RSTN  0     pwl(0 0 3n 0 3.05n {vdd})  $ 3 ns, CK running
+
+*---- clock, 1 GHz, stopped low at 31 ns ---------------------------------------------------
+* A boosted level has no DC state: the drivers are reset, clocked until the servo and the
+* boosted levels settle, and the clock then stops low, so Rank-1 holds in its real state
+* (loads and sample cascodes off, dummies on).
+vck ck0 0 pwl(0 0 0.500n 0 0.540n {vdd} 1.000n {vdd} 1.040n 0 1.500n 0 1.540n {vdd} 2.000n {vdd}
++ 2.040n 0 2.500n 0 2.540n {vdd} 3.000n {vdd} 3.040n 0 3.500n 0 3.540n {vdd} 4.000n {vdd} 4.040n 0
++ 4.500n 0 4.540n {vdd} 5.000n {vdd} 5.040n 0 5.500n 0 5.540n {vdd} 6.000n {vdd} 6.040n 0 6.500n 0
++ 6.540n {vdd} 7.000n {vdd} 7.040n 0 7.500n 0 7.540n {vdd} 8.000n {vdd} 8.040n 0 8.500n 0 8.540n {vdd}
++ 9.000n {vdd} 9.040n 0 9.500n 0 9.540n {vdd} 10.000n {vdd} 10.040n 0 10.500n 0 10.540n {vdd}
++ 11.000n {vdd} 11.040n 0 11.500n 0 11.540n {vdd} 12.000n {vdd} 12.040n 0 12.500n 0 12.540n {vdd}
++ 13.000n {vdd} 13.040n 0 13.500n 0 13.540n {vdd} 14.000n {vdd} 14.040n 0 14.500n 0 14.540n {vdd}
++ 15.000n {vdd} 15.040n 0 15.500n 0 15.540n {vdd} 16.000n {vdd} 16.040n 0 16.500n 0 16.540n {vdd}
++ 17.000n {vdd} 17.040n 0 17.500n 0 17.540n {vdd} 18.000n {vdd} 18.040n 0 18.500n 0 18.540n {vdd}
++ 19.000n {vdd} 19.040n 0 19.500n 0 19.540n {vdd} 20.000n {vdd} 20.040n 0 20.500n 0 20.540n {vdd}
++ 21.000n {vdd} 21.040n 0 21.500n 0 21.540n {vdd} 22.000n {vdd} 22.040n 0 22.500n 0 22.540n {vdd}
++ 23.000n {vdd} 23.040n 0 23.500n 0 23.540n {vdd} 24.000n {vdd} 24.040n 0 24.500n 0 24.540n {vdd}
++ 25.000n {vdd} 25.040n 0 25.500n 0 25.540n {vdd} 26.000n {vdd} 26.040n 0 26.500n 0 26.540n {vdd}
++ 27.000n {vdd} 27.040n 0 27.500n 0 27.540n {vdd} 28.000n {vdd} 28.040n 0 28.500n 0 28.540n {vdd}
++ 29.000n {vdd} 29.040n 0 29.500n 0 29.540n {vdd} 30.000n {vdd} 30.040n 0 30.500n 0 30.540n {vdd}
 + 31.000n {vdd} 31.040n 0)
-rck ck0 CK 50
-vinp inp0 0 dc 1.0 sin(1.0 0.1 480meg)
-vinn inn0 0 dc 1.0 sin(1.0 -0.1 480meg)
-rsp inp0 INP 25
-rsn inn0 INN 25
+rck   ck0   CK    50
+
+*---- full-scale tone, 400 mVpp differential, 25 ohm a side --------------------------------
+vinp  inp0  0     dc 1.0 sin(1.0 0.1 480meg)
+vinn  inn0  0     dc 1.0 sin(1.0 -0.1 480meg)
+rsp   inp0  INP   25
+rsn   inn0  INN   25
+
+*---- Rank-1 with its bias, loaded by Rank-2's input ---------------------------------------
+* Rank-2 held statically: branch cascodes off (at VBC2), loads on (at VBL2), gap cascode on.
 xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-xr1 VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
-* Rank-2 as the load: branch cascodes off (at VBC2), loads on (at VBL2), gap cascode on.
-xr2 VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
+xr1   VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
+xr2   VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
 + 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 ibacs_r2
+
+*---- feedthrough: held output over input, peak to peak, 33 to 43 ns -----------------------
 .control
 tran 20p 43n
 let vout = v(v1p) - v(v1n)
@@ -43,6 +51,8 @@ meas tran out_pp pp vout from=33n to=43n
 meas tran in_pp pp vin from=33n to=43n
 let feedthrough_db = 20*log10(out_pp/in_pp)
 print feedthrough_db
+
+*---- gate levels in hold ------------------------------------------------------------------
 meas tran load_gate_min min v(xr1.gl) from=33n to=43n
 meas tran dummy_gate_min min v(xr1.gl) from=33n to=43n
 meas tran casc_gate_max max v(xr1.gc) from=33n to=43n

@@ -1,30 +1,32 @@
-* loop: phase margin of the two gain-servo loops (review finding R3; row stability)
-*
-* Each ibacs_servo is a two-stage Miller amplifier closing a loop through a replica half-rank. In
-* ibacs_bias its OUT and FB are one net (VBLr). Here two further servo instances, fed by a real
-* ibacs_bias (IREF mirrors, NB1, NB2), are opened between OUT and FB: a 1 GH inductor keeps the
-* DC loop closed, a 1 F capacitor injects the test signal on FB, the replica's gate side. OUT
-* carries the same output capacitor as in ibacs_bias (0.3 pF cap_cmim).
-* T = -v(OUT)/v(FB) is the loop gain; the phase margin is 180 deg + its phase where |T| = 1.
-* .ac of a static point only: the servo has no boosted node.
-vdd VDD 0 {vdd}
-iref VDD IREF 50u
-vrb RB 0 0
-vrst RSTN 0 {vdd}
+*-------------------------------------------------------------------------------------------
+* loop.sp                   Phase margin of the two gain servos
+*-------------------------------------------------------------------------------------------
+
+*---- supply and bias ----------------------------------------------------------------------
+* Two further servos, fed by a real ibacs_bias, each opened between OUT and FB (one net in
+* the product). .ac of a static point suffices: the servo has no boosted node.
+vdd   VDD   0     {vdd}
+iref  VDD   IREF  50u
+vrb   RB    0     0  $ no reset park
+vrst  RSTN  0     {vdd}
 xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-* Rank-1 servo, opened
-xs1 VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo wpair=0.75u lpair=0.13u wload=1.5u lload=0.13u smiller=14u
-XCl1 OUT1 0 cap_cmim w=14u l=14u
-lb1 OUT1 FB1 1G
-ci1 FB1 inj1 1
-vi1 inj1 0 dc 0 ac 1
-* Rank-2 servo, opened
-xs2 VDD 0 IREF NB2 RB OUT2 FB2 ibacs_servo wpair=0.8125u lpair=0.13u wload=1.75u lload=0.2u wdeg=0.5u ldeg=3.6u wfix=0.5u lfix=1.8u lra=12u
-XCl2 OUT2 0 cap_cmim w=14u l=14u
-lb2 OUT2 FB2 1G
-ci2 FB2 inj2 1
-vi2 inj2 0 dc 0 ac 1
+
+*---- Rank-1 servo, opened -----------------------------------------------------------------
+xs1   VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo wpair=0.75u lpair=0.13u wload=1.5u lload=0.13u smiller=14u
+XCl1  OUT1  0     cap_cmim  w=14u  l=14u  $ 0.3 pF, as on VBL1 in ibacs_bias
+lb1   OUT1  FB1   1G  $ DC loop closed
+ci1   FB1   inj1  1  $ test signal onto FB, the replica's gate side
+vi1   inj1  0     dc 0 ac 1
+
+*---- Rank-2 servo, opened -----------------------------------------------------------------
+xs2   VDD 0 IREF NB2 RB OUT2 FB2 ibacs_servo wpair=0.8125u lpair=0.13u wload=1.75u lload=0.2u wdeg=0.5u ldeg=3.6u wfix=0.5u lfix=1.8u lra=12u
+XCl2  OUT2  0     cap_cmim  w=14u  l=14u
+lb2   OUT2  FB2   1G
+ci2   FB2   inj2  1
+vi2   inj2  0     dc 0 ac 1
 .option reltol=1e-4
+
+*---- loop gain T = -v(OUT)/v(FB), margin 180 deg + phase where |T| = 1 --------------------
 .control
 ac dec 40 1k 10g
 let t1 = -v(out1)/v(fb1)

@@ -1,15 +1,15 @@
-*------------------------------------------------------------------------------------------
+*-------------------------------------------------------------------------------------------
 * r1_hold.sp                Rank-1 hold feedthrough, drawn and extracted
-*------------------------------------------------------------------------------------------
+*-------------------------------------------------------------------------------------------
 .include $ROOT/cells/ibacs_servo.sp
 .include $ROOT/cells/ibacs_bias.sp
 .include $ROOT/cells/ibacs_r2.sp
 .include $ROOT/cells/ibacs_r2_trim.sp
 
-*---- supplies and reset ------------------------------------------------------------------
-vdd   VDD   0  {vdd}
+*---- supplies and reset -------------------------------------------------------------------
+vdd   VDD   0     {vdd}
 iref  VDD   IREF  50u
-vrst  RSTN  0  pwl(0 0 3n 0 3.05n {vdd})
+vrst  RSTN  0     pwl(0 0 3n 0 3.05n {vdd})
 
 *---- clock, 1 GHz, stopped low at 31 ns ---------------------------------------------------
 * A boosted level has no DC state: the drivers are reset, clocked until the servo and the
@@ -30,13 +30,13 @@ vck ck0 0 pwl(0 0 0.500n 0 0.540n {vdd} 1.000n {vdd} 1.040n 0 1.500n 0 1.540n {v
 + 27.000n {vdd} 27.040n 0 27.500n 0 27.540n {vdd} 28.000n {vdd} 28.040n 0 28.500n 0 28.540n {vdd}
 + 29.000n {vdd} 29.040n 0 29.500n 0 29.540n {vdd} 30.000n {vdd} 30.040n 0 30.500n 0 30.540n {vdd}
 + 31.000n {vdd} 31.040n 0)
-rck   ck0   CK  50
+rck   ck0   CK    50
 
 *---- full-scale tone, 400 mVpp differential, 25 ohm a side --------------------------------
-vinp  inp0  0  dc 1.0 sin(1.0  0.1 480meg)
-vinn  inn0  0  dc 1.0 sin(1.0 -0.1 480meg)
-rsp   inp0  INP  25
-rsn   inn0  INN  25
+vinp  inp0  0     dc 1.0 sin(1.0  0.1 480meg)
+vinn  inn0  0     dc 1.0 sin(1.0 -0.1 480meg)
+rsp   inp0  INP   25
+rsn   inn0  INN   25
 
 *---- Rank-1 with its bias, loaded by Rank-2's input ---------------------------------------
 * Rank-2 held statically: branch cascodes off, loads on, gap cascode on.

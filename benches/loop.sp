@@ -13,14 +13,14 @@ xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
 
 *---- Rank-1 servo, opened -----------------------------------------------------------------
 xs1   VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo wpair=0.75u lpair=0.13u wload=1.5u lload=0.13u smiller=14u
-XCl1  OUT1  0     cap_cmim  w=14u  l=14u  $ 0.3 pF, as on VBL1 in ibacs_bias
+XCl1  OUT1  0  cap_cmim  w=14u  l=14u  $ 0.3 pF, as on VBL1 in ibacs_bias
 lb1   OUT1  FB1   1G  $ DC loop closed
 ci1   FB1   inj1  1  $ test signal onto FB, the replica's gate side
 vi1   inj1  0     dc 0 ac 1
 
 *---- Rank-2 servo, opened -----------------------------------------------------------------
 xs2   VDD 0 IREF NB2 RB OUT2 FB2 ibacs_servo wpair=0.8125u lpair=0.13u wload=1.75u lload=0.2u wdeg=0.5u ldeg=3.6u wfix=0.5u lfix=1.8u lra=12u
-XCl2  OUT2  0     cap_cmim  w=14u  l=14u
+XCl2  OUT2  0  cap_cmim  w=14u  l=14u
 lb2   OUT2  FB2   1G
 ci2   FB2   inj2  1
 vi2   inj2  0     dc 0 ac 1

@@ -31,7 +31,7 @@ xr2    VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N G0 VBC2 VBC2 VBC2 VBL2 GOFF
 + 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD VDD 0 0 0 ibacs_r2
 vg0    G0      VBC2  {0.87*vdd}
 vgoff  GOFF    0     {vdd+0.1}
-xl0    O0P     O0N   0   ibacs_cload
+xl0    O0P  O0N  0  ibacs_cload
 
 .control
 *---- gains to Rank-1's and branch 0's outputs ---------------------------------------------

@@ -20,10 +20,10 @@ rsn    inn0  INN   25
 xdut   VDD 0 INP INN CK RSTN IREF
 + 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD
 + OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N PH0 PH1 PH2 PH3 ibacs_top
-XCph0  PH0   0     cap_cmim  w=4.5u  l=4.5u  $ 31 fF: a sub-ADC's strobe input
-XCph1  PH1   0     cap_cmim  w=4.5u  l=4.5u
-XCph2  PH2   0     cap_cmim  w=4.5u  l=4.5u
-XCph3  PH3   0     cap_cmim  w=4.5u  l=4.5u
+XCph0  PH0  0  cap_cmim  w=4.5u  l=4.5u  $ 31 fF: a sub-ADC's strobe input
+XCph1  PH1  0  cap_cmim  w=4.5u  l=4.5u
+XCph2  PH2  0  cap_cmim  w=4.5u  l=4.5u
+XCph3  PH3  0  cap_cmim  w=4.5u  l=4.5u
 * The phase logic as kit standard cells, simulated as their sg13_lv transistors, so the
 * logic's and every clock buffer's power counts.
 .include $ROOT/cells/ibacs_top.sp

@@ -1,50 +1,51 @@
-* ---------------------------------------------------------------------------------------------
-* rank2: Rank-2 held against tracked gain, stops
-* ---------------------------------------------------------------------------------------------
-* Rank-2 alone, with its driver, bias and phase logic; Rank-1's outputs are DC levels at its
-* output common mode (VDD - 0.13 V) through 300 ohm. The servos run from 0 s (bias RSTN high),
-* so the run starts at their static solution; the drivers leave reset at 2 ns. The input is
-* +100 mV, then -100 mV from 16 ns, +100 mV again from 24 ns: each branch is read in four ring
-* turns (+ - - +), so the servo's slow settle after the drivers start (the restore charge moves
-* VBL2 for about 12 ns) cancels to first order in every branch's gain.
-* ---------------------------------------------------------------------------------------------
+*-------------------------------------------------------------------------------------------
+* rank2.sp                  Rank-2 held against tracked gain, stops
+*-------------------------------------------------------------------------------------------
+
+*---- levels -------------------------------------------------------------------------------
+* Rank-1's outputs as DC levels at its output common mode, VDD - 0.13 V, through 300 ohm
 .param vcm={vdd-0.13} vd=0.1
 
-* ---- supplies and stimulus ------------------------------------------------------------------
-vdd      VDD    0      {vdd}
-iref     VDD    IREF   50u
-vhi      VHI    0      {vdd}
-vrst     RSTN   0      pwl(0 0 2n 0 2.05n {vdd})
-vck      ck0    0      pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
-rck      ck0    CK     50
-vip      vip0   0      pwl(0 {vcm+vd/2} 16n {vcm+vd/2} 16.05n {vcm-vd/2} 24n {vcm-vd/2} 24.05n {vcm+vd/2})
-vin      vin0   0      pwl(0 {vcm-vd/2} 16n {vcm-vd/2} 16.05n {vcm+vd/2} 24n {vcm+vd/2} 24.05n {vcm-vd/2})
-rip      vip0   VIP    300
-rin      vin0   VIN    300
+*---- supplies and stimulus ----------------------------------------------------------------
+* The input is +100 mV, -100 mV from 16 ns and +100 mV again from 24 ns, so each branch is read
+* in four ring turns (+ - - +) and the servo's slow settle after the drivers start (the
+* restore charge moves VBL2 for about 12 ns) cancels to first order in every branch's gain.
+vdd    VDD   0     {vdd}
+iref   VDD   IREF  50u
+vhi    VHI   0     {vdd}                      $ bias RSTN high from 0 s: servos start at their static point
+vrst   RSTN  0     pwl(0 0 2n 0 2.05n {vdd})  $ drivers out of reset at 2 ns
+vck    ck0   0     pulse(0 {vdd} 0.5n 40p 40p 460p 1n)
+rck    ck0   CK    50
+vip    vip0  0     pwl(0 {vcm+vd/2} 16n {vcm+vd/2} 16.05n {vcm-vd/2} 24n {vcm-vd/2} 24.05n {vcm+vd/2})
+vin    vin0  0     pwl(0 {vcm-vd/2} 16n {vcm-vd/2} 16.05n {vcm+vd/2} 24n {vcm+vd/2} 24.05n {vcm-vd/2})
+rip    vip0  VIP   300
+rin    vin0  VIN   300
 
-* ---- Rank-2 with its driver, bias and logic -------------------------------------------------
-xbias VDD 0 IREF VHI NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-xph   VDD 0 CK RSTN EN0 EN1 EN2 EN3 ibacs_phase
-xdrv  VDD 0 CK RSTN EN0 EN1 EN2 EN3 G0 G1 G2 G3 GL0 GL1 GL2 GL3 GD VBL2 VBC2 PH0 PH1 PH2 PH3
-+     ibacs_r2_drv
-xr2   VDD 0 VIP VIN OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N G0 G1 G2 G3 GL0 GL1 GL2 GL3
-+     GD NB2 0 0 0 0 VHI 0 0 0 0 VHI 0 0 0 0 VHI 0 0 0 0 VHI PH0 PH1 PH2 PH3 ibacs_r2
-xl0   OUT0P OUT0N 0 ibacs_cload
-xl1   OUT1P OUT1N 0 ibacs_cload
-xl2   OUT2P OUT2N 0 ibacs_cload
-xl3   OUT3P OUT3N 0 ibacs_cload
-XCph0 PH0 0 cap_cmim w=4.5u l=4.5u  $ sub-ADC strobe, 31 fF
-XCph1 PH1 0 cap_cmim w=4.5u l=4.5u
-XCph2 PH2 0 cap_cmim w=4.5u l=4.5u
-XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
+*---- Rank-2 with its driver, bias and logic -----------------------------------------------
+xbias  VDD 0 IREF VHI NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
+xph    VDD 0 CK RSTN EN0 EN1 EN2 EN3 ibacs_phase
+xdrv   VDD 0 CK RSTN EN0 EN1 EN2 EN3 G0 G1 G2 G3 GL0 GL1 GL2 GL3 GD VBL2 VBC2 PH0 PH1 PH2 PH3
++      ibacs_r2_drv
+xr2    VDD 0 VIP VIN OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N G0 G1 G2 G3 GL0 GL1 GL2 GL3
++      GD NB2 0 0 0 0 VHI 0 0 0 0 VHI 0 0 0 0 VHI 0 0 0 0 VHI PH0 PH1 PH2 PH3 ibacs_r2
+xl0    OUT0P  OUT0N  0    ibacs_cload
+xl1    OUT1P  OUT1N  0    ibacs_cload
+xl2    OUT2P  OUT2N  0    ibacs_cload
+xl3    OUT3P  OUT3N  0    ibacs_cload
+XCph0  PH0    0      cap_cmim  w=4.5u  l=4.5u  $ sub-ADC strobe, 31 fF
+XCph1  PH1    0      cap_cmim  w=4.5u  l=4.5u
+XCph2  PH2    0      cap_cmim  w=4.5u  l=4.5u
+XCph3  PH3    0      cap_cmim  w=4.5u  l=4.5u
 
-* ---- load conductance probes ----------------------------------------------------------------
+*---- load conductance probes --------------------------------------------------------------
 * One load device a branch at a fixed 50 mV drop: its current is the load's conductance.
-vpr      VPR    0      {vdd-0.05}
-XMq0 VPR GL0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u mm_ok=0
-XMq1 VPR GL1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u mm_ok=0
-XMq2 VPR GL2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u mm_ok=0
-XMq3 VPR GL3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u mm_ok=0
+vpr    VPR   0     {vdd-0.05}
+XMq0   VPR    GL0    VDD  VDD  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  mm_ok=0
+XMq1   VPR    GL1    VDD  VDD  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  mm_ok=0
+XMq2   VPR    GL2    VDD  VDD  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  mm_ok=0
+XMq3   VPR    GL3    VDD  VDD  sg13_lv_pmos  w=1u  l=0.13u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u  mm_ok=0
+
+*---- phase logic in d_cosim ---------------------------------------------------------------
 .include $ROOT/cells/ibacs_phase_cosim.sp
 
 .control
@@ -57,6 +58,8 @@ save i(vdd) v(vdd) v(ck) v(vip) v(xr2.d1) v(xr2.taila) v(g1) v(gl1) v(ph0) v(ph1
 + @n.xr2.xmc21.nsg13_lv_nmos[ids] @n.xr2.xmc22.nsg13_lv_nmos[ids]
 + @n.xr2.xmc31.nsg13_lv_nmos[ids] @n.xr2.xmc32.nsg13_lv_nmos[ids]
 tran 5p 29.8n
+
+*---- branch currents, load conductances, outputs ------------------------------------------
 let ph_mid = 0.5*v(vdd)[0]
 let vbl2_v = v(vbl2)[length(v(vbl2))-1]
 let vbc2_v = v(vbc2)[length(v(vbc2))-1]
@@ -76,7 +79,12 @@ let c0 = 0.5*(v(out0p) + v(out0n))
 let c1 = 0.5*(v(out1p) + v(out1n))
 let c2 = 0.5*(v(out2p) + v(out2n))
 let c3 = 0.5*(v(out3p) + v(out3n))
-* ---- branch k: turns A B C D; tracked, held, stops at turn B ---------------------------------
+
+*---- branch k: turns A B C D; tracked, held, stops at turn B ------------------------------
+* Each turn: f the PHk fall, k the CK rise that closes the window, ion the cascode current
+* 50 ps before it, ti its fall to 10 %; t the tracked level 30 ps before ti, h the held level
+* 1.5 ns after f. tg the load conductance's fall to 10 % at turn B.
+* branch 0
 meas tran fa0 when v(ph0)=$&ph_mid fall=1 td=12.4n
 let sa0 = fa0 - 0.8n
 meas tran ka0 when v(ck)=$&ph_mid rise=1 td=$&sa0
@@ -128,12 +136,15 @@ meas tran hd0 find d0 at=$&rd0
 meas tran gon0 find gq0 at=$&ob0
 let gon0_10 = 0.1*gon0
 meas tran tg0 when gq0=$&gon0_10 fall=1 td=$&wb0
+* branch 0's droop and common-mode step at turn B
 let hq = fb0 + 0.2n
 let hz = fb0 + 2.5n
 meas tran dq0 find d0 at=$&hq
 meas tran dz0 find d0 at=$&hz
 meas tran ma0 find c0 at=$&qb0
 meas tran mb0 find c0 at=$&rb0
+
+* branch 1
 meas tran fa1 when v(ph1)=$&ph_mid fall=1 td=12.4n
 let sa1 = fa1 - 0.8n
 meas tran ka1 when v(ck)=$&ph_mid rise=1 td=$&sa1
@@ -185,6 +196,8 @@ meas tran hd1 find d1 at=$&rd1
 meas tran gon1 find gq1 at=$&ob1
 let gon1_10 = 0.1*gon1
 meas tran tg1 when gq1=$&gon1_10 fall=1 td=$&wb1
+
+* branch 2
 meas tran fa2 when v(ph2)=$&ph_mid fall=1 td=12.4n
 let sa2 = fa2 - 0.8n
 meas tran ka2 when v(ck)=$&ph_mid rise=1 td=$&sa2
@@ -236,6 +249,8 @@ meas tran hd2 find d2 at=$&rd2
 meas tran gon2 find gq2 at=$&ob2
 let gon2_10 = 0.1*gon2
 meas tran tg2 when gq2=$&gon2_10 fall=1 td=$&wb2
+
+* branch 3
 meas tran fa3 when v(ph3)=$&ph_mid fall=1 td=12.4n
 let sa3 = fa3 - 0.8n
 meas tran ka3 when v(ck)=$&ph_mid rise=1 td=$&sa3
@@ -287,7 +302,8 @@ meas tran hd3 find d3 at=$&rd3
 meas tran gon3 find gq3 at=$&ob3
 let gon3_10 = 0.1*gon3
 meas tran tg3 when gq3=$&gon3_10 fall=1 td=$&wb3
-* ---- stress on Rank-2's boosted devices (|V| between two terminals) --------------------------
+
+*---- stress on Rank-2's boosted devices (|V| between two terminals) -----------------------
 let s_gap_gs   = v(gd) - v(xr2.d1)
 let s_gap_gd   = v(gd) - v(vdd)
 let s_casc_gs  = v(g0) - v(xr2.d1)
@@ -306,6 +322,7 @@ let s_all = s_all * (s_all ge abs(s_load_gs)) + abs(s_load_gs) * (s_all lt abs(s
 let s_all = s_all * (s_all ge abs(s_pair_gd)) + abs(s_pair_gd) * (s_all lt abs(s_pair_gd))
 let s_all = s_all * (s_all ge abs(s_pair_ds)) + abs(s_pair_ds) * (s_all lt abs(s_pair_ds))
 let s_all = s_all * (s_all ge abs(s_casc_ds)) + abs(s_casc_ds) * (s_all lt abs(s_casc_ds))
+* power and boosted levels
 meas tran idd_a avg i(vdd) from=20.5n to=28.5n
 let power_mw = -1000 * idd_a * v(vdd)[0]
 meas tran stress_core_v max s_all from=2n to=29.8n
@@ -313,7 +330,9 @@ meas tran gl_off_v max v(gl1) from=8n to=29.8n
 meas tran gd_hi_v max v(gd) from=8n to=29.8n
 meas tran g_hi_v max v(g1) from=8n to=29.8n
 let gl_off_above_vdd_mv = 1000 * (gl_off_v - v(vdd)[0])
-* ---- figures ---------------------------------------------------------------------------------
+
+*---- figures ------------------------------------------------------------------------------
+* gains over the four turns, + - - + at 0.1 V each
 let track0 = (ta0 + td0 - tb0 - tc0) / 0.4
 let track1 = (ta1 + td1 - tb1 - tc1) / 0.4
 let track2 = (ta2 + td2 - tb2 - tc2) / 0.4
@@ -325,12 +344,15 @@ let gain3 = (ha3 + hd3 - hb3 - hc3) / 0.4
 let track_mean = (track0 + track1 + track2 + track3) / 4
 let gain_mean = (gain0 + gain1 + gain2 + gain3) / 4
 let held_to_track = gain_mean / track_mean
+* stop gap: load less current
 let stop0_ps = (tg0 - tib0) * 1e12
 let stop1_ps = (tg1 - tib1) * 1e12
 let stop2_ps = (tg2 - tib2) * 1e12
 let stop3_ps = (tg3 - tib3) * 1e12
+* branch 0's stops after the closing CK rise
 let istop0_ps = (tib0 - kb0) * 1e12
 let gstop0_ps = (tg0 - kb0) * 1e12
+* branch 0's droop over the hold, common-mode step, spread
 let droop_pct = 100 * (dz0 - dq0) / dq0
 let cm_step_mv = 1000 * (mb0 - ma0)
 let branch_gain_dev_pct = 100 * (gain0 - gain_mean) / gain_mean * sqrt(4/3)

@@ -58,6 +58,7 @@ let i1c = @n.xmp1c.nsg13_lv_nmos[ids]
 let g1l = abs(@n.xmp1l.nsg13_lv_pmos[ids])
 let i2c = @n.xmp2c.nsg13_lv_nmos[ids]
 let g2l = abs(@n.xmp2l.nsg13_lv_pmos[ids])
+* Rank-1, sample cascode gate GC
 meas tran r1_gc_hi max v(xdut.xr1.gc) from=95n to=105n
 meas tran r1_gc_lo min v(xdut.xr1.gc) from=95n to=105n
 let level = 0.5*(r1_gc_hi + r1_gc_lo)
@@ -69,6 +70,7 @@ let level = 0.1*r1_casc_on
 meas tran r1_casc_stop when i1c=$&level fall=1 td=$&from
 let level = 0.1*r1_load_on
 meas tran r1_load_stop when g1l=$&level fall=1 td=$&from
+* Rank-2, branch 0 cascode gate G0
 meas tran r2_g_hi max v(xdut.g0) from=95n to=105n
 meas tran r2_g_lo min v(xdut.g0) from=95n to=105n
 let level = 0.5*(r2_g_hi + r2_g_lo)
@@ -80,6 +82,7 @@ let level = 0.1*r2_casc_on
 meas tran r2_casc_stop when i2c=$&level fall=1 td=$&from
 let level = 0.1*r2_load_on
 meas tran r2_load_stop when g2l=$&level fall=1 td=$&from
+* stops after the close, and load stop less current stop
 let r1_casc_stop_ps = (r1_casc_stop - r1_close) * 1e12
 let r1_load_stop_ps = (r1_load_stop - r1_close) * 1e12
 let r1_stop_gap_ps = r1_load_stop_ps - r1_casc_stop_ps

@@ -6,7 +6,7 @@
 
 *---- analog to digital --------------------------------------------------------------------
 * Every XSPICE delay and edge is set here: bridges and d_cosim default to 1 ns, a whole clock
-* period, which would shift the phases without a warning.
+* period, which would shift the phases silently.
 * Thresholds at 40 % and 60 % of the deck's vdd act as a Schmitt trigger about mid-supply:
 * between them the bridge reports unknown, which the two-state RTL ignores (it keeps the old
 * value). The 5 ps delay stands in for a flop's input stage.

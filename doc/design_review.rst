@@ -203,11 +203,13 @@ F-numbers in the fix column are the notes of Design failures.
      - VBC1 and VBC2 came from diodes near threshold.
      - medium
      - VBC1 comes from 20 uA into a kit rppd, within the restore switch's reach at ss_cold
-       (F16). VBC2 is still a diode. Its cascodes' 1.313 V at ff_cold is their Vds in the
-       drivers' reset state, capped by VDD, and a lower VBC2 raised it. The need is at ss_cold,
-       where the pair's Vds falls to 45 mV in the hand-off, so VBC2 must rise at ss. Open
-       (vbc_replica).
-     - Rank-1 exploration deck at ss_cold, bench ``rank2`` at ff_cold, and bench ``stress``.
+       (F16). VBC2 is still a diode. At ss_cold Rank-2's cascode gates undershoot VBC2 on every
+       fall, and that undershoot is what turns the branch cascodes off in hold. With the restore
+       made strong, the gates sit at VBC2 and the branch current runs 472 ps past its load's
+       stop (F29). A replica level that rises at ss would do the same, so the driver first needs
+       separate off and on levels. Open (vbc_replica).
+     - Mismatch deck at ss_cold with the gates saved, bench ``rank2`` at ss_cold and ff_cold,
+       and bench ``stress``.
    * - F-J
      - The review table stood at docs/review.md, files opened with long summaries, and
        ibacs_r2 wrote its trim DAC out four times.

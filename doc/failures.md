@@ -417,27 +417,29 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   load-off skew at ss_cold from 17 to 43 ps and bench drift there from 15.6 to 25.1 %, so its
   drivers keep 1u and 0.6u.
 
-## F29 Rank-2's cascodes turned off by their own undershoot at ss_cold (ibacs_boost, ibacs_bias) — open
-- Seen: mismatch deck without mismatch, ss_cold, schematic, gates saved (restore widths 1u and
-  0.6u in Rank-2's drivers). The branch cascode gate swung 1.22 to 1.26 V on and fell to 0.27 V,
-  0.19 V under VBC2 (0.457 V), recovering only to 0.41 V in the 3.4 ns before its next window.
-  The gap cascode gate GD swung 1.05 to 1.07 V on, under VDD, and fell to 0.11 V. The pair's Vds
-  was 0.21 V in a window and 0.10 V between windows, with dips to 50 mV at the hand-off.
+## F29 Rank-2's cascodes turned off by their own undershoot at ss_cold (ibacs_boost, ibacs_bias, open)
+- Seen: mismatch deck without mismatch, ss_cold, schematic, gates saved, with the restore widths
+  1u and 0.6u in Rank-2's drivers. The branch cascode gate swung to 1.22 to 1.26 V when on and
+  fell to 0.27 V, which is 0.19 V under VBC2 (0.457 V). It recovered only to 0.41 V in the
+  3.4 ns before its next window. The gap cascode gate GD reached only 1.05 to 1.07 V when on,
+  under VDD, and fell to 0.11 V. The pair's Vds was 0.21 V in a window and 0.10 V between
+  windows, with dips to 50 mV at the hand-off.
 - Cause: the race of F1 and F28 at the slow corner. RS falls after D rises, so part of the boost
-  leaks into VBC2, and the restore switch and RS's pull-down to VREST have only VDD - VBC2 =
-  0.62 V of gate drive against a threshold raised by the source's 0.46 V. The gate lands below
+  leaks into VBC2. The restore switch and RS's pull-down to VREST have only VDD - VBC2 = 0.62 V
+  of gate drive, against a threshold raised by their source's 0.46 V, so the gate lands below
   VREST on every fall.
-- Attempts (same deck and corner, Rank-2's five cascode drivers only):
-  1. Restore switch 3x wider: on-level 0.94 to 1.10 V, off dip to 0.02 V. Worse, since more of
-     the boost leaks through the wider switch during the late RS.
-  2. RS's pull-down by D 3x wider: on-level 1.19 to 1.24 V. No gain.
-  3. RS's devices at Rank-1's widths (6u and 2u): branch gate 1.22 to 1.39 V on, off 0.38 to
-     0.44 V; GD 1.18 to 1.29 V; the pair's Vds 0.20 to 0.23 V between windows. But bench rank2 at
-     ss_cold then shows each branch's current stopping 472 ps after its load and a held gain of
-     1.25 against 0.85: with its gate held at VBC2 the branch cascode no longer cuts off in
-     hold. The undershoot had been turning it off.
+- Attempts, on the same deck and corner, changing Rank-2's five cascode drivers only:
+  1. A restore switch three times wider gave an on-level of 0.94 to 1.10 V and an off dip to
+     0.02 V. This is worse, because more of the boost leaks through the wider switch while RS
+     is late.
+  2. RS's pull-down by D three times wider gave an on-level of 1.19 to 1.24 V, no gain.
+  3. RS's devices at Rank-1's widths (6u and 2u) gave a branch gate of 1.22 to 1.39 V on and
+     0.38 to 0.44 V off, GD 1.18 to 1.29 V, and a pair Vds of 0.20 to 0.23 V between windows.
+     Bench rank2 at ss_cold then showed each branch's current stopping 472 ps after its load and
+     a held gain of 1.25 against 0.85. With its gate held at VBC2, the branch cascode no longer
+     cuts off in hold. The undershoot had been turning it off.
 - Consequence for the VBC2 replica (review F-I): a restore level that rises at ss, as the pair's
   Vds at ss_cold asks, keeps the branch cascodes on in hold, while their turn-off asks for a
-  lower level at ss. One restore level cannot give both: the cascode driver needs its off level
-  and its on level set apart (for example a second restore switch that clamps the boosted level
-  to a replica's on-level). Not built; the diode stays, and nothing above was kept.
+  lower level at ss. One restore level cannot give both, so the cascode driver needs its off
+  level and its on level set apart before a replica can set the on level. Not built. The diode
+  stays, and none of the three attempts was kept.

@@ -1,38 +1,46 @@
-* ibacs_bias: reference mirrors, the two replica-gain servos (VBL1, VBL2) and the cascode restore
-* levels (VBC1, VBC2).
-*
-* IREF (50 uA in) sets every current: the Rank-1 tail mirrors NB1 (RC-filtered from the input
-* diode), the Rank-2 tail and its trim units mirror NB2 (its own diode at 100 uA).
-*
-* Gain servos (review finding R3): one ibacs_servo a rank sets VBLr, the loads' on-level, so
-* that a replica half-rank has gain R_t/R_s = 0.85, a ratio of like resistors free of mu_n/mu_p.
-* The main rank's loads are restored to VBLr each cycle, so its gain follows. XCbl1/XCbl2 are the
-* loops' output capacitors and the loads' restore reservoirs. RSTN low pulls VBLr near VSS.
-* VBC1, VBC2: wide diodes near threshold, so the cascode on-level VBC + k*VDD follows Vth; they
-* also sink the charge that the restore switches return each cycle.
+*-------------------------------------------------------------------------------------------
+* ibacs_bias.sp             Mirrors, gain servos and restore levels
+*-------------------------------------------------------------------------------------------
 .subckt ibacs_bias VDD VSS IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2
-XMin1 RB RSTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ RSTN inverter for the servo resets
-XMin2 RB RSTN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XM0 IREF IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ input diode: the bias unit, 2u/0.5u at 50 uA (Vgs about 0.55 V at tt); tails are multiples of it
-XM1 PB IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 50 uA into the PMOS diode
-XM2 PB PB VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ PMOS bias diode, 50 uA; PMOS copies feed NB2, the VBC diodes and the servo output stages
-XM3 NB2 PB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ 100 uA into the Rank-2 diode
-XM4 NB2 NB2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ Rank-2 reference diode at the unit's density; 100 uA so the trim units' gate charge moves NB2 little
-XM7 VBC2 PB VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 20 uA
-XM8 VBC2 VBC2 VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u  $ VBC2 about 0.35 V: Rank-2's input common mode is Rank-1's output, 0.07 V above Rank-1's
-Xs2 VDD VSS IREF NB2 RB VBL2 VBL2 ibacs_servo wpair=0.8125u lpair=0.13u wload=1.75u lload=0.2u wdeg=0.5u ldeg=3.6u wfix=0.5u lfix=1.8u lra=12u  $ Rank-2 gain servo: an eighth of Rank-2 (pair 6.5u, loads 14u/0.2u and 134 ohm a side, 251 ohm degeneration)
-XRf IREF NB1 VSS rppd w=0.5u l=9.3u  $ 5 kohm: with XCnb1, a 3 ns filter between the input diode and the Rank-1 tail; 10 kohm held NB1, so VBL1, 30 ns off its final value after RSTN
-XCnb1 NB1 VSS cap_cmim w=20u l=20u  $ 0.6 pF
-XCnb2 NB2 VSS cap_cmim w=30u l=30u  $ 1.35 pF: absorbs the trim units' gate charge at each window
-XCbc2 VBC2 VSS cap_cmim w=20u l=20u  $ 0.6 pF restore reservoir
-XCbl1 VBL1 VSS cap_cmim w=14u l=14u  $ 0.3 pF: the servo follower's load (its pole above the loop's 26 to 122 MHz crossover), and the loads' restore reservoir
-XCbl2 VBL2 VSS cap_cmim w=14u l=14u  $ 0.3 pF
-* Estimated wire loads (schematic only; removed once the block is drawn)
-XCw1 NB1 VSS cparasitic c=20f  $ estimate: NB1 route to Rank-1, about 150 um
-XCw2 NB2 VSS cparasitic c=20f  $ estimate: NB2 route to Rank-2
-XCw3 VBL1 VSS cparasitic c=20f  $ estimate
-XCw4 VBL2 VSS cparasitic c=20f  $ estimate
-XCw6 VBC2 VSS cparasitic c=20f  $ estimate
+
+*---- servo reset --------------------------------------------------------------------------
+XMin1  RB  RSTN  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ RSTN inverter for the servo resets
+XMin2  RB  RSTN  VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
+
+*---- reference mirrors --------------------------------------------------------------------
+* IREF (50 uA in) sets every current. NB1 is RC-filtered from the input diode; NB2 has its own
+* diode at 100 uA.
+XM0  IREF  IREF  VSS  VSS  sg13_lv_nmos  w=2u  l=0.5u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ input diode: the bias unit, 2u/0.5u at 50 uA (Vgs about 0.55 V at tt); tails are multiples of it
+XM1  PB    IREF  VSS  VSS  sg13_lv_nmos  w=2u  l=0.5u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ 50 uA into the PMOS diode
+XM2  PB    PB    VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u   $ PMOS bias diode, 50 uA; PMOS copies feed NB2, the VBC diodes and the servo output stages
+XM3  NB2   PB    VDD  VDD  sg13_lv_pmos  w=8u  l=0.5u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u  $ 100 uA into the Rank-2 diode
+XM4  NB2   NB2   VSS  VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u   $ Rank-2 reference diode at the unit's density; 100 uA so the trim units' gate charge moves NB2 little
+
+*---- Rank-2: cascode restore level and gain servo -----------------------------------------
+* A wide diode near threshold, so the on-level VBC2 + k*VDD follows Vth; it also sinks the
+* restore switches' charge. A level that rises at ss would keep the branch cascodes on in
+* hold (F29).
+XM7  VBC2  PB    VDD  VDD  sg13_lv_pmos  w=1.6u  l=0.5u  ng=1  ad=0.544p  as=0.544p  pd=3.88u  ps=3.88u   $ 20 uA
+XM8  VBC2  VBC2  VSS  VSS  sg13_lv_nmos  w=6u    l=0.5u  ng=2  ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ VBC2 about 0.35 V: Rank-2's input common mode is Rank-1's output, 0.07 V above Rank-1's
+* The servo sets VBLr, the loads' on-level, so that a replica half-rank has the gain of a
+* resistor ratio (review R3); the loads restore to it every cycle, so the rank's gain follows.
+Xs2  VDD  VSS  IREF  NB2  RB  VBL2  VBL2  ibacs_servo  wpair=0.8125u  lpair=0.13u  wload=1.75u  lload=0.2u  wdeg=0.5u  ldeg=3.6u  wfix=0.5u  lfix=1.8u  lra=12u  $ Rank-2 gain servo: an eighth of Rank-2 (pair 6.5u, loads 14u/0.2u and 134 ohm a side, 251 ohm degeneration)
+
+*---- filters and reservoirs --------------------------------------------------------------
+XRf    IREF  NB1  VSS       rppd   w=0.5u  l=9.3u  $ 5 kohm: with XCnb1, a 3 ns filter between the input diode and the Rank-1 tail; 10 kohm held NB1, so VBL1, 30 ns off its final value after RSTN
+XCnb1  NB1   VSS  cap_cmim  w=20u  l=20u           $ 0.6 pF
+XCnb2  NB2   VSS  cap_cmim  w=30u  l=30u           $ 1.35 pF: absorbs the trim units' gate charge at each window
+XCbc2  VBC2  VSS  cap_cmim  w=20u  l=20u           $ 0.6 pF restore reservoir
+XCbl1  VBL1  VSS  cap_cmim  w=14u  l=14u           $ 0.3 pF: the servo follower's load (its pole above the loop's 26 to 122 MHz crossover), and the loads' restore reservoir
+XCbl2  VBL2  VSS  cap_cmim  w=14u  l=14u           $ 0.3 pF
+
+*---- estimated wire loads (schematic only) -----------------------------------------------
+XCw1  NB1   VSS  cparasitic  c=20f  $ estimate: NB1 route to Rank-1, about 150 um
+XCw2  NB2   VSS  cparasitic  c=20f  $ estimate: NB2 route to Rank-2
+XCw3  VBL1  VSS  cparasitic  c=20f  $ estimate
+XCw4  VBL2  VSS  cparasitic  c=20f  $ estimate
+XCw6  VBC2  VSS  cparasitic  c=20f  $ estimate
+
 *---- Rank-1: gain servo and cascode restore level ------------------------------------------
 * Replica at a quarter of Rank-1's current, loads 2 x 3u a side at a quarter; its pair is 1.5x
 * wider a unit current (0.75u), which holds Rank-1's DC HD3 below -50 dBc at all five corners

@@ -14,7 +14,8 @@ LOGIC     := build/logic
 RTL       := rtl/ibacs_phase.sv
 RTL_COSIM := rtl/ibacs_phase_cosim.sv
 
-.PHONY: setup logic layout plots clean record test unit signoff crossed
+.PHONY: setup logic layout plots datasheet-plots clean record test unit signoff crossed
+.PHONY: model-linearity model-spectrum model-trim
 
 #---- Python packages ----------------------------------------------------------------------
 # The measurement code and its tests import these; both README commands install them first.
@@ -73,6 +74,22 @@ layout:
 
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/plots/ibacs_r1_layout.png
+
+# Datasheet curves from a finished sign-off run of signoff/ibacs.toml (tracking response,
+# held-sample spectra at tt and at WORST, branch gains over the mismatch seeds).
+RUN   ?= build/signoff/ibacs
+WORST ?= tt
+datasheet-plots: setup
+	python3 doc/plots/plots.py $(RUN) --worst $(WORST)
+
+#---- model records -------------------------------------------------------------------------
+# Records too long for CI, on the real-number model in Icarus (build/model). PARAMS names the
+# model's parameter file (the model bench writes one a corner); without it the model's own
+# tt defaults apply. The static records run with the noise off.
+PARAMS ?=
+
+model-linearity model-spectrum model-trim: setup
+	python3 model/records.py $(@:model-%=%) $(if $(PARAMS),--params $(PARAMS))
 
 #---- main job and tests -------------------------------------------------------------------
 # The whole circuit at typical: every analog block as transistors, the logic in d_cosim.

@@ -28,6 +28,9 @@ RECORD = 1024                # samples in the model's tone record
 CYCLES = 491                 # coherent: 479.49 MHz, prime to the record
 SETTLE = 30e-9
 SEED = 1
+# The mismatch deck runs at reltol 1e-3 for CI's time; a 4 ps step limit brings its gains within
+# 0.1 % of reltol 1e-4 at the same limit (20 ps: 1.9 % high at tt).
+STEP_LIMIT = ("tran 20p 47n", "tran 20p 47n 0 4p")
 SOURCES = ["model/ibacs_model.sv", "rtl/ibacs_phase.sv", "benches/model_tb.sv"]
 
 
@@ -55,10 +58,15 @@ def deck_body(name):
     return body
 
 
-def simulate(run, name, params=None, names=()):
-    """Run benches/NAME with the corner's header and netlist; return the last value of each name."""
+def simulate(run, name, params=None, names=(), tran=None):
+    """Run benches/NAME with the corner's header and netlist; return the last value of each name.
+    TRAN, a pair of lines, replaces the deck's transient line."""
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     body = deck_body(name)
+    if tran:
+        body, count = re.subn(rf"(?m)^{re.escape(tran[0])}$", tran[1], body)
+        if count != 1:
+            fail(f"benches/{name} has no line '{tran[0]}'")
     if params:
         line = ".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items())
         body = body.replace(".control", f"{line}\n.control", 1)  # the last .param wins
@@ -155,7 +163,7 @@ def noise():
 
 #---- whole circuit -------------------------------------------------------------------------
 def circuit():
-    v = simulate("circuit", "mismatch.sp", None, [f"gain{k}" for k in range(4)])
+    v = simulate("circuit", "mismatch.sp", None, [f"gain{k}" for k in range(4)], STEP_LIMIT)
     return [v[f"gain{k}"] for k in range(4)]
 
 
@@ -166,9 +174,9 @@ KEYS = ["vdd", "r1_gain", "r1_offset_mv", "r1_tau_ps", "r1_a3", "r1_feedthrough"
         "noise_vin_rms_mv", "seed"]
 
 
-def write_params(params):
-    path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "model_params.txt"
-    lines = [f"# ibacs_model parameters, corner {os.environ['SIGNOFF_CORNER']}, from block runs",
+def write_params(params, name="model_params.txt", note="from block runs"):
+    path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
+    lines = [f"# ibacs_model parameters, corner {os.environ['SIGNOFF_CORNER']}, {note}",
              *(f"{key:<18} {params[key]:.9g}" for key in KEYS)]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -246,9 +254,12 @@ def main():
     for key in KEYS:
         finite(key, params[key])
     params_path = write_params(params)
+    # ngspice's devices are silent in transient, so the gains are compared without the noise.
+    quiet_path = write_params(params | {"noise_vin_rms_mv": 0.0}, "model_params_quiet.txt",
+                              "from block runs, noise off for the gain comparison")
 
     image = compile_model()
-    model = model_gains(image, params_path)
+    model = model_gains(image, quiet_path)
     fin, sndr = model_sndr(image, params_path)
     circuit_gains = circuit()
 

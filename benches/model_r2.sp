@@ -36,10 +36,14 @@ XCph2  PH2 0 cap_cmim w=4.5u l=4.5u
 XCph3  PH3 0 cap_cmim w=4.5u l=4.5u
 .include $ROOT/cells/ibacs_phase_cosim.sp
 
+* reltol 1e-3 with a 4 ps step limit: within 0.2 % of reltol 1e-4 (20 ps limit) at tt in 70 %
+* of its time; the 20 ps limit alone let the stops' hold increment move the gains by 1 to 2 %.
+.option reltol=1e-3
+
 .control
 save v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n)
 + v(out3p) v(out3n) v(vdd)
-tran 20p 47n
+tran 20p 47n 0 4p
 let ph_mid = 0.5*v(vdd)[0]
 
 *---- held levels ----------------------------------------------------------------------------

@@ -443,3 +443,34 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   lower level at ss. One restore level cannot give both, so the cascode driver needs its off
   level and its on level set apart before a replica can set the on level. Not built. The diode
   stays, and none of the three attempts was kept.
+
+## F30 Model's block gains 2.9 % above the whole circuit (bench model)
+- Seen: the model bench's first cut at tt (Rank-1 extracted, the rest schematic, no mismatch).
+  The product of the block runs' held gains was 0.687 and the whole circuit's gain (mismatch
+  deck at reltol 1e-4) 0.668, 2.9 % apart against the row's 2 %. Rank-2's run was fed a DC level
+  through 300 ohm, as in bench rank2, and every transient ran with its default 20 ps step limit.
+- Cause 1: Rank-1 holds 0.475 ns after the CK fall at tt, the delay of its clock buffer and
+  drivers, so a Rank-2 window sees Rank-1 tracking for most of its length and has about 300 ps,
+  under three of its time constants, on the held sample before it closes. Rank-1's tracked
+  output is 0.59 of its input and its held output 0.76. Taken apart at the whole circuit's nodes,
+  Rank-2's held output was 0.876 of Rank-1's held level, against 0.891 with a DC input.
+- Fix 1: the Rank-1 run writes its output, and the Rank-2 run replays it at Rank-2's input (an
+  XSPICE filesource through 300 ohm), so each window sees Rank-1's track and hold at their real
+  instants. Rank-2's held gain then read 0.876, as in the whole circuit. The model holds Rank-1
+  from the CK fall itself, so its Rank-2 gain is this effective held gain, incomplete settling
+  included.
+- Cause 2: with a 20 ps step limit the integration through each rank's two stops depends on the
+  step. The Rank-1 run's held levels scattered by 1 mV from hold to hold, and its gain read 0.770
+  at reltol 1e-4 and 0.795 at 1e-3, against 0.759 with a 4 ps limit and 0.760 at reltol 2e-5.
+  The whole circuit read 0.679 at reltol 1e-3 and 0.668 at 1e-4 with 20 ps, and 0.6659 and 0.6665
+  with 4 ps.
+- Fix 2: every transient of the bench runs with a 4 ps step limit, Rank-1's at reltol 1e-4 and
+  Rank-2's and the whole circuit's at 1e-3. The whole circuit at 1e-3 reads within 0.1 % of 1e-4
+  at that limit, in 361 s of CPU against 539 s. After both fixes the model is 0.38 % under the
+  transistors at tt.
+- The gain that reltol 1e-3 adds in the whole-circuit benches (signoff/pending, reltol: 3.6 % on
+  an earlier tree, 1.9 % here) comes from the 20 ps step limit. With a 4 ps limit the mismatch
+  deck at 1e-3 reads within 0.1 % of 1e-4, for 28 % more CPU (361 s against 281 s at tt). The
+  other whole-circuit benches do not take the limit yet.
+- Open: the bench takes about 15 CPU-minutes a corner (Rank-1 3, Rank-2 5 to 6, whole circuit
+  6 to 7), twice its aim of 8.

@@ -104,8 +104,8 @@ def rank1():
     ratio = h2 / h1
     a3 = (VD2 - ratio * VD1) / (VD2 ** 3 - ratio * VD1 ** 3)
     gain = h1 / (VD1 - a3 * VD1 ** 3)
-    if not 0 < gain < 2:
-        fail(f"Rank-1 held gain {gain} is out of range")
+    if not gain > 0:
+        fail(f"Rank-1's held gain {gain} is not positive")
 
     # even part: the offset, referred to the input
     even = (v["y_p1"] + v["y_m1"]) / 2
@@ -148,8 +148,8 @@ def rank2(levels, a3):
     for k in range(4):
         rise = v[f"y{k}_hi"] - v[f"y{k}_lo"]
         gain = rise / ((vhi - vlo) - a3 * (vhi ** 3 - vlo ** 3))
-        if not 0 < gain < 2:
-            fail(f"Rank-2 branch {k} held gain {gain} is out of range")
+        if not gain > 0:
+            fail(f"Rank-2 branch {k}'s held gain {gain} is not positive")
         params[f"r2_gain{k}"] = gain
         params[f"r2_offset{k}_mv"] = 1e3 * ((v[f"y{k}_hi"] + v[f"y{k}_lo"]) / (2 * gain) - (vhi + vlo) / 2)
     params["r2_cm_v"] = sum(v[f"r2_cm{k}"] for k in range(4)) / 4

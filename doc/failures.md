@@ -472,5 +472,13 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   an earlier tree, 1.9 % here) comes from the 20 ps step limit. With a 4 ps limit the mismatch
   deck at 1e-3 reads within 0.1 % of 1e-4, for 28 % more CPU (361 s against 281 s at tt). The
   other whole-circuit benches do not take the limit yet.
+- Planted fault, first choice: Rank-2's input pair at 65 um in place of 6.5 um moved r1_tau_ps
+  from 57 to 125 ps at tt and bench bw to 1.08 GHz (tt) and 0.69 GHz (ss_cold), but at ss_hot
+  the bw post found no one-pole fit, an error and not a fail, so the fault check cannot count
+  it. bw reads 0.5 ns after each CK fall, while Rank-1 holds from about 0.48 ns after it at tt
+  and later at ss (F22), so at ss it reads Rank-1 in track, where a slow Rank-1 still carries
+  the previous sample. On the faulted copy at ss_hot, reads at 0.5, 0.7 and 0.9 ns gave
+  different tone amplitudes. The planted fault became the servo's follower sink (row
+  stability); the bw read instant is not changed here.
 - Open: the bench takes about 15 CPU-minutes a corner (Rank-1 3, Rank-2 5 to 6, whole circuit
   6 to 7), twice its aim of 8.

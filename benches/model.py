@@ -17,7 +17,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ibacs import MeasureError, ngspice, spectrum  # noqa: E402
+from ibacs import MeasureError, model_fit, ngspice, spectrum  # noqa: E402
 
 #---- stimulus ------------------------------------------------------------------------------
 VD1, VD2 = 0.1, 0.2          # Rank-1 held levels, differential V
@@ -99,29 +99,18 @@ def rank1():
     if not wave.is_file():
         fail("the Rank-1 run wrote no output waveform for the Rank-2 run")
 
-    # odd part h(x) = g (x - a3 x^3) at two levels
-    h1, h2 = (v["y_p1"] - v["y_m1"]) / 2, (v["y_p2"] - v["y_m2"]) / 2
-    ratio = h2 / h1
-    a3 = (VD2 - ratio * VD1) / (VD2 ** 3 - ratio * VD1 ** 3)
-    gain = h1 / (VD1 - a3 * VD1 ** 3)
-    if not gain > 0:
-        fail(f"Rank-1's held gain {gain} is not positive")
-
-    # even part: the offset, referred to the input
-    even = (v["y_p1"] + v["y_m1"]) / 2
-    offset = even / (gain * (1 - 3 * a3 * VD1 ** 2))
+    gain, a3, offset = model_fit.held_cubic(v["y_p1"], v["y_m1"], v["y_p2"], v["y_m2"], VD1, VD2)
     return {"r1_gain": gain, "r1_offset_mv": 1e3 * offset, "r1_a3": a3,
             "r1_feedthrough": v["r1_feedthrough"], "r1_cm_v": v["r1_cm_v"]}, v
 
 
 #---- track mode: poles, Rank-2 transfer and trim step --------------------------------------
-def poly3(path):
-    """Branch 0's output against Rank-1's, fitted as y = c0 + g x + c2 x^2 - g a3 x^3."""
+def transfer(path):
+    """Branch 0's output against Rank-1's output, from the track-mode sweep."""
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 9 or data.shape[1] != 3:
+    if data.shape[1] != 3:
         fail(f"{path.name} holds no sweep")
-    p3, p2, p1, p0 = np.polyfit(data[:, 1], data[:, 2], 3)
-    return p1, -p3 / p1
+    return model_fit.transfer_cubic(data[:, 1], data[:, 2])
 
 
 def track(r1):
@@ -130,8 +119,8 @@ def track(r1):
         (folder / stale).unlink(missing_ok=True)
     full_scale = abs(r1["r1_gain"] * (VD2 - r1["r1_a3"] * VD2 ** 3))
     v = simulate("track", "model_track.sp", {"xa": full_scale}, ["r1_tau_ps", "r2_tau_ps"])
-    g16, a3 = poly3(folder / "model_r2_code16.txt")
-    g17, _ = poly3(folder / "model_r2_code17.txt")
+    g16, a3 = transfer(folder / "model_r2_code16.txt")
+    g17, _ = transfer(folder / "model_r2_code17.txt")
     step = 100 * (g17 / g16 - 1)
     if not step > 0:
         fail(f"one more trim code does not raise the gain: step {step} %")
@@ -146,12 +135,9 @@ def rank2(levels, a3):
     v = simulate("r2", "model_r2.sp", None, names)
     params = {}
     for k in range(4):
-        rise = v[f"y{k}_hi"] - v[f"y{k}_lo"]
-        gain = rise / ((vhi - vlo) - a3 * (vhi ** 3 - vlo ** 3))
-        if not gain > 0:
-            fail(f"Rank-2 branch {k}'s held gain {gain} is not positive")
+        gain, offset = model_fit.held_gain(v[f"y{k}_hi"], v[f"y{k}_lo"], vhi, vlo, a3)
         params[f"r2_gain{k}"] = gain
-        params[f"r2_offset{k}_mv"] = 1e3 * ((v[f"y{k}_hi"] + v[f"y{k}_lo"]) / (2 * gain) - (vhi + vlo) / 2)
+        params[f"r2_offset{k}_mv"] = 1e3 * offset
     params["r2_cm_v"] = sum(v[f"r2_cm{k}"] for k in range(4)) / 4
     return params
 
@@ -215,16 +201,10 @@ def held(image, params_path, *args):
     return reads
 
 
-def first_after(reads, branch, time):
-    for k, t, y in reads:
-        if k == branch and t > time:
-            return y
-    fail(f"the model holds no sample of branch {branch} after {time * 1e9:g} ns")
-
-
 def model_gains(image, params_path):
     reads = held(image, params_path, "+stop=47")
-    return [(first_after(reads, k, READ_HI) - first_after(reads, k, READ_LO)) / STEP for k in range(4)]
+    return [(model_fit.first_after(reads, k, READ_HI) - model_fit.first_after(reads, k, READ_LO)) / STEP
+            for k in range(4)]
 
 
 def model_sndr(image, params_path):
@@ -266,15 +246,15 @@ def main():
     for key in KEYS:
         print(f"{key} = {params[key]:.6g}")
     for k in range(4):
-        if not circuit_gains[k] > 0:
-            fail(f"the circuit's branch {k} gain is {circuit_gains[k]}")
         print(f"model_gain{k} = {model[k]:.6g}")
         print(f"circuit_gain{k} = {circuit_gains[k]:.6g}")
     print(f"fin_hz = {fin:.9g}")
     print(f"sndr_480_db = {sndr:.4g}")
-    error = max(abs(m / c - 1) for m, c in zip(model, circuit_gains)) * 100
-    print(f"gain_err_pct = {error:.4g}")
+    print(f"gain_err_pct = {model_fit.worst_error_pct(model, circuit_gains):.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as error:
+        fail(str(error))

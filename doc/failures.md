@@ -466,9 +466,9 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   with 4 ps.
 - Fix 2: every transient of the bench runs with a 4 ps step limit, Rank-1's at reltol 1e-4 and
   Rank-2's and the whole circuit's at 1e-3. The whole circuit at 1e-3 reads within 0.1 % of 1e-4
-  at that limit, in 361 s of CPU against 539 s. After both fixes the worst branch of the model is 0.38 % (tt),
-  0.05 % (ss_cold), 0.47 % (ss_hot), 0.32 % (ff_cold) and 0.24 % (ff_hot) under the
-  transistors.
+  at that limit, in 361 s of CPU against 539 s. After both fixes the model's worst branch is
+  0.38 % (tt), 0.05 % (ss_cold), 0.47 % (ss_hot), 0.32 % (ff_cold) and 0.24 % (ff_hot) under
+  the transistors.
 - The gain that reltol 1e-3 adds in the whole-circuit benches (signoff/pending, reltol: 3.6 % on
   an earlier tree, 1.9 % here) comes from the 20 ps step limit. With a 4 ps limit the mismatch
   deck at 1e-3 reads within 0.1 % of 1e-4, for 28 % more CPU (361 s against 281 s at tt). The

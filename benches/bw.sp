@@ -47,6 +47,7 @@ set wr_vecnames
 let ck = v(ck)
 let vop = v(v1p)
 let von = v(v1n)
-wrdata wave.txt ck vop von
+let gc = v(xr1.gc)
+wrdata wave.txt ck vop von gc
 .endc
 .end

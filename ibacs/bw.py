@@ -75,12 +75,28 @@ def one_pole(frequencies, amplitudes):
     return 1.0 / math.sqrt(intercept), math.sqrt(intercept / slope)
 
 
-# Samples on ck falls after settle, each read read_delay later as vop - von.
-def measure(path, fs, tones, settle, nsamples, read_delay):
+# The hold gate's first fall after each ck fall, within one period.
+def hold_instants(ck_falls, gate_falls, fs, name):
+    gate_falls = np.asarray(gate_falls, dtype=float)
+    holds = []
+    for fall in ck_falls:
+        later = gate_falls[(gate_falls > fall) & (gate_falls < fall + 1 / fs)]
+        if later.size == 0:
+            raise MeasureError(f"{name} does not fall within a period of the ck fall at "
+                               f"{fall * 1e9:.4f} ns")
+        holds.append(later[0])
+    return np.array(holds)
+
+
+# Samples on ck falls after settle, each read read_delay later as vop - von. With a hold
+# gate, each sample is timed from that gate's first fall after the ck fall instead: Rank-1
+# holds 0.33 to 0.78 ns after the ck fall over the corners, so no fixed delay reads it in hold
+# at every corner.
+def measure(path, fs, tones, settle, nsamples, read_delay, hold_gate=None):
     if not (fs > 0 and nsamples >= 4 and read_delay >= 0):
         raise MeasureError("fs must be positive, nsamples >= 4, read-delay >= 0")
     check_tones(tones, fs, nsamples)
-    waves = wave.read(path, ["ck", "vop", "von"])
+    waves = wave.read(path, ["ck", "vop", "von"] + ([hold_gate] if hold_gate else []))
     t = waves["time"]
     falls = edges.edges_at_mid(t, waves["ck"], "fall")
     falls = falls[falls > settle]
@@ -88,6 +104,8 @@ def measure(path, fs, tones, settle, nsamples, read_delay):
         raise MeasureError(f"only {falls.size} ck falls after settle, need "
                            f"{nsamples} (record truncated)")
     falls = falls[:nsamples]
+    if hold_gate:
+        falls = hold_instants(falls, edges.edges_at_mid(t, waves[hold_gate], "fall"), fs, hold_gate)
     reads = falls + read_delay
     if reads[-1] > t[-1]:
         raise MeasureError(f"last read at {reads[-1] * 1e9:.4f} ns is past the end "
@@ -124,8 +142,10 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, required=True, help="s")
     parser.add_argument("--nsamples", type=int, default=32)
     parser.add_argument("--read-delay", type=float, required=True, help="s")
+    parser.add_argument("--hold-gate", help="column of the gate whose fall starts the hold")
     args = parser.parse_args(argv)
-    return measure(args.wave, args.fs, args.tones, args.settle, args.nsamples, args.read_delay)
+    return measure(args.wave, args.fs, args.tones, args.settle, args.nsamples, args.read_delay,
+                   args.hold_gate)
 
 
 if __name__ == "__main__":

@@ -95,7 +95,7 @@ def record(path, *, fs=1e9, nsamples=128, cycles=31, amp=0.2, hd3_dbc=None,
 # Sampler tracking while ck is high and holding while low, one-pole-filtered tones, phases
 # from a fixed seed. Returns settle.
 def one_pole_sampler(path, *, fs=1e9, tones, f3, amp=0.1, a0=1.0,
-                     nsamples=32, settle_n=4, extra_n=3, seed=7):
+                     nsamples=32, settle_n=4, extra_n=3, seed=7, hold_delay=0.0, zero_before_hold=False):
     period = 1 / fs
     total = settle_n + nsamples + extra_n
     t = grid(total * period)
@@ -117,10 +117,18 @@ def one_pole_sampler(path, *, fs=1e9, tones, f3, amp=0.1, a0=1.0,
         ck_events.append((falls[n] - EDGE / 2, 0.0))
     ck = ramps(t, 0.0, ck_events, VDD)
 
-    # held from each fall to the next rise
-    index = np.searchsorted(falls, t, side="right") - 1
-    in_hold = (index >= 0) & (t < (index + 1) * period)
-    held = y(falls[np.clip(index, 0, None)])
-    v = np.where(in_hold, held, y(t))
-    write(path, {"time": t, "ck": ck, "vop": 0.6 + v / 2, "von": 0.6 - v / 2})
+    # held from each fall (delayed by hold_delay, as a gate gc shows) to the next rise
+    holds = falls + hold_delay
+    index = np.searchsorted(holds, t, side="right") - 1
+    in_hold = (index >= 0) & (t < (index + 1) * period + hold_delay)
+    held = y(holds[np.clip(index, 0, None)])
+    tracking = np.zeros_like(t) if zero_before_hold else y(t)
+    v = np.where(in_hold, held, tracking)
+    gc_events = []
+    for n in range(total):
+        if n:
+            gc_events.append((n * period + hold_delay - EDGE / 2, VDD))
+        gc_events.append((holds[n] - EDGE / 2, 0.0))
+    gc = ramps(t, 0.0, gc_events, VDD)
+    write(path, {"time": t, "ck": ck, "vop": 0.6 + v / 2, "von": 0.6 - v / 2, "gc": gc})
     return settle_n * period - 0.3 * period

@@ -60,3 +60,23 @@ def test_one_pole_fit_exact():
     amplitudes = [a0 / (1 + (f / f3) ** 2) ** 0.5 for f in frequencies]
     a0_fit, f3_fit = bw.one_pole(frequencies, amplitudes)
     assert a0_fit == pytest.approx(a0, rel=1e-9) and f3_fit == pytest.approx(f3, rel=1e-9)
+
+
+def test_hold_gate_times_the_reads(tmp_path):
+    path = tmp_path / "late.txt"
+    settle = synth.one_pole_sampler(path, tones=TONES, f3=1.7e9, nsamples=32,
+                                     hold_delay=0.35e-9, zero_before_hold=True)
+    args = [path, "--fs", 1e9, "--tones", ",".join(repr(f) for f in TONES),
+            "--settle", settle, "--nsamples", 32, "--read-delay", 0.2e-9]
+    status, out, err = run_module("ibacs.bw", args)      # reads before the hold: all zero
+    assert status != 0 and out == ""
+    status, out, err = run_module("ibacs.bw", args + ["--hold-gate", "gc"])
+    assert status == 0, err
+    assert figures(out)["f3db_ghz"] == pytest.approx(1.7, rel=0.01)
+
+
+def test_hold_gate_missing_or_silent_fails(sampler, tmp_path):
+    status, out, err = run_module("ibacs.bw", bw_args(sampler, TONES) + ["--hold-gate", "gd"])
+    assert status != 0 and out == ""
+    with pytest.raises(MeasureError, match="does not fall within a period"):
+        bw.hold_instants([10e-9, 11e-9], [10.3e-9], 1e9, "gc")

@@ -48,11 +48,11 @@ XCph2 PH2 0 cap_cmim w=4.5u l=4.5u
 XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 .include $ROOT/cells/ibacs_top.sp
 .include $ROOT/cells/ibacs_phase_cosim.sp
-* reltol 1e-3 for CI's time: 3.9 s of CPU a simulated ns against 9.4 at 1e-4. At tt with no
-* mismatch it raises every branch's gain 3.6 % and scatters the branches by 0.4 % (1e-4: 0.08 %).
+* reltol 1e-3 with a 4 ps step limit: the integration through each rank's two stops moved with
+* the default 20 ps limit (gains 1.9 % high and 0.3 % apart at tt, doc/failures.md F30).
 .option reltol=1e-3
 .control
-tran 20p 47n
+tran 20p 47n 0 4p
 let ph_mid = 0.5*v(vdd)[0]
 
 *---- held levels and gains ----------------------------------------------------------------

@@ -28,9 +28,8 @@ RECORD = 1024                # samples in the model's tone record
 CYCLES = 491                 # coherent: 479.49 MHz, prime to the record
 SETTLE = 30e-9
 SEED = 1
-# The mismatch deck runs at reltol 1e-3 for CI's time; a 4 ps step limit brings its gains within
-# 0.1 % of reltol 1e-4 at the same limit (20 ps: 1.9 % high at tt).
-STEP_LIMIT = ("tran 20p 47n", "tran 20p 47n 0 4p")
+# The mismatch deck's own 4 ps step limit, checked: with 20 ps its gains read 1.9 % high at tt.
+STEP_LIMIT = ("tran 20p 47n 0 4p", "tran 20p 47n 0 4p")
 SOURCES = ["model/ibacs_model.sv", "rtl/ibacs_phase.sv", "benches/model_tb.sv"]
 
 

@@ -43,13 +43,13 @@ XMp2l  VPR  P2L  VDD  VDD  sg13_lv_pmos  w=7u  l=0.2u   ng=1  ad=2.38p  as=2.38p
 *---- top level, phase logic in d_cosim ----------------------------------------------------
 .include $ROOT/cells/ibacs_top.sp
 .include $ROOT/cells/ibacs_phase_cosim.sp
-* reltol 1e-3 for CI's time: 3.9 s of CPU a simulated ns against 9.4 at 1e-4. At tt with no
-* mismatch it raises every branch's gain 3.6 % and scatters the branches by 0.4 % (1e-4: 0.08 %).
+* reltol 1e-3 with a 4 ps step limit: the integration through each rank's two stops moved with
+* the default 20 ps limit (gains 1.9 % high and 0.3 % apart at tt, doc/failures.md F30).
 .option reltol=1e-3
 
 .control
 save v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.xr1.gc) v(xdut.xr1.gl) i(vdd) @n.xmp1c.nsg13_lv_nmos[ids] @n.xmp1l.nsg13_lv_pmos[ids] @n.xmp2c.nsg13_lv_nmos[ids] @n.xmp2l.nsg13_lv_pmos[ids]
-tran 20p 165n
+tran 20p 165n 0 4p
 meas tran idd avg i(vdd) from=32n to=160n
 
 *---- stops: each rank's first close past 100 ns, from its own closing gate ----------------

@@ -138,7 +138,9 @@ F-numbers in the fix column are the notes of Design failures.
        now instance parameters, wide in Rank-1 (F28). Stops within 2 ps and gain_drift remain
        open (signoff/pending, gain_drift and rank_stops).
      - Bench ``record`` prints both ranks' stops from probe devices at every corner. Bench
-       ``rank2`` (Rank-2), bench ``drift``, and the reltol study in the mismatch deck (F27).
+       ``rank2`` (Rank-2), bench ``drift``, and the reltol study in the mismatch deck: with a
+       4 ps step limit each branch gain moves 0.08 to 0.09 % between reltol 1e-3 and 1e-4 at tt
+       (F30).
    * - F-B
      - At ss both servos railed with VBL near 0 V. Benches bw and hold had no operating point
        at ss_cold, and drift had no figure at ss.
@@ -194,7 +196,7 @@ F-numbers in the fix column are the notes of Design failures.
    * - F-H
      - CI took 62 to 65 minutes on 8 cores, 469 CPU-minutes.
      - high
-     - The whole-circuit decks run at reltol 1e-3 (3x faster), and .ci/run prints each bench's
+     - The whole-circuit decks run at reltol 1e-3 with a 4 ps step limit (F30), and .ci/run prints each bench's
        runs, core-minutes, longest run and span (tools/bench_times.py). CI takes 285
        CPU-minutes and 40 minutes on 8 cores, over the 200 CPU-minute aim after three recorded
        attempts (F27). Open (ci_time).

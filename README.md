@@ -40,7 +40,8 @@ Table 1 gives every row of the specification at the five corners (tt 1.2 V 27 C;
 -40 C and 105 C; ff 1.32 V -40 C and 105 C), from one clean-clone run of `.ci/run` on this tree
 (`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`). Rank-1 is simulated from
 its extracted layout (capacitance only) and every other block from its schematic with estimated
-wire loads; the whole-circuit benches run at reltol 1e-3 (`signoff/pending`, key reltol).
+wire loads; the whole-circuit benches run at reltol 1e-3 with a 4 ps step limit, within 0.1 %
+of reltol 1e-4 in every branch gain (doc/failures.md F30).
 The run ended SIGNOFF OPEN for `ibacs` (every failure on the pending list) and SIGNOFF PASS for
 `ibacs_r1`.
 

@@ -471,8 +471,13 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   the transistors.
 - The gain that reltol 1e-3 adds in the whole-circuit benches (signoff/pending, reltol: 3.6 % on
   an earlier tree, 1.9 % here) comes from the 20 ps step limit. With a 4 ps limit the mismatch
-  deck at 1e-3 reads within 0.1 % of 1e-4, for 28 % more CPU (361 s against 281 s at tt). The
-  other whole-circuit benches do not take the limit yet.
+  deck at 1e-3 reads within 0.1 % of 1e-4, for 28 % more CPU (361 s against 281 s at tt).
+- Study at tt, mismatch deck without mismatch: with 20 ps and reltol 1e-3 the branch gains read
+  0.67829, 0.68026, 0.67994 and 0.67886 (0.29 % apart); with 4 ps and 1e-3 they read 0.66586,
+  0.66585, 0.66596 and 0.66591; with 4 ps and 1e-4, 0.66643, 0.66643, 0.66652 and 0.66652. Each
+  branch moves by 0.083 to 0.092 % between 1e-3 and 1e-4 at 4 ps, under the 0.5 % aim. CPU:
+  275 s, 360 s and 478 s. The benches mismatch, record and drift (which reuses the mismatch
+  deck) now run at reltol 1e-3 with the 4 ps limit. Stress and power keep 20 ps.
 - Planted fault, first choice: Rank-2's input pair at 65 um in place of 6.5 um moved r1_tau_ps
   from 57 to 125 ps at tt and bench bw to 1.08 GHz (tt) and 0.69 GHz (ss_cold), but at ss_hot
   the bw post found no one-pole fit, an error and not a fail, so the fault check cannot count
@@ -480,6 +485,9 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   and later at ss (F22), so at ss it reads Rank-1 in track, where a slow Rank-1 still carries
   the previous sample. On the faulted copy at ss_hot, reads at 0.5, 0.7 and 0.9 ns gave
   different tone amplitudes. The planted fault became the servo's follower sink (row
-  stability); the bw read instant is not changed here.
+  stability).
+- bw's reads: each sample is now read 0.2 ns after Rank-1's own cascode gate GC falls (its
+  mid-level), not at a fixed delay from the CK fall. On the clean tree bench bw reads 2.58 GHz at
+  tt (2.56 before) and 1.77 GHz at ss_hot (1.62 before).
 - Open: the bench takes 13 to 15 CPU-minutes a corner (Rank-1 2.5 to 4, Rank-2 4.5 to 5.5, the
   whole circuit 5.5 to 6.5), about twice its aim of 8.

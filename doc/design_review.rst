@@ -196,10 +196,10 @@ F-numbers in the fix column are the notes of Design failures.
    * - F-H
      - CI took 62 to 65 minutes on 8 cores, 469 CPU-minutes.
      - high
-     - The whole-circuit decks run at reltol 1e-3 with a 4 ps step limit (F30), and .ci/run prints each bench's
-       runs, core-minutes, longest run and span (tools/bench_times.py). CI takes 285
-       CPU-minutes and 40 minutes on 8 cores, over the 200 CPU-minute aim after three recorded
-       attempts (F27). Open (ci_time).
+     - The whole-circuit decks run at reltol 1e-3 with a 4 ps step limit (F30), and .ci/run
+       prints each bench's runs, core-minutes, longest run and span (tools/bench_times.py). CI
+       takes 521 CPU-minutes and 73 minutes on 8 cores with the model bench and the step limit,
+       over the 200 CPU-minute aim after three recorded attempts (F27). Open (ci_time).
      - The bench times that .ci/run prints.
    * - F-I
      - VBC1 and VBC2 came from diodes near threshold.

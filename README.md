@@ -37,51 +37,57 @@ OUTk holds its sample for 3 ns from the fall of PHk; a sub-ADC takes its strobe 
 ## 2. Results
 
 Table 1 gives every row of the specification at the five corners (tt 1.2 V 27 C; ss 1.08 V
--40 C and 105 C; ff 1.32 V -40 C and 105 C), from one clean-clone run of `.ci/run` on this tree
-(`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`). Rank-1 is simulated from
-its extracted layout (capacitance only) and every other block from its schematic with estimated
-wire loads; the whole-circuit benches run at reltol 1e-3 with a 4 ps step limit, within 0.1 %
-of reltol 1e-4 in every branch gain (doc/failures.md F30).
-The run ended SIGNOFF OPEN for `ibacs` (every failure on the pending list) and SIGNOFF PASS for
-`ibacs_r1`.
+-40 C and 105 C; ff 1.32 V -40 C and 105 C), from the clean-clone run of `.ci/run` on commit
+f274460 (`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`). Rank-1 is simulated
+from its extracted layout (capacitance only) and every other block from its schematic with
+estimated wire loads. The whole-circuit benches run at reltol 1e-3 with a 4 ps step limit,
+within 0.1 % of reltol 1e-4 in every branch gain (doc/failures.md F30). The run ended SIGNOFF OPEN
+for `ibacs` (every failure on the pending list) and SIGNOFF PASS for `ibacs_r1`. The datasheet
+(`doc/datasheet.md`) gives the ports, timing, margins, gain trim, the model's parameters and the
+curves.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
-| function_tt, worst of 128 samples (<= 1 LSB) | 0.46 | | | | | met |
-| function (<= 1 LSB) | 0.46 | 0.32 | 0.66 | 0.47 | 0.32 | met |
-| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 39.1 | 42.00 | 42.06 | 40.0 | 41.6 | open |
-| bandwidth, extracted Rank-1, 25 ohm (>= 1.0 GHz) | 2.57 | 2.33 | 1.62 | 3.43 | 2.86 | met |
+| function_tt, worst of 128 samples (<= 1 LSB) | 0.41 | | | | | met |
+| function (<= 1 LSB) | 0.41 | 0.39 | 0.67 | 0.33 | 0.27 | met |
+| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 38.92 | 41.59 | 42.13 | 40.05 | 42.36 | open |
+| bandwidth, extracted Rank-1, 25 ohm (>= 1.0 GHz) | 2.58 | 2.39 | 1.77 | 3.43 | 2.86 | met |
 | feedthrough, 480 MHz, extracted Rank-1 (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.2 | -57.2 | met |
 | r1_feedthrough, Rank-1 alone, extracted (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.2 | -57.2 | met |
-| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | 3.1 | 21.1 | 12.1 | 13.1 | open |
-| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 3.79 | | | | | open |
+| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | 4.0 | 20.7 | 10.0 | 11.8 | open |
+| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 3.87 | | | | | open |
 | device stress (<= 1.32 V) | 1.60 | 1.34 | 1.29 | 1.73 | 1.64 | open |
 | servo phase margin (>= 60 deg) | 79.6 | 81.1 | 82.0 | 73.3 | 73.3 | met |
 | power, clocks and logic cells included (<= 5 mW) | 4.45 mW | | | | | met |
-| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.35 | 1.08 | 1.47 | 1.22 | 1.73 | stretch, unmet |
+| model_gain, model against transistors (<= 2 %) | 0.38 | 0.05 | 0.47 | 0.32 | 0.24 | met |
+| logic_bench failures; logic_reset unknown outputs (0) | 0; 0 | | | | | met |
+| flow_setup, flow_hold slack (>= 0 ns); flow_route (0) | 0.082, 0.114; 0 | | | | | met |
+| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.34 | 1.08 | 1.47 | 1.22 | 1.73 | stretch, unmet |
+| model_sndr, 480 MHz (stretch, >= 33 dB) | 37.9 | 40.6 | 39.2 | 38.8 | 37.7 | stretch, met |
 
-sfdr at ss_cold is 41.9998 dBc, under its limit by 0.0002 dB. The stress bench splits its
-figure between the IP's own devices (1.39 V tt, 1.27 ss_cold, 1.26 ss_hot, 1.50 ff_cold, 1.51
-ff_hot) and the synthesised logic's kit flip-flops (1.60, 1.34, 1.29, 1.73, 1.64 V). The record
-prints, at tt: chain gain 0.66, SNDR 38.8 dB, smallest window gap 307 ps and close-to-track
-margin 188 ps at the transistor gates (ss_cold 486 and 321 ps, ff_cold 206 and 120 ps). It also
-prints each rank's two stops at one close, from probe devices that copy the cascode's and the
-load's terminal voltages; Table 2 gives the load's stop less the current's.
+The stress bench splits its figure between the IP's own devices (1.39 V tt, 1.27 ss_cold, 1.26
+ss_hot, 1.50 ff_cold, 1.51 ff_hot) and the synthesised logic's kit flip-flops (1.60, 1.34, 1.29,
+1.73, 1.64 V). The record also prints each rank's two stops at one close, from probe devices
+that copy the cascode's and the load's terminal voltages. Table 2 gives the load's stop less the
+current's.
 
 | stop gap, load less current (ps) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Rank-1 | -0.3 | -5.5 | -19.4 | -2.9 | -6.2 |
-| Rank-2, branch 0 | 6.7 | 13.3 | 9.5 | 3.5 | 5.8 |
+| Rank-1 | 1.6 | -4.3 | -19.8 | -2.1 | -7.2 |
+| Rank-2, branch 0 | 7.3 | 13.8 | 10.4 | 3.8 | 5.8 |
 
-The planted faults (a servo Miller capacitor a hundredth of its size; a pair unit drawn with the
-other side's nets) are caught by rows stability and the layout's LVS. The rows still open, each
-with its analysis and recorded attempts, are in `signoff/pending` and doc/failures.md; the review
-findings and the runs that cover them are in doc/design_review.rst. The blocks' short benches at
-eight crossed corners (`make crossed`) all run and meet their rows there (doc/failures.md F25).
+Four planted faults are caught: a servo Miller capacitor a hundredth of its size (row
+stability), the servo's follower sink a tenth of its width (row stability; it moves the model's
+Rank-1 gain from 0.766 to 5.40 at tt), a phase ring that never sheds a doubled bit (row
+logic_bench) and a pair unit drawn with the other side's nets (the layout's LVS). The rows still
+open, each with its analysis and recorded attempts, are in `signoff/pending` and
+doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
+The blocks' short benches at eight crossed corners (`make crossed`) all run and meet their rows
+there (doc/failures.md F25).
 
-That CI run took 40 minutes on 8 cores and 285 core-minutes (mismatch 112, record 72, drift 53,
-stress 30; longest run 17.8 minutes), over the 200 core-minute aim; `.ci/run` prints each bench's
-runs, core-minutes and longest run after each verdict.
+That CI run took 73 minutes on 8 cores and 521 core-minutes (mismatch 202, record 113, model 79,
+drift 58, stress 38; longest run 23.3 minutes), over the 200 core-minute aim. `.ci/run` prints
+each bench's runs, core-minutes and longest run after each verdict.
 
 ## 3. Rank-1 layout
 

@@ -52,7 +52,19 @@ after PHk falls.
 
 Table 2 gives the timing margins that the record bench prints at the transistor gates.
 
-TABLE_TIMING
+| margin | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| smallest gap between two windows (ps) | 307 | 485 | 481 | 206 | 231 |
+| window close to Rank-1's return to track (ps) | 188 | 320 | 314 | 120 | 138 |
+| Rank-1, load stop less current stop (ps) | 1.6 | -4.3 | -19.8 | -2.1 | -7.2 |
+| Rank-2 branch 0, load stop less current stop (ps) | 7.3 | 13.8 | 10.4 | 3.8 | 5.8 |
+
+Both ranks' stops are measured at the first close past 100 ns from probe devices that copy the
+cascode's and the load's terminal voltages (10 % of their track levels). The specification's
+aim of one stop a rank (within 2 ps) is not met at every corner (`signoff/pending`, rank_stops).
+All figures in this table come from bench `record` in the clean-clone run of `.ci/run` on commit
+f274460 (`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`, which ended SIGNOFF
+OPEN and SIGNOFF PASS).
 
 ## 4. Operating corners
 
@@ -63,19 +75,46 @@ supply, temperature and passives (`make crossed`, outside CI).
 
 ## 5. Characteristics
 
-Table 3 gives every row of the specification at the five corners. RUN_SENTENCE Rank-1 is
+Table 3 gives every row of the specification at the five corners, from the clean-clone run of
+`.ci/run` on commit f274460 (`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`,
+which ended SIGNOFF OPEN and SIGNOFF PASS). Rank-1 is
 simulated from its extracted layout (capacitance only) and every other block from its schematic
 with estimated wire loads. The model rows compare the real-number model, its parameters taken from
 block runs at the same corner, with the transistors.
 
-TABLE_ROWS
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|
+| function, tt only (function_tt) | <= 1 LSB | 0.41 |  |  |  |  | schematic, Rank-1 extracted |
+| function, worst of 128 samples (function) | <= 1 LSB | 0.41 | 0.39 | 0.67 | 0.33 | 0.27 | schematic, Rank-1 extracted |
+| SFDR, 4 branches, 242 MHz, 400 mVpp (sfdr) | >= 42 dBc | 38.92 | 41.59 | 42.13 | 40.05 | 42.36 | schematic, Rank-1 extracted |
+| tracking bandwidth, 25 ohm source (bandwidth) | >= 1.0 GHz | 2.58 | 2.39 | 1.77 | 3.43 | 2.86 | Rank-1 extracted |
+| hold feedthrough, 480 MHz (feedthrough) | <= -40 dB | -60.4 | -65.6 | -64.9 | -57.2 | -57.2 | Rank-1 extracted |
+| hold feedthrough, Rank-1 alone (r1_feedthrough) | <= -40 dB | -60.4 | -65.6 | -64.9 | -57.2 | -57.2 | Rank-1 extracted |
+| gain drift from 27 C, 1.2 V (gain_drift) | <= 6 % | 0.0 | 4.0 | 20.7 | 10.0 | 11.8 | schematic, Rank-1 extracted |
+| branch gain mismatch sigma, 30 seeds (gain_mismatch) | <= 1.5 % | 3.87 |  |  |  |  | schematic, Rank-1 extracted |
+| largest device voltage (stress) | <= 1.32 V | 1.60 | 1.34 | 1.29 | 1.73 | 1.64 | schematic, Rank-1 extracted |
+| gain-servo phase margin (stability) | >= 60 deg | 79.6 | 81.1 | 82.0 | 73.3 | 73.3 | schematic |
+| power, clocks and logic cells included (power) | <= 5 mW | 4.45 |  |  |  |  | schematic, Rank-1 extracted |
+| model against transistors, worst branch gain (model_gain) | <= 2 % | 0.38 | 0.05 | 0.47 | 0.32 | 0.24 | model against schematic, Rank-1 extracted |
+| input-referred noise, estimate (stretch) (noise) | <= 0.8 mVrms | 1.34 | 1.08 | 1.47 | 1.22 | 1.73 | schematic, Rank-1 extracted |
+| model SNDR at 480 MHz (stretch) (model_sndr) | >= 33 dB | 37.9 | 40.6 | 39.2 | 38.8 | 37.7 | model |
 
-The rows that are not met are listed with their analysis and attempts in `signoff/pending` and
-in the project's failure notes (doc/failures.md).
+Four rows are not met: sfdr at tt, ss_cold and ff_cold, gain_drift at ss_hot, ff_cold and
+ff_hot, gain_mismatch, and stress at every corner but ss_hot. Each stands in `signoff/pending`
+with its analysis and recorded attempts (failure notes F15, F20, F21 and F24). The stress figure
+is set by the kit's flip-flops in the synthesised logic (1.73 V at ff_cold); the IP's own
+devices reach 1.39 V at tt and 1.50 to 1.51 V at ff.
 
 ## 6. Power, noise and area
 
-TABLE_POWER
+Table 4 gives the held chain gain and the SNDR of the same records. Power is 4.45 mW at tt
+(bench power, clocks and the logic's standard cells included, mean over whole 4 ns frames), and
+the drawn Rank-1 core takes 4346 um2 (Section 10).
+
+| quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|
+| chain gain, held, 242 MHz | 0.648 | 0.536 | 0.670 | 0.633 | 0.624 | schematic, Rank-1 extracted |
+| SNDR, 128 samples, 242 MHz (dB) | 38.9 | 41.4 | 41.3 | 40.0 | 42.3 | schematic, Rank-1 extracted |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench integrates
 the output noise of each rank from .noise in track mode and refers it to the input through the
@@ -97,9 +136,19 @@ temperature:
    read.
 
 The drift bench runs exactly this procedure at every corner's process and then measures the
-gains at the corner's supply and temperature (row gain_drift). Table 5 gives the step and range.
+gains at the corner's supply and temperature (row gain_drift). Table 5 gives the step at each
+corner and the codes found. With no mismatch every branch keeps code 16, so the drift in the
+table is the drift of the trimmed part.
 
-TABLE_TRIM
+| quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|
+| trim step, branch 0, code 16 to 17 (%) | 0.532 | 0.375 | 0.576 | 0.611 | 0.697 | bench model, schematic |
+| codes found at 27 C, 1.2 V, branches 0 to 3 | 16/16/16/16 | 16/16/16/16 | 16/16/16/16 | 16/16/16/16 | 16/16/16/16 | bench drift, schematic, no mismatch |
+| gain drift after trim (%) | 0.0 | 4.0 | 20.7 | 10.0 | 11.8 | bench drift, schematic, Rank-1 extracted |
+
+The range comes from the model with the tt parameters of the same run (`make model-trim`): a
+step of 0.532 to 0.533 % over the four branches and a range of -8.52 % (code 0) to +7.99 %
+(code 31) around code 16, against the 3.87 % mismatch sigma of Table 3.
 
 ## 8. Real-number model
 
@@ -109,11 +158,49 @@ rank, hold feedthrough and input-referred noise from a seeded generator. Its par
 from a file that the model bench writes from block runs at each corner. Records too long for CI
 run on the model as make targets (`make model-linearity`, `model-spectrum`, `model-trim`).
 
-TABLE_MODEL
+Table 6 gives the model's parameters as the bench `model` extracted them at each corner in the
+same run (Rank-1 extracted, the rest schematic). The model's worst branch gain is within 0.05 to
+0.47 % of the transistors (Table 3, row model_gain).
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Rank-1 held gain (r1_gain) | 0.766 | 0.632 | 0.778 | 0.769 | 0.803 |
+| Rank-1 time constant (ps) (r1_tau_ps) | 57 | 65 | 78 | 47 | 55 |
+| Rank-1 cubic term (1/V2) (r1_a3) | 0.99 | 0.99 | 0.51 | 0.92 | 0.60 |
+| Rank-1 feedthrough (r1_feedthrough) | 7.81e-04 | 4.87e-04 | 4.92e-04 | 9.84e-04 | 9.70e-04 |
+| Rank-2 branch 0 held gain (r2_gain0) | 0.873 | 0.869 | 0.878 | 0.844 | 0.789 |
+| Rank-2 time constant (ps) (r2_tau_ps) | 113 | 150 | 169 | 88 | 98 |
+| Rank-2 cubic term (1/V2) (r2_a3) | -0.281 | -1.437 | -0.473 | -0.369 | -0.615 |
+| input-referred noise (mVrms) (noise_vin_rms_mv) | 1.34 | 1.08 | 1.47 | 1.22 | 1.73 |
+
+The long records on the model, with the tt parameter file of the same run, give an INL of
+0.50 LSB on each branch and 0.51 LSB interleaved (`make model-linearity`), and an SNDR of 37.8 dB
+with an SFDR of 41.5 dBc at 240 MHz and 38.1 dB and 42.3 dBc at 480 MHz over 4096 samples
+(`make model-spectrum`). The model's SFDR at 240 MHz is 2.6 dB above the transistors' (38.9 dBc),
+because its cubic terms come from static sweeps and miss the held transfer's dynamic part.
 
 ## 9. Phase logic
 
-TABLE_LOGIC
+`rtl/ibacs_phase.sv` is a self-correcting one-hot ring of four flops with a two-flop reset
+synchroniser. RSTN asserts asynchronously and is released on a CK rise; a lost or doubled bit
+returns to the legal cycle within three CK edges. Its Verilator bench (`benches/logic_tb.sv`)
+drives the real-number model around the ring and checks the windows (one-hot, 25 %, no overlap,
+order, alignment to CK), each branch's held output against the model's gain, reset released at
+20 instants across one period, and every one of the 16 ring states forced for one edge. The
+reset test in Icarus starts with every flop unknown and counts unknown outputs after reset, on
+the RTL and on the synthesised gate netlist with the kit's cell models. The flow script
+(`flow/run.py`) takes the ring through the kit's stock OpenROAD flow on sg13g2_stdcell at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. Its SDC bounds CK to
+EN by one period less the retiming flop's setup, taken as 100 ps, holds EN for 100 ps after the
+CK rise, and treats RSTN as asynchronous into the synchroniser. Table 7 gives the figures.
+
+| row | limit | figure | from |
+|---|---|---|---|
+| logic bench failures (logic_bench) | 0 | 0 | RTL in Verilator around the model |
+| unknown outputs after reset (logic_reset) | 0 | 0 | RTL and gate netlist in Icarus |
+| worst setup slack, slow and fast, 5 % derate (flow_setup) | 0 ns or more | 0.082 ns | routed logic, OpenROAD |
+| worst hold slack, slow and fast, 5 % derate (flow_hold) | 0 ns or more | 0.114 ns | routed logic, OpenROAD |
+| detailed-route violations (flow_route) | 0 | 0 | routed logic, OpenROAD |
 
 ## 10. Layout
 
@@ -128,4 +215,20 @@ drawing passes the kit's KLayout DRC with zero errors and LVS against `cells/iba
 
 ## 11. Plots
 
-PLOTS
+The curves come from the same run (`make datasheet-plots RUN=... WORST=ff_cold`). The
+tracking response is the held samples' amplitude at the five tones of bench bw, relative to its
+one-pole fit at DC.
+
+![Tracking response](plots/tracking.png)
+
+The held-sample spectra are the 128 samples of bench record at tt, the worst corner for sfdr,
+and at ff_cold, the worst of the others.
+
+![Spectrum at tt](plots/spectrum_tt.png)
+
+![Spectrum at ff_cold](plots/spectrum_ff_cold.png)
+
+The branch gains over the 30 mismatch seeds of bench mismatch are shown before trim, each less
+its seed's four-branch mean.
+
+![Branch gains over the mismatch seeds](plots/branch_gains.png)

@@ -398,6 +398,10 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   brings VBL1 within 0.2 % of its final value 23 ns (tt) and 22 ns (ss_hot) after the reset's
   release (was 32 and 34 ns, whole circuit, before the common-mode retune). This lever for
   shorter settles is not yet taken in the benches.
+- Since then: the model bench (13 to 16 CPU-minutes a corner) and the 4 ps step limit of F30
+  (about 30 % more in mismatch, record and drift) took CI to 521 CPU-minutes (mismatch 202,
+  record 113, model 79, drift 58, stress 38), 73 minutes on 8 cores and a longest run of 23.3
+  minutes (clean-clone CI run on commit f274460).
 
 ## F28 Drawn load gate 60 to 80 mV under VBL1 in track (ibacs_boost, extracted)
 - Seen: Rank-1 extracted, DC input, tt (r1_hold deck with the gates saved). The load gate GL

@@ -82,8 +82,8 @@ Rank-1 gain from 0.766 to 5.40 at tt), a phase ring that never sheds a doubled b
 logic_bench) and a pair unit drawn with the other side's nets (the layout's LVS). The rows still
 open, each with its analysis and recorded attempts, are in `signoff/pending` and
 doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
-The blocks' short benches at eight crossed corners (`make crossed`) all run and meet their rows
-there (doc/failures.md F25).
+The blocks' short benches at eight crossed corners (`make crossed`, commit ac840ac) all run
+and meet their rows there (doc/failures.md F25).
 
 That CI run took 73 minutes on 8 cores and 521 core-minutes (mismatch 202, record 113, model 79,
 drift 58, stress 38; longest run 23.3 minutes), over the 200 core-minute aim. `.ci/run` prints

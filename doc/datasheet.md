@@ -71,8 +71,8 @@ OPEN and SIGNOFF PASS).
 The specification's five corners are used throughout: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -40 C, passives wcs), ss_hot (ss, 1.08 V, 105 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot
 (ff, 1.32 V, 105 C, bcs). The blocks' short benches were also run at eight crossings of process,
-supply, temperature and passives (`make crossed`, outside CI), on the tree before the 4 ps step
-limit and the bw read change of doc/failures.md F30, where each ran and met its rows (F25).
+supply, temperature and passives (`make crossed`, outside CI, on commit ac840ac), where each ran
+and met its rows (doc/failures.md F25).
 
 ## 5. Characteristics
 

@@ -361,6 +361,12 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   (ss_passives_bcs) to 347 mV above VDD, and chain gain with no mismatch 0.425
   (ss_passives_bcs) to 0.717 (sf), with branch deviations of 0.65 % or less (reltol 1e-3
   scatter). Nothing fails there.
+- Rerun on the tree with the 4 ps step limit and bw's reads from GC (F30), commit ac840ac
+  (`make crossed`): every bench runs at every crossing. Phase margin 73.8 deg (ff_cold_lv) to
+  83.7 deg, bandwidth 2.18 GHz (ss_passives_bcs) to 2.96 GHz, hold feedthrough -61.6 to
+  -59.4 dB with the load's gate 39 mV (ss_passives_bcs) to 348 mV above VDD, and chain gain
+  with no mismatch 0.573 (ss_cold_hv) to 0.725 (ff_hot_lv). Branch deviations are 0.23 % or
+  less except at ss_hot_hv, 0.77 %. Nothing fails there.
 
 ## F26 Trim pins on a floating node in every whole-circuit bench (benches)
 - Seen: bench drift at ss_cold had no operating point at its corner run, while record ran

@@ -35,27 +35,19 @@ def header(temp=None, vdd=None):
 # The mismatch bench's DC-level deck at the given trim codes: (gains, skews).
 def run(name, head, codes):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    body = (ROOT / "benches/mismatch.sp").read_text().split("\n", 1)[1]
-    # The cosim view names its library by $ROOT, which only the sign-off tool fills in: read it in here.
-    cosim = (ROOT / "cells/ibacs_phase_cosim.sp").read_text().replace("$ROOT", str(ROOT))
-    body = body.replace(".include $ROOT/cells/ibacs_phase_cosim.sp", cosim).replace("$ROOT", str(ROOT))
-    if "$ROOT" in body or "ibacs_phase.so" not in body:
-        fail("the mismatch deck no longer includes the cosim view as expected")
-    parameters = " ".join(f"t{k}{b}={{vdd*{(codes[k] >> b) & 1}}}" for k in range(4) for b in range(5))
-    body = body.replace(".control", f".param {parameters}\n.control", 1)  # the last .param wins
-    deck = folder / f"drift_{name}.sp"
+    names = [f"gain{k}" for k in range(4)] + [f"skew{k}_ps" for k in range(4)]
     stdcell = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    deck.write_text(f"* drift {name}\n{head}\n.include {os.environ['SIGNOFF_NETLIST']}\n.include {stdcell}\n{body}")
     try:
-        log = ngspice.run(deck, folder)
+        body = ngspice.bench_body(ROOT, "mismatch.sp")
+        if "ibacs_phase.so" not in body:
+            fail("the mismatch deck no longer includes the cosim view as expected")
+        body = ngspice.with_params(body, {f"t{k}{b}": f"{{vdd*{(codes[k] >> b) & 1}}}"
+                                          for k in range(4) for b in range(5)})
+        log = ngspice.run_bench(folder / f"drift_{name}.sp", f"drift {name}", head,
+                                os.environ["SIGNOFF_NETLIST"], stdcell, body)
+        values = ngspice.last_values(log, names)
     except MeasureError as error:
         fail(f"run {name}: {error}")
-    values = {}
-    for key in [f"gain{k}" for k in range(4)] + [f"skew{k}_ps" for k in range(4)]:
-        found = re.findall(rf"(?m)^{key}\s*=\s*(\S+)", log)
-        if not found:
-            fail(f"run {name}: {key} is missing from the log")
-        values[key] = float(found[-1])
     return [values[f"gain{k}"] for k in range(4)], [values[f"skew{k}_ps"] for k in range(4)]
 
 

@@ -29,7 +29,7 @@ CYCLES = 491                 # coherent: 479.49 MHz, prime to the record
 SETTLE = 30e-9
 SEED = 1
 # The mismatch deck's own 4 ps step limit, checked: with 20 ps its gains read 1.9 % high at tt.
-STEP_LIMIT = ("tran 20p 47n 0 4p", "tran 20p 47n 0 4p")
+STEP_LIMIT = "tran 20p 47n 0 4p"
 SOURCES = ["model/ibacs_model.sv", "rtl/ibacs_phase.sv", "benches/model_tb.sv"]
 
 
@@ -45,48 +45,24 @@ def finite(name, value):
 
 
 #---- ngspice runs --------------------------------------------------------------------------
-def deck_body(name):
-    body = (ROOT / "benches" / name).read_text().split("\n", 1)[1]
-    if "$ROOT/cells/ibacs_phase_cosim.sp" in body:
-        # The cosim view names its library by $ROOT, which only the sign-off tool fills in.
-        cosim = (ROOT / "cells/ibacs_phase_cosim.sp").read_text().replace("$ROOT", str(ROOT))
-        body = body.replace(".include $ROOT/cells/ibacs_phase_cosim.sp", cosim)
-    body = body.replace("$ROOT", str(ROOT))
-    if "$ROOT" in body:
-        fail(f"benches/{name} keeps a $ROOT the bench cannot fill in")
-    return body
-
-
-def simulate(run, name, params=None, names=(), tran=None):
-    """Run benches/NAME with the corner's header and netlist; return the last value of each name.
-    TRAN, a pair of lines, replaces the deck's transient line."""
+def simulate(run, name, params=None, names=()):
+    """Run benches/NAME with the corner's header and netlist; return the last value of each name."""
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    body = deck_body(name)
-    if tran:
-        body, count = re.subn(rf"(?m)^{re.escape(tran[0])}$", tran[1], body)
-        if count != 1:
-            fail(f"benches/{name} has no line '{tran[0]}'")
-    if params:
-        line = ".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items())
-        body = body.replace(".control", f"{line}\n.control", 1)  # the last .param wins
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     stdcell = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    deck = folder / f"model_{run}.sp"
-    deck.write_text(f"* model {run}\n{header}\n.include {os.environ['SIGNOFF_NETLIST']}\n.include {stdcell}\n{body}")
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        log = ngspice.run(deck, folder)
+        body = ngspice.bench_body(ROOT, name)
+        if params:
+            body = ngspice.with_params(body, {key: f"{value:.9g}" for key, value in params.items()})
+        log = ngspice.run_bench(folder / f"model_{run}.sp", f"model {run}", header,
+                                os.environ["SIGNOFF_NETLIST"], stdcell, body)
+        values = ngspice.last_values(log, names)
     except MeasureError as error:
         fail(f"run {run}: {error}")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"run {run}: {seconds:.0f} s of CPU", file=sys.stderr)
-    values = {}
-    for key in names:
-        found = re.findall(rf"(?m)^{key}\s*=\s*(\S+)", log)
-        if not found:
-            fail(f"run {run}: {key} is missing from the log")
-        values[key] = finite(f"{run} {key}", float(found[-1]))
-    return values
+    return {key: finite(f"{run} {key}", value) for key, value in values.items()}
 
 
 #---- Rank-1 --------------------------------------------------------------------------------
@@ -148,7 +124,9 @@ def noise():
 
 #---- whole circuit -------------------------------------------------------------------------
 def circuit():
-    v = simulate("circuit", "mismatch.sp", None, [f"gain{k}" for k in range(4)], STEP_LIMIT)
+    if not re.search(rf"(?m)^{re.escape(STEP_LIMIT)}$", (ROOT / "benches/mismatch.sp").read_text()):
+        fail(f"benches/mismatch.sp has no line '{STEP_LIMIT}'")
+    v = simulate("circuit", "mismatch.sp", None, [f"gain{k}" for k in range(4)])
     return [v[f"gain{k}"] for k in range(4)]
 
 

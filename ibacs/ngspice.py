@@ -24,3 +24,38 @@ def run(deck, folder):
     if done.returncode or bad:
         raise MeasureError(f"ngspice failed on {deck.name}: {(bad or ['exit code ' + str(done.returncode)])[0]}")
     return log
+
+
+#---- bench decks in command benches ---------------------------------------------------------
+# A bench's deck under a corner's header, as a command bench runs it. The cosim view names its
+# library by $ROOT, which only the sign-off tool fills in, so it is read in here.
+def bench_body(root, name):
+    root = pathlib.Path(root)
+    body = (root / "benches" / name).read_text().split("\n", 1)[1]
+    cosim = ".include $ROOT/cells/ibacs_phase_cosim.sp"
+    if cosim in body:
+        body = body.replace(cosim, (root / "cells/ibacs_phase_cosim.sp").read_text().replace("$ROOT", str(root)))
+    return body.replace("$ROOT", str(root))
+
+
+# The last .param wins, so parameters set before .control override the deck's own.
+def with_params(body, params):
+    line = ".param " + " ".join(f"{key}={value}" for key, value in params.items())
+    return body.replace(".control", f"{line}\n.control", 1)
+
+
+def run_bench(deck, title, header, netlist, stdcell, body):
+    deck = pathlib.Path(deck)
+    deck.write_text(f"* {title}\n{header}\n.include {netlist}\n.include {stdcell}\n{body}")
+    return run(deck, deck.parent)
+
+
+# The last printed value of each name in a log.
+def last_values(log, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if not found:
+            raise MeasureError(f"{name} is missing from the log")
+        values[name] = float(found[-1])
+    return values

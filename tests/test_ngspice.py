@@ -37,3 +37,26 @@ def test_broken_deck_is_an_error(tmp_path):
     deck.write_text("* bad\nx1 a 0 nosuchsubckt\n.control\nop\n.endc\n.end\n")
     with pytest.raises(MeasureError):
         ngspice.run(deck, tmp_path)
+
+
+def test_last_values_take_the_last_and_refuse_a_missing_name():
+    log = "gain0 = 0.5\nnoise\ngain0 = 0.7\ngain1 = -2e-3\n"
+    assert ngspice.last_values(log, ["gain0", "gain1"]) == {"gain0": 0.7, "gain1": -2e-3}
+    with pytest.raises(MeasureError, match="gain2 is missing"):
+        ngspice.last_values(log, ["gain2"])
+
+
+def test_parameters_go_before_the_first_control_only():
+    body = "r1 a 0 {r}\n.control\nop\n.endc\n.control\n.endc\n"
+    out = ngspice.with_params(body, {"r": "2k", "c": "{vdd*1}"})
+    assert out == "r1 a 0 {r}\n.param r=2k c={vdd*1}\n.control\nop\n.endc\n.control\n.endc\n"
+
+
+def test_bench_body_reads_the_cosim_view_in(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/ibacs_phase_cosim.sp").write_text(".model m d_cosim(simulation=\"$ROOT/x.so\")\n")
+    (tmp_path / "benches/a.sp").write_text("* title\n.include $ROOT/cells/ibacs_phase_cosim.sp\n.include $ROOT/y.sp\n")
+    body = ngspice.bench_body(tmp_path, "a.sp")
+    assert body == f".model m d_cosim(simulation=\"{tmp_path}/x.so\")\n\n.include {tmp_path}/y.sp\n"
+    assert "$ROOT" not in body and "* title" not in body

@@ -3,7 +3,6 @@
 #-------------------------------------------------------------------------------------------
 import argparse
 import pathlib
-import re
 import sys
 
 import matplotlib
@@ -13,7 +12,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from ibacs import record, spectrum  # noqa: E402
+from ibacs import MeasureError, ngspice, record, spectrum  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TONES_GHZ = [0.09375, 1.21875, 1.40625, 2.15625, 3.28125]  # bench bw's tones (signoff/ibacs.toml)
@@ -21,14 +20,10 @@ RECORD = dict(fin=242.1875e6, fs=1e9, settle=30e-9, nsamples=128, read_delay=1.5
 
 
 def figures(log, names):
-    text = log.read_text()
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if not found:
-            sys.exit(f"plots: {name} is missing from {log}")
-        values[name] = float(found[-1])
-    return values
+    try:
+        return ngspice.last_values(log.read_text(), names)
+    except MeasureError as error:
+        sys.exit(f"plots: {log}: {error}")
 
 
 #---- tracking response ----------------------------------------------------------------------

@@ -32,7 +32,7 @@ rsn   tn4   INN   25
 * Rank-2 held statically: branch cascodes off (at VBC2), loads on (at VBL2), gap cascode on,
 * so the input pair sees its working bias.
 xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-xr1   VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
+xr1   VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 GC GL CKB CKP ibacs_r1
 xr2   VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
 + 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 ibacs_r2
 
@@ -47,7 +47,7 @@ set wr_vecnames
 let ck = v(ck)
 let vop = v(v1p)
 let von = v(v1n)
-let gc = v(xr1.gc)
+let gc = v(gc)
 wrdata wave.txt ck vop von gc
 .endc
 .end

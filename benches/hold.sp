@@ -38,7 +38,7 @@ rsn   inn0  INN   25
 *---- Rank-1 with its bias, loaded by Rank-2's input ---------------------------------------
 * Rank-2 held statically: branch cascodes off (at VBC2), loads on (at VBL2), gap cascode on.
 xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-xr1   VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
+xr1   VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 GC GL CKB CKP ibacs_r1
 xr2   VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
 + 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 ibacs_r2
 
@@ -53,9 +53,9 @@ let feedthrough_db = 20*log10(out_pp/in_pp)
 print feedthrough_db
 
 *---- gate levels in hold ------------------------------------------------------------------
-meas tran load_gate_min min v(xr1.gl) from=33n to=43n
-meas tran dummy_gate_min min v(xr1.gl) from=33n to=43n
-meas tran casc_gate_max max v(xr1.gc) from=33n to=43n
+meas tran load_gate_min min v(gl) from=33n to=43n
+meas tran dummy_gate_min min v(gl) from=33n to=43n
+meas tran casc_gate_max max v(gc) from=33n to=43n
 meas tran vdd_level avg v(vdd) from=33n to=43n
 let load_off_above_vdd = load_gate_min - vdd_level
 print load_off_above_vdd

@@ -33,19 +33,19 @@ rsn    inn0   INN    25
 
 *---- Rank-1 with its bias and Rank-2's input --------------------------------------------------
 xbias  VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-xr1    VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
+xr1    VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 GC GL CKB CKP ibacs_r1
 xr2    VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
 +      0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 ibacs_r2
 
 .control
-save v(v1p) v(v1n) v(inp) v(inn) v(xr1.gc)
+save v(v1p) v(v1n) v(inp) v(inn) v(gc)
 tran 20p 60n 0 4p
 set wr_singlescale
 wrdata model_v1.txt v(v1p) v(v1n)
 let vout = v(v1p) - v(v1n)
 let vcm = 0.5*(v(v1p) + v(v1n))
-meas tran gc_hi max v(xr1.gc) from=20n to=30n
-meas tran gc_lo min v(xr1.gc) from=20n to=30n
+meas tran gc_hi max v(gc) from=20n to=30n
+meas tran gc_lo min v(gc) from=20n to=30n
 let gc_mid = 0.5*(gc_hi + gc_lo)
 
 *---- held levels ------------------------------------------------------------------------------
@@ -56,7 +56,7 @@ let cm = vector(12)
 let i = 0
 while i < 12
   let from = td_a[i]
-  meas tran t_track when v(xr1.gc)=$&gc_mid rise=1 td=$&from
+  meas tran t_track when v(gc)=$&gc_mid rise=1 td=$&from
   let read = t_track - 150p
   meas tran y_read find vout at=$&read
   meas tran c_read find vcm at=$&read

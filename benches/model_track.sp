@@ -24,8 +24,8 @@ vt00   T00    0      0
 
 *---- Rank-1 tracking into Rank-2's branch 0 ---------------------------------------------------
 xbias  VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-xr1    VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
-vgc    xr1.gc VBC1   {kboost*vdd}
+xr1    VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 GC GL CKB CKP ibacs_r1
+vgc    GC     VBC1   {kboost*vdd}
 xr2    VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N G0 VBC2 VBC2 VBC2 VBL2 GOFF GOFF GOFF VBC2 NB2
 +      T00 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD VDD 0 0 0 ibacs_r2
 vg0    G0     VBC2   {kboost*vdd}

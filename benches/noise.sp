@@ -21,8 +21,8 @@ rsn    inn0    INN   25
 * boosted gate has no DC state, so a source holds it at VBC1 + k VDD, k = 0.87 the boost ratio
 * seen in the tt record run.
 xbias  VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-xr1    VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
-vgc    xr1.gc  VBC1  {0.87*vdd}
+xr1    VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 GC GL CKB CKP ibacs_r1
+vgc    GC      VBC1  {0.87*vdd}
 
 *---- Rank-2, branch 0 tracking ------------------------------------------------------------
 * G0 boosted as GC above, GL0 at VBL2, PH0 high (trim on). Other branches off (cascodes at

@@ -36,15 +36,15 @@ vinn  INN   0     dc 1.0 sin(1.0 -0.1 15.625meg 40n)
 *---- Rank-1 with its bias, loaded by Rank-2's input ---------------------------------------
 * Rank-2 held statically: branch cascodes off (at VBC2), loads on (at VBL2), gap cascode on.
 xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-xr1   VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 ibacs_r1
+xr1   VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 GC GL CKB CKP ibacs_r1
 xr2   VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL2 VBL2 VBL2 VDD NB2
 + 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 ibacs_r2
 
 *---- 64 points 1 ns apart, HD3 against the fundamental ------------------------------------
 .control
-save v(v1p) v(v1n) v(inp) v(inn) v(vbl1) v(xr1.gl) v(xr1.gc) v(xr1.tail)
+save v(v1p) v(v1n) v(inp) v(inn) v(vbl1) v(gl) v(gc) v(xr1.tail)
 tran 1n 104n 40n 0.1n
-linearize v(v1p) v(v1n) v(inp) v(inn) v(vbl1) v(xr1.gl) v(xr1.gc) v(xr1.tail)
+linearize v(v1p) v(v1n) v(inp) v(inn) v(vbl1) v(gl) v(gc) v(xr1.tail)
 let n = vector(64)
 let th = 2*pi*n/64
 let yall = v(v1p) - v(v1n)
@@ -61,8 +61,8 @@ let hd3_dbc = 10*log10((a3*a3 + b3*b3)/(a1*a1 + b1*b1))
 * operating levels
 let cm_v = mean(0.5*(v(v1p) + v(v1n)))
 let vbl1_v = mean(v(vbl1))
-let gl_v = mean(v(xr1.gl))
-let gc_v = mean(v(xr1.gc))
+let gl_v = mean(v(gl))
+let gc_v = mean(v(gc))
 let tail_v = mean(v(xr1.tail))
 print gain_dc hd3_dbc cm_v vbl1_v gl_v gc_v tail_v
 .endc

@@ -56,7 +56,7 @@ Cp3    ph3    0   30f
 VIN    r1in   0   0.6
 VBC1   vbc1   0   0.3
 VBL1   vbl1   0   0.25
-xr1    vddr1 0 r1in r1in ck rstn r1op r1on vbl1 vbc1 0 ibacs_r1
+xr1    vddr1 0 r1in r1in ck rstn r1op r1on vbl1 vbc1 0 r1gc r1gl r1ckb r1ckp ibacs_r1
 
 *---- highest Rank-2 cascode gate ----------------------------------------------------------
 * The tail current flows through the cascode with the highest gate.
@@ -112,10 +112,10 @@ echo tail_gate_min_v = $&tailmin
 *---- Rank-1 gate mid levels ---------------------------------------------------------------
 * Sample cascode and load gates in track at 8.25 ns and in hold at 8.7 ns, inside both phases
 * at every corner
-meas tran r1chi find v(xr1.gc) at=8.25e-9
-meas tran r1clo find v(xr1.gc) at=8.7e-9
-meas tran r1llo find v(xr1.gl) at=8.25e-9
-meas tran r1lhi find v(xr1.gl) at=8.7e-9
+meas tran r1chi find v(r1gc) at=8.25e-9
+meas tran r1clo find v(r1gc) at=8.7e-9
+meas tran r1llo find v(r1gl) at=8.25e-9
+meas tran r1lhi find v(r1gl) at=8.7e-9
 let midr1c = 0.5*(r1chi + r1clo)
 let midr1l = 0.5*(r1lhi + r1llo)
 
@@ -186,8 +186,8 @@ while j < 14
   meas tran tglr when v(gl{$k})=$&midgl rise=1 td=$&tck0
   meas tran tgdr when v(gd)=$&midgd rise=1 td=$&tck0
   meas tran tphf when v(ph{$k})=$&vh fall=1 td=$&tck0
-  meas tran tr1c when v(xr1.gc)=$&midr1c rise=1 td=$&tck0
-  meas tran tr1l when v(xr1.gl)=$&midr1l fall=1 td=$&tck0
+  meas tran tr1c when v(r1gc)=$&midr1c rise=1 td=$&tck0
+  meas tran tr1l when v(r1gl)=$&midr1l fall=1 td=$&tck0
   let tclose = (tgf + tglr - abs(tgf - tglr))/2
 * the next window's edges are searched from this close on
   meas tran tgr when v(g{$kn})=$&midg rise=1 td=$&tclose
@@ -195,7 +195,7 @@ while j < 14
   meas tran tgdf when v(gd)=$&midgd fall=1 td=$&tclose
   meas tran tphr when v(ph{$kn})=$&vh rise=1 td=$&tclose
   let tckf = tck0 + 0.6e-9
-  meas tran tr1h when v(xr1.gc)=$&midr1c fall=1 td=$&tckf
+  meas tran tr1h when v(r1gc)=$&midr1c fall=1 td=$&tckf
   let topen = (tgr + tglf + abs(tgr - tglf))/2
   let ttrack = (tr1c + tr1l - abs(tr1c - tr1l))/2
   let x = topen - tclose

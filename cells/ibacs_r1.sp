@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------------------
 * ibacs_r1.sp               Rank-1 cascode sampler with clock buffer and drivers
 *-------------------------------------------------------------------------------------------
-.subckt ibacs_r1 VDD VSS INP INN CK RSTN VOP VON VBL1 VBC1 NB1
+.subckt ibacs_r1 VDD VSS INP INN CK RSTN VOP VON VBL1 VBC1 NB1 GC GL CKB CKP
 
 *---- clock buffer -------------------------------------------------------------------------
 * Twice the first cut's widths: the drawn wiring adds about 8 fF to each stage, which had

@@ -106,7 +106,7 @@ CENTRED = {"tail", "pair", "cascode", "load"}
 # pair's drains and of each other. Slot: negative left of the core, positive right.
 LOCAL = {"D1": -1, "VON": -2, "TAIL": -3,
          "D2": +1, "VOP": +2}
-PORTS = ["VDD", "VSS", "INP", "INN", "CK", "RSTN", "VOP", "VON", "VBL1", "VBC1", "NB1"]
+PORTS = ["VDD", "VSS", "INP", "INN", "CK", "RSTN", "VOP", "VON", "VBL1", "VBC1", "NB1", "GC", "GL", "CKB", "CKP"]
 
 #---- drawing rules (um) -------------------------------------------------------------------
 GAP        = {"n": 0.60, "p": 0.70}   # active to active; PMOS for pSD.b

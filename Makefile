@@ -93,8 +93,18 @@ model-linearity model-spectrum model-trim: setup
 
 #---- main job and tests -------------------------------------------------------------------
 # The whole circuit at typical: every analog block as transistors, the logic in d_cosim.
+# signoff sim prints each figure and a line for each row, met or missed, and exits non-zero
+# when a row is missed; the job fails only when the run gave no figure for one of the bench's
+# rows. The verdict on the figures is make test's.
+RECORD_VALUES := build/signoff/ibacs.sim.record/spec/values.csv
+
 record: setup logic layout
-	signoff sim signoff/ibacs.toml record --corner tt
+	-signoff sim signoff/ibacs.toml record --corner tt
+	@for row in function_tt function sfdr; do \
+	  grep -q "^$$row,tt,[-+.0-9]" $(RECORD_VALUES) 2>/dev/null \
+	    || { echo "record: the run gave no figure for row $$row ($(RECORD_VALUES))"; exit 1; }; \
+	done
+	@echo "record: every row has its figure; the verdict is make test's"
 
 unit: setup
 	python3 -m pytest -q tests

@@ -17,7 +17,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ibacs import MeasureError, model_fit, ngspice, spectrum  # noqa: E402
+from ibacs import MeasureError, model_fit, model_params, ngspice, spectrum  # noqa: E402
 
 #---- stimulus ------------------------------------------------------------------------------
 VD1, VD2 = 0.1, 0.2          # Rank-1 held levels, differential V
@@ -131,18 +131,9 @@ def circuit():
 
 
 #---- model ---------------------------------------------------------------------------------
-KEYS = ["vdd", "r1_gain", "r1_offset_mv", "r1_tau_ps", "r1_a3", "r1_feedthrough", "r1_cm_v",
-        "r2_gain0", "r2_gain1", "r2_gain2", "r2_gain3", "r2_offset0_mv", "r2_offset1_mv",
-        "r2_offset2_mv", "r2_offset3_mv", "r2_tau_ps", "r2_a3", "r2_trim_step_pct", "r2_cm_v",
-        "noise_vin_rms_mv", "seed"]
-
-
 def write_params(params, name="model_params.txt", note="from block runs"):
     path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / name
-    lines = [f"# ibacs_model parameters, corner {os.environ['SIGNOFF_CORNER']}, {note}",
-             *(f"{key:<18} {params[key]:.9g}" for key in KEYS)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return model_params.write(path, params, f"ibacs_model parameters, corner {os.environ['SIGNOFF_CORNER']}, {note}")
 
 
 def compile_model():
@@ -165,9 +156,10 @@ def compile_model():
 def held(image, params_path, *args):
     """Every held read of the model bench: (branch, PHk fall in s, value in V)."""
     try:
-        done = subprocess.run(["vvp", "-n", str(image), f"+params={params_path}", *args],
+        plusargs = model_params.plusargs(model_params.read(params_path))
+        done = subprocess.run(["vvp", "-n", str(image), *plusargs, *args],
                               capture_output=True, text=True, timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as error:
+    except (OSError, subprocess.TimeoutExpired, MeasureError) as error:
         fail(f"vvp did not finish: {error}")
     text = done.stdout + done.stderr
     if done.returncode or re.search(r"(?im)^(fatal|error)|\bFATAL\b", text):
@@ -208,7 +200,7 @@ def main():
     params |= rank2(levels, params["r2_a3"])
     params |= noise()
     params["seed"] = SEED
-    for key in KEYS:
+    for key in model_params.KEYS:
         finite(key, params[key])
     params_path = write_params(params)
     # ngspice's devices are silent in transient, so the gains are compared without the noise.
@@ -220,7 +212,7 @@ def main():
     fin, sndr = model_sndr(image, params_path)
     circuit_gains = circuit()
 
-    for key in KEYS:
+    for key in model_params.KEYS:
         print(f"{key} = {params[key]:.6g}")
     for k in range(4):
         print(f"model_gain{k} = {model[k]:.6g}")

@@ -34,92 +34,33 @@ module ibacs_model #(
   real noise_vin_rms_mv = 1.34;
   real seed             = 1.0;
 
-  //---- parameter file ----------------------------------------------------------------------
-  // codes, not escapes: Icarus 13 reads "\r" as "r"
-  function bit is_space(byte c);
-    return c == 8'd32 || c == 8'd9 || c == 8'd13 || c == 8'd10;
+  //---- parameters from plusargs ------------------------------------------------------------
+  // +key=value overrides a default; ibacs/model_params.py refuses unknown keys and non-numbers.
+  function automatic real given(string key, real value);
+    real read;
+    return $value$plusargs({key, "=%f"}, read) ? read : value;
   endfunction
 
-  function bit is_digit(byte c);
-    return c >= "0" && c <= "9";
-  endfunction
-
-  // [sign] digits [. digits] [e [sign] digits]
-  function bit is_number(string s);
-    int i, digits, exponent;
-    i        = 0;
-    digits   = 0;
-    exponent = 1;
-    if (s[i] == "+" || s[i] == "-") i++;
-    while (is_digit(s[i])) begin i++; digits++; end
-    if (s[i] == ".") i++;
-    while (is_digit(s[i])) begin i++; digits++; end
-    if (digits > 0 && (s[i] == "e" || s[i] == "E")) begin
-      i++;
-      if (s[i] == "+" || s[i] == "-") i++;
-      exponent = 0;
-      while (is_digit(s[i])) begin i++; exponent++; end
+  task read_params();
+    vdd              = given("vdd", vdd);
+    r1_gain          = given("r1_gain", r1_gain);
+    r1_offset_mv     = given("r1_offset_mv", r1_offset_mv);
+    r1_tau_ps        = given("r1_tau_ps", r1_tau_ps);
+    r1_a3            = given("r1_a3", r1_a3);
+    r1_feedthrough   = given("r1_feedthrough", r1_feedthrough);
+    r1_cm_v          = given("r1_cm_v", r1_cm_v);
+    for (int k = 0; k < 4; k++) begin
+      r2_gain[k]      = given($sformatf("r2_gain%0d", k), r2_gain[k]);
+      r2_offset_mv[k] = given($sformatf("r2_offset%0d_mv", k), r2_offset_mv[k]);
     end
-    return digits > 0 && exponent > 0 && i == s.len();
-  endfunction
-
-  // an if chain: Icarus 13 does not match strings in a case
-  task set_key(string key, real value, string where);
-    if      (key == "vdd")               vdd              = value;
-    else if (key == "r1_gain")           r1_gain          = value;
-    else if (key == "r1_offset_mv")      r1_offset_mv     = value;
-    else if (key == "r1_tau_ps")         r1_tau_ps        = value;
-    else if (key == "r1_a3")             r1_a3            = value;
-    else if (key == "r1_feedthrough")    r1_feedthrough   = value;
-    else if (key == "r1_cm_v")           r1_cm_v          = value;
-    else if (key == "r2_gain0")          r2_gain[0]       = value;
-    else if (key == "r2_gain1")          r2_gain[1]       = value;
-    else if (key == "r2_gain2")          r2_gain[2]       = value;
-    else if (key == "r2_gain3")          r2_gain[3]       = value;
-    else if (key == "r2_offset0_mv")     r2_offset_mv[0]  = value;
-    else if (key == "r2_offset1_mv")     r2_offset_mv[1]  = value;
-    else if (key == "r2_offset2_mv")     r2_offset_mv[2]  = value;
-    else if (key == "r2_offset3_mv")     r2_offset_mv[3]  = value;
-    else if (key == "r2_tau_ps")         r2_tau_ps        = value;
-    else if (key == "r2_a3")             r2_a3            = value;
-    else if (key == "r2_trim_step_pct")  r2_trim_step_pct = value;
-    else if (key == "r2_cm_v")           r2_cm_v          = value;
-    else if (key == "noise_vin_rms_mv")  noise_vin_rms_mv = value;
-    else if (key == "seed")              seed             = value;
-    else $fatal(1, "ibacs_model: %s: unknown key '%s'", where, key);
-  endtask
-
-  // substr, not string'(line[i]): the cast crashes Icarus 13
-  task read_params(string file);
-    string line, token, key, value;
-    int    fd, number, count;
-    bit    comment;
-    fd = $fopen(file, "r");
-    if (fd == 0) $fatal(1, "ibacs_model: cannot open parameter file '%s'", file);
-    number = 0;
-    while ($fgets(line, fd) > 0) begin
-      number++;
-      count   = 0;
-      token   = "";
-      comment = 0;
-      for (int i = 0; i <= line.len() && !comment; i++) begin
-        if (i == line.len() || is_space(line[i]) || line[i] == "#") begin
-          if (token.len() > 0) begin
-            if (count == 0) key = token;
-            if (count == 1) value = token;
-            count++;
-          end
-          token   = "";
-          comment = i < line.len() && line[i] == "#";
-        end else token = {token, line.substr(i, i)};
-      end
-      if (count != 0 && (count != 2 || !is_number(value)))
-        $fatal(1, "ibacs_model: %s line %0d: expected 'key value', read '%s'", file, number, line);
-      if (count != 0) set_key(key, value.atoreal(), $sformatf("%s line %0d", file, number));
-    end
-    $fclose(fd);
+    r2_tau_ps        = given("r2_tau_ps", r2_tau_ps);
+    r2_a3            = given("r2_a3", r2_a3);
+    r2_trim_step_pct = given("r2_trim_step_pct", r2_trim_step_pct);
+    r2_cm_v          = given("r2_cm_v", r2_cm_v);
+    noise_vin_rms_mv = given("noise_vin_rms_mv", noise_vin_rms_mv);
+    seed             = given("seed", seed);
     if (r1_tau_ps <= 0.0 || r2_tau_ps <= 0.0)
-      $fatal(1, "ibacs_model: %s: time constants must be positive", file);
+      $fatal(1, "ibacs_model: time constants must be positive");
   endtask
 
   //---- noise generator: 64-bit LCG and Box-Muller -----------------------------------------
@@ -139,15 +80,12 @@ module ibacs_model #(
   endfunction
 
   //---- start -------------------------------------------------------------------------------
-  string params_file;
-  bit    ready;
+  bit ready;
 
   initial begin
-    if ($value$plusargs("params=%s", params_file)) read_params(params_file);
-    else params_file = "(none, defaults)";
+    read_params();
     lcg = 64'(longint'(seed)) ^ 64'h9E3779B97F4A7C15;
     void'(uniform());
-    $display("ibacs_model: params %s", params_file);
     $display("ibacs_model: vdd %g r1 gain %g offset %g mV tau %g ps a3 %g ft %g cm %g",
              vdd, r1_gain, r1_offset_mv, r1_tau_ps, r1_a3, r1_feedthrough, r1_cm_v);
     for (int k = 0; k < 4; k++)

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ibacs import MeasureError, cli, spectrum  # noqa: E402
+from ibacs import MeasureError, cli, model_params, spectrum  # noqa: E402
 
 SOURCES = [ROOT / "model/ibacs_model_tb.sv", ROOT / "model/ibacs_model.sv", ROOT / "rtl/ibacs_phase.sv"]
 FULL_SCALE_V = 0.4      # differential input, peak to peak
@@ -27,9 +27,7 @@ def simulate(folder, record, params, extra=()):
     image = folder / "model_tb.vvp"
     call(["iverilog", "-g2012", "-o", image, *SOURCES], folder / "iverilog.log")
     out = folder / f"{record}.txt"
-    args = [f"+record={record}", f"+out={out}", *extra]
-    if params:
-        args.append(f"+params={params}")
+    args = [f"+record={record}", f"+out={out}", *extra, *model_params.plusargs(params)]
     call(["vvp", "-n", image, *args], folder / f"{record}.log")
     rows = np.loadtxt(out, ndmin=2)
     if rows.shape[0] == 0 or rows.shape[1] != 4:
@@ -49,13 +47,9 @@ def call(command, log):
         raise MeasureError(f"{command[0]} failed (log {log})")
 
 
-def quiet(folder, params):
-    """The parameter file with the noise off, for the static records."""
-    folder.mkdir(parents=True, exist_ok=True)
-    text = pathlib.Path(params).read_text() if params else ""
-    path = folder / "params_quiet.txt"
-    path.write_text(text + "\nnoise_vin_rms_mv 0\n")
-    return path
+def quiet(params):
+    """The parameters with the noise off, for the static records."""
+    return params | {"noise_vin_rms_mv": 0.0}
 
 
 def by_tag(rows, branch):
@@ -66,7 +60,7 @@ def by_tag(rows, branch):
 #---- records ---------------------------------------------------------------------------------
 def linearity(folder, params):
     """Static transfer of each branch, noise off: INL against its own best line."""
-    rows = simulate(folder, "linearity", quiet(folder, params))
+    rows = simulate(folder, "linearity", quiet(params))
     levels = 129
     vin = -FULL_SCALE_V / 2 + FULL_SCALE_V * np.arange(levels) / (levels - 1)
     figures, slopes, offsets, pooled_in, pooled_out = [], [], [], [], []
@@ -122,7 +116,7 @@ def spectra(folder, params):
 
 def trim(folder, params):
     """Each branch's gain from +-100 mV held levels at codes 0..31, noise off."""
-    rows = simulate(folder, "trim", quiet(folder, params))
+    rows = simulate(folder, "trim", quiet(params))
     figures, steps_all = [], []
     for k in range(4):
         held = by_tag(rows, k)
@@ -150,10 +144,8 @@ def main(argv=None):
     parser.add_argument("--params", default="", help="the model's parameter file")
     parser.add_argument("--folder", default=str(ROOT / "build/model"))
     args = parser.parse_args(argv)
-    if args.params and not pathlib.Path(args.params).is_file():
-        raise MeasureError(f"parameter file {args.params} not found")
-    params = str(pathlib.Path(args.params).resolve()) if args.params else ""
-    cli.note(f"model record {args.record}, parameters {params or 'the model defaults'}")
+    params = model_params.read(args.params) if args.params else {}
+    cli.note(f"model record {args.record}, parameters {args.params or 'the model defaults'}")
     return RECORDS[args.record](pathlib.Path(args.folder) / args.record, params)
 
 

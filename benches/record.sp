@@ -26,10 +26,10 @@ XCph3  PH3  0    cap_cmim  w=4.5u  l=4.5u
 * Each copies one device's terminal voltages (ideal followers), so its current follows that
 * device's and loads nothing: the cascode's current and the load's conductance (at a fixed 50 mV
 * drop) give each rank's two stops, the instants where they fall to 10 % of their track level.
-e1g    P1G   0     xdut.gc1  0  1
+e1g    P1G   0     xdut.r1gc  0  1
 e1s    P1S   0     xdut.xr1.d2  0  1
 e1d    P1D   0     xdut.v1p     0  1
-e1l    P1L   0     xdut.gl1  0  1
+e1l    P1L   0     xdut.r1gl  0  1
 e2g    P2G   0     xdut.g0      0  1
 e2s    P2S   0     xdut.xr2.d2  0  1
 e2d    P2D   0     out0p        0  1
@@ -48,7 +48,7 @@ XMp2l  VPR  P2L  VDD  VDD  sg13_lv_pmos  w=7u  l=0.2u   ng=1  ad=2.38p  as=2.38p
 .option reltol=1e-3
 
 .control
-save v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.gc1) v(xdut.gl1) i(vdd) @n.xmp1c.nsg13_lv_nmos[ids] @n.xmp1l.nsg13_lv_pmos[ids] @n.xmp2c.nsg13_lv_nmos[ids] @n.xmp2l.nsg13_lv_pmos[ids]
+save v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.r1gc) v(xdut.r1gl) i(vdd) @n.xmp1c.nsg13_lv_nmos[ids] @n.xmp1l.nsg13_lv_pmos[ids] @n.xmp2c.nsg13_lv_nmos[ids] @n.xmp2l.nsg13_lv_pmos[ids]
 tran 20p 165n 0 4p
 meas tran idd avg i(vdd) from=32n to=160n
 
@@ -59,10 +59,10 @@ let g1l = abs(@n.xmp1l.nsg13_lv_pmos[ids])
 let i2c = @n.xmp2c.nsg13_lv_nmos[ids]
 let g2l = abs(@n.xmp2l.nsg13_lv_pmos[ids])
 * Rank-1, sample cascode gate GC
-meas tran r1_gc_hi max v(xdut.gc1) from=95n to=105n
-meas tran r1_gc_lo min v(xdut.gc1) from=95n to=105n
+meas tran r1_gc_hi max v(xdut.r1gc) from=95n to=105n
+meas tran r1_gc_lo min v(xdut.r1gc) from=95n to=105n
 let level = 0.5*(r1_gc_hi + r1_gc_lo)
-meas tran r1_close when v(xdut.gc1)=$&level fall=1 td=100n
+meas tran r1_close when v(xdut.r1gc)=$&level fall=1 td=100n
 let from = r1_close - 300p
 meas tran r1_casc_on find i1c at=$&from
 meas tran r1_load_on find g1l at=$&from
@@ -117,8 +117,8 @@ let gl0 = v(xdut.gl0)
 let gl1 = v(xdut.gl1)
 let gl2 = v(xdut.gl2)
 let gl3 = v(xdut.gl3)
-let r1c = v(xdut.gc1)
-let r1l = v(xdut.gl1)
+let r1c = v(xdut.r1gc)
+let r1l = v(xdut.r1gl)
 wrdata wave.txt ck ph0 ph1 ph2 ph3 out0p out0n out1p out1n out2p out2n out3p out3n g0 g1 g2 g3 gl0 gl1 gl2 gl3 r1c r1l
 .endc
 .end

@@ -9,7 +9,7 @@
 
 *---- bias, gain servos, Rank-1 ------------------------------------------------------------
 xbias VDD VSS IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
-xr1   VDD VSS INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 GC1 GL1 CKB1 CKP1 ibacs_r1
+xr1   VDD VSS INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 R1GC R1GL R1CKB R1CKP ibacs_r1
 
 *---- phase ring and Rank-2 ----------------------------------------------------------------
 * ibacs_phase is cells/ibacs_phase_cosim.sp (RTL in d_cosim) or build/logic/ibacs_phase_gates.sp

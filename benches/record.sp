@@ -48,7 +48,7 @@ XMp2l  VPR  P2L  VDD  VDD  sg13_lv_pmos  w=7u  l=0.2u   ng=1  ad=2.38p  as=2.38p
 .option reltol=1e-3
 
 .control
-save v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.r1gc) v(xdut.r1gl) i(vdd) @n.xmp1c.nsg13_lv_nmos[ids] @n.xmp1l.nsg13_lv_pmos[ids] @n.xmp2c.nsg13_lv_nmos[ids] @n.xmp2l.nsg13_lv_pmos[ids]
+save v(ck) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.gl0) v(xdut.gl1) v(xdut.gl2) v(xdut.gl3) v(xdut.r1gc) v(xdut.r1gl) v(xdut.v1p) v(xdut.v1n) v(inp) v(inn) i(vdd) @n.xmp1c.nsg13_lv_nmos[ids] @n.xmp1l.nsg13_lv_pmos[ids] @n.xmp2c.nsg13_lv_nmos[ids] @n.xmp2l.nsg13_lv_pmos[ids]
 tran 20p 165n 0 4p
 meas tran idd avg i(vdd) from=32n to=160n
 
@@ -93,7 +93,8 @@ print r1_casc_stop_ps r1_load_stop_ps r1_stop_gap_ps r2_casc_stop_ps r2_load_sto
 
 *---- waveforms for the post ---------------------------------------------------------------
 * ibacs.record reads branch k 1.5 ns after each PHk fall from 30 ns on, and fails with no
-* figures when a window gap or the close-to-track margin at the gates is not positive.
+* figures when a window gap or the close-to-track margin at the gates is not positive. It
+* reads Rank-1 50 ps before each fall of GC (tracked) and midway through its hold (held).
 set wr_singlescale
 set wr_vecnames
 let ck = v(ck)
@@ -119,6 +120,8 @@ let gl2 = v(xdut.gl2)
 let gl3 = v(xdut.gl3)
 let r1c = v(xdut.r1gc)
 let r1l = v(xdut.r1gl)
-wrdata wave.txt ck ph0 ph1 ph2 ph3 out0p out0n out1p out1n out2p out2n out3p out3n g0 g1 g2 g3 gl0 gl1 gl2 gl3 r1c r1l
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let vin = v(inp) - v(inn)
+wrdata wave.txt ck ph0 ph1 ph2 ph3 out0p out0n out1p out1n out2p out2n out3p out3n g0 g1 g2 g3 gl0 gl1 gl2 gl3 r1c r1l v1 vin
 .endc
 .end

@@ -181,8 +181,14 @@ F-numbers in the fix column are the notes of Design failures.
        kit cells) beside vmax_v. The floating nodes of the boost's NOR, its restore gate and
        Rank-2's blank are clamped (F24). What remains in the IP's own devices is CKP's
        overshoot at the boosts' clock input and Miller bumps of 0.1 to 0.15 V, and the kit
-       flops stay in the row. Open.
-     - Bench ``stress`` at every corner.
+       flops stay in the row. Each of the kit flip-flops sg13g2_dfrbpq_1 and _2, dfrbp_1 and
+       _2 and sdfrbpq_1, simulated alone at ff_cold, netlisted and extracted from its own
+       layout, takes its clocked keeper's middle node to about 1.55 V and -0.27 V with 40, 100
+       and 200 ps clock edges alike, since the cell makes its own inner clock. The locked
+       limits now mark the row out of reach while the logic is hardened in the kit's cells; it
+       stays printed and pending with its figure.
+     - Bench ``stress`` at every corner, which prints the IP's own worst and the kit cells'
+       worst beside the row's figure.
    * - F-G
      - Chain HD3 was -41.85 dBc at tt, and the linearity rested on a null of load expansion
        against pair compression.

@@ -174,6 +174,55 @@ def select(ck_falls, samples, settle, nsamples):
     return chosen
 
 
+# Rank-1 at each of its closes after settle: the input and the output lead before the cascode
+# gate's mid fall (tracked), and the output midway between the hold and the next track start
+# (held). Returns (x, tracked, held) of the first nsamples closes.
+def rank1_samples(t, r1c, v1, vin, starts, holds, settle, nsamples, lead):
+    falls = [f for f in edges.edges_at_mid(t, r1c, "fall") if f > settle]
+    x, tracked, held = [], [], []
+    for fall in falls:
+        later_holds = [h for h in holds if h >= fall]
+        if not later_holds:
+            break
+        hold = later_holds[0]
+        later_starts = [s for s in starts if s > hold]
+        if not later_starts:
+            break
+        if fall - lead < settle:
+            raise MeasureError(f"rank1 lead {lead:g} s reaches before settle")
+        x.append(float(np.interp(fall - lead, t, vin)))
+        tracked.append(float(np.interp(fall - lead, t, v1)))
+        held.append(float(np.interp(0.5 * (hold + later_starts[0]), t, v1)))
+        if len(held) == nsamples:
+            return np.array(x), np.array(tracked), np.array(held)
+    raise MeasureError(f"Rank-1 closes {len(held)} times after settle with a track start "
+                       f"after it, need {nsamples} (record truncated)")
+
+
+# Rank-1's gains and the held transfer's and the hold increment's third harmonic, each
+# against the held fundamental.
+def rank1_figures(x, tracked, held, signal_bin):
+    n = held.size
+    fit_x = spectrum.sine_fit(x, signal_bin, n)
+    if not fit_x.amplitude > 0:
+        raise MeasureError("Rank-1's input has no fitted amplitude")
+    fit_held = spectrum.sine_fit(held, signal_bin, n)
+    increment = held - tracked
+    p_increment, p_held = spectrum.powers(increment), spectrum.powers(held)
+    k3 = spectrum.fold(3 * signal_bin, n)
+    carrier = p_held[spectrum.fold(signal_bin, n)]
+    if not carrier > 0:
+        raise MeasureError("Rank-1's held output has no fundamental")
+    return [
+        ("r1_tracked_gain",      spectrum.sine_fit(tracked, signal_bin, n).amplitude / fit_x.amplitude),
+        ("r1_held_gain",         fit_held.amplitude / fit_x.amplitude),
+        ("r1_held_hd3_dbc",      spectrum.hd3_dbc(held, signal_bin)),
+        ("r1_increment_pct",     100 * spectrum.sine_fit(increment, signal_bin, n).amplitude
+                                 / fit_held.amplitude),
+        ("r1_increment_hd3_dbc", 10 * math.log10(max(p_increment[k3], 1e-300) / carrier)),
+    ]
+
+
 # Cycles must be a whole number prime to nsamples, or samples repeat.
 def coherent_bin(fin, fs, nsamples):
     cycles = fin * nsamples / fs
@@ -204,14 +253,14 @@ def branch_fits(x, branches, fit):
     return np.array(amplitudes), np.array(offsets)
 
 
-def measure(path, fin, fs, settle, nsamples, read_delay, amp_in, full_scale=None):
+def measure(path, fin, fs, settle, nsamples, read_delay, amp_in, full_scale=None, rank1_lead=None):
     if not (fs > 0 and amp_in > 0 and nsamples >= 8 and read_delay >= 0):
         raise MeasureError("fs and amp-in must be positive, nsamples >= 8, "
                            "read-delay >= 0")
     columns = (["ck"] + [f"ph{k}" for k in range(BRANCHES)]
                + [f"out{k}{side}" for k in range(BRANCHES) for side in "pn"]
                + [f"g{k}" for k in range(BRANCHES)] + [f"gl{k}" for k in range(BRANCHES)]
-               + ["r1c", "r1l"])
+               + ["r1c", "r1l"] + (["v1", "vin"] if rank1_lead is not None else []))
     waves = wave.read(path, columns)
     t = waves["time"]
     signal_bin = coherent_bin(fin, fs, nsamples)
@@ -291,6 +340,12 @@ def measure(path, fin, fs, settle, nsamples, read_delay, amp_in, full_scale=None
         ("window_gap_ps",           gap[0] * 1e12),
         ("close_track_ps",          track[0] * 1e12),
     ]
+    if rank1_lead is not None:
+        if not 0 < rank1_lead < 1 / fs:
+            raise MeasureError(f"rank1-lead must lie within one period, read {rank1_lead:g} s")
+        figures += rank1_figures(*rank1_samples(t, waves["r1c"], waves["v1"], waves["vin"],
+                                                starts, holds, settle, nsamples, rank1_lead),
+                                 signal_bin)
     return figures
 
 
@@ -307,9 +362,12 @@ def main(argv=None):
                         help="input amplitude (differential peak), V")
     parser.add_argument("--full-scale", type=float, default=None,
                         help="full scale for max_err_lsb, V (default 2 x fitted amplitude)")
+    parser.add_argument("--rank1-lead", type=float, default=None,
+                        help="read Rank-1's tracked output this long before each close, s "
+                             "(needs columns v1 and vin)")
     args = parser.parse_args(argv)
     return measure(args.wave, args.fin, args.fs, args.settle, args.nsamples, args.read_delay,
-                   args.amp_in, args.full_scale)
+                   args.amp_in, args.full_scale, args.rank1_lead)
 
 
 if __name__ == "__main__":

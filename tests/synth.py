@@ -53,7 +53,7 @@ def record(path, *, fs=1e9, nsamples=128, cycles=31, amp=0.2, hd3_dbc=None,
            settle_n=10, extra_n=6, gains=(1, 1, 1, 1), offsets=(0, 0, 0, 0),
            order=(0, 1, 2, 3), c=0, g_on=50e-12, gl_on=60e-12, g_off=450e-12,
            gl_off=460e-12, ph_off=450e-12, track=520e-12, t_end=None,
-           phase=0.3, drop_ph=None, hold=0.0):
+           phase=0.3, drop_ph=None, hold=0.0, rank1=None):
     period = 1 / fs
     fin = cycles * fs / nsamples
     total = settle_n + nsamples + extra_n
@@ -88,6 +88,19 @@ def record(path, *, fs=1e9, nsamples=128, cycles=31, amp=0.2, hd3_dbc=None,
         columns[f"out{k}n"] = 0.6 - out / 2
         columns[f"g{k}"] = ramps(t, 0.0, events[f"g{k}"], 0.0)
         columns[f"gl{k}"] = ramps(t, 0.0, events[f"gl{k}"], VDD)
+    if rank1 is not None:
+        # Rank-1 follows g vin in track; from its gate's mid fall to its next track start it
+        # holds g u + c1 u + c3 u^3, u being vin at the fall.
+        def vin(times):
+            return amp * np.cos(2 * math.pi * fin * (times - 0.5 * period) + phase)
+        v1 = rank1["g"] * vin(t)
+        for n in range(total):
+            fall = (n + 0.5) * period + hold
+            u = vin(fall)
+            inside = (t >= fall) & (t < (n + 0.5) * period + track)
+            v1[inside] = (rank1["g"] + rank1["c1"]) * u + rank1["c3"] * u ** 3
+        columns["vin"] = vin(t)
+        columns["v1"] = v1
     write(path, columns)
     return fin, settle_n * period - 0.3 * period
 

@@ -30,6 +30,9 @@ def records(tmp_path_factory):
                            g_off=950e-12, gl_off=960e-12, ph_off=970e-12),
         "late_rank1_close": dict(hold=680e-12, track=1180e-12, g_on=700e-12, gl_on=710e-12,
                                  g_off=1200e-12, gl_off=1210e-12, ph_off=1220e-12),
+        "rank1": dict(rank1=dict(g=0.6, c1=0.15, c3=-2.0)),
+        "rank1_linear": dict(rank1=dict(g=0.6, c1=0.15, c3=0.0)),
+        "rank1_double": dict(amp=2 * AMP, rank1=dict(g=0.6, c1=0.15, c3=-2.0 / 4)),
     }.items():
         path = folder / f"{name}.txt"
         fin, settle = synth.record(path, fs=FS, nsamples=N, cycles=CYCLES, **options)
@@ -197,3 +200,54 @@ def test_usage_error_prints_no_figure(records):
     path, fin, settle = records["hd3"]
     status, out, err = run_module("ibacs.record", [path, "--fin", fin, "--settle", settle])
     assert status != 0 and out == "" and err.startswith("error: ") and "--amp-in" in err
+
+
+#---- Rank-1's tracked and held transfers ---------------------------------------------------
+# Held: (g + c1) u + c3 u^3 of the input u at the close, so its fundamental is
+# (g + c1) A + 3/4 c3 A^3 and its third harmonic, all from the increment, c3 A^3 / 4.
+def rank1_expected(g, c1, c3, amp):
+    first = (g + c1) * amp + 0.75 * c3 * amp ** 3
+    third = abs(c3) * amp ** 3 / 4
+    return first / amp, 20 * np.log10(third / first)
+
+
+def test_rank1_gains_and_increment_read_back(records, run_main):
+    status, out, err = run_main(record, args(records["rank1"], rank1_lead=100e-12))
+    assert status == 0, err
+    found = figures(out)
+    held_gain, hd3 = rank1_expected(0.6, 0.15, -2.0, AMP)
+    assert found["r1_tracked_gain"] == pytest.approx(0.6, rel=1e-6)
+    assert found["r1_held_gain"] == pytest.approx(held_gain, rel=1e-6)
+    assert found["r1_held_hd3_dbc"] == pytest.approx(hd3, abs=0.01)
+    assert found["r1_increment_hd3_dbc"] == pytest.approx(hd3, abs=0.01)
+
+
+def test_rank1_linear_increment_has_no_third(records, run_main):
+    status, out, err = run_main(record, args(records["rank1_linear"], rank1_lead=100e-12))
+    assert status == 0, err
+    found = figures(out)
+    assert found["r1_held_gain"] == pytest.approx(0.75, rel=1e-6)
+    assert found["r1_increment_hd3_dbc"] < -150
+
+
+def test_rank1_input_twice_as_large_keeps_the_gains(records, run_main):
+    status, out, err = run_main(record, args(records["rank1_double"], amp_in=2 * AMP,
+                                             rank1_lead=100e-12))
+    assert status == 0, err
+    found = figures(out)
+    held_gain, hd3 = rank1_expected(0.6, 0.15, -0.5, 2 * AMP)
+    assert found["r1_tracked_gain"] == pytest.approx(0.6, rel=1e-6)
+    assert found["r1_held_gain"] == pytest.approx(held_gain, rel=1e-6)
+    assert found["r1_held_hd3_dbc"] == pytest.approx(hd3, abs=0.01)
+
+
+def test_rank1_columns_missing_fail(records, run_main):
+    status, out, err = run_main(record, args(records["hd3"], rank1_lead=100e-12))
+    assert status != 0 and out == ""
+    assert "v1" in err
+
+
+def test_rank1_lead_past_a_period_fails(records, run_main):
+    status, out, err = run_main(record, args(records["rank1"], rank1_lead=1.2e-9))
+    assert status != 0 and out == ""
+    assert "within one period" in err

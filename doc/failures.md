@@ -408,6 +408,14 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   (about 30 % more in mismatch, record and drift) took CI to 521 CPU-minutes (mismatch 202,
   record 113, model 79, drift 58, stress 38), 73 minutes on 8 cores and a longest run of 23.3
   minutes (clean-clone CI run on commit f274460).
+- Attempt 4: the mismatch deck's -100 mV reads moved from the first PHk fall past 41 ns to the
+  first past 37 ns (samples from 37.02 ns, 2 ns after the input step) and the run cut from 47 to
+  43 ns, which is 19 % less CPU (266 s against 327 s alone at tt, no mismatch). Branches 0 and 1,
+  read on the samples of 37.02 and 38.02 ns, gave 0.66407 and 0.66398 against 0.66586 and
+  0.66585 with the full timing, while branches 2 and 3 (39.02 and 40.02 ns) read as before, so
+  branch 0 stood 0.18 % under the mean. The chain keeps a memory of the input step for about
+  4 ns, far longer than either rank's pole. Not adopted. reltol 3e-3 in place of 1e-3 saved 3 %
+  (317 s) and moved every gain 0.07 %. Not adopted.
 
 ## F28 Drawn load gate 60 to 80 mV under VBL1 in track (ibacs_boost, extracted)
 - Seen: Rank-1 extracted, DC input, tt (r1_hold deck with the gates saved). The load gate GL

@@ -110,14 +110,24 @@ unit: setup
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/, whole; its last line is the verdict (only SIGNOFF PASS is
-# signed off). Each configuration's bench times follow its verdict, pass or fail, and the
-# open items are printed last.
+# signed off). The configurations run side by side, the drawn Rank-1's on one core beside the
+# whole circuit's on the rest, each into its own log; each log, verdict and bench times are
+# printed once all have ended, pass or fail, and the open items last.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_LOGS    := build/signoff-logs
+
 signoff: logic layout
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; \
-	  signoff run -j $$(nproc) $$config || status=1; \
+	  case $$name in ibacs) jobs=$$(nproc);; *) jobs=1;; esac; \
+	  ( signoff run -j $$jobs $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	  echo "== bench times of $$config (one core a run)"; \
 	  python3 tools/bench_times.py build/signoff/$$name || status=1; \
 	done; \

@@ -110,10 +110,13 @@ same extracted netlist.
     make test      # the tests: measurement unit tests, then signoff run on each configuration
 
 Both install the Python packages they import first (`make setup`, from `requirements.txt`).
-`make test` runs `python3 -m pytest -q tests`, then `signoff run` on each configuration in
-`signoff/`, prints each one's bench times, and prints `signoff/pending`, the open items with their
-reasons. `.ci/run` installs what the project uses, builds the logic and the layout from source and
-calls `make test`.
+`make record` prints every figure of the whole-circuit record at tt and a line for each of its
+rows, met or missed; it fails only when the run gives no figure, and the verdict is left to
+`make test`. `make test` runs `python3 -m pytest -q tests`, then `signoff run` on each
+configuration in `signoff/` (side by side, the drawn Rank-1's on one core), prints each one's log,
+verdict and bench times, and prints `signoff/pending`, the open items with their reasons.
+`.ci/run` installs what the project uses, builds the logic and the layout from source and calls
+`make test`.
 
 Table 3 lists the commands that are not part of CI.
 

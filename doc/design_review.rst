@@ -240,3 +240,69 @@ F-numbers in the fix column are the notes of Design failures.
      - ``make setup`` installs requirements.txt. ``make record`` and ``make test`` call it, and
        .ci/run calls ``make test``.
      - A fresh clone with the README's two commands.
+
+3. Review of the third plan
+===========================
+
+The amendment that makes each servo regulate its rank's held gain, degenerates Rank-1's pair and
+closes Rank-2 on one shared edge was reviewed before it was built (findings A1 to A5). Table 3
+gives each finding with the run that covers it and its state in this tree. The F-numbers are the
+notes of Design failures.
+
+.. list-table:: Table 3. Findings on the third plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - A1
+     - The held-gain servo's sample switch could not conduct: an NMOS gated from GL sees GL's
+       hold level only 40 to 350 mV above VDD against a held node near VDD - 0.1 V, and the
+       loop could lock with VBL1 at VSS.
+     - high
+     - The clocked replica (F32) samples through a CMOS transmission gate at logic levels
+       from Rank-1's final clock stage CKB and CKP, which ``ibacs_r1`` now exports, gated off
+       in reset with the sampled nodes tied to the reference. Not adopted in this tree
+       (F32); today's servo holds a static replica's tracked gain.
+     - Bench ``loop`` and the stress bench's power-up run on the clocked servo (F32).
+   * - A2
+     - A sampled loop's delay was not counted: the zero-order hold (180 fc/fs) and the
+       restore-to-sample delay (360 fc Td) cost tens of degrees.
+     - high
+     - The clocked servo's loop bench prints the .ac margin less the sampled delay's phase at
+       the crossover, and a step of the reference through the clocked loop. Its sampled margin
+       was 64.6 deg at tt and 58.4 deg at ff_cold, under the 60 deg row, so it is not adopted
+       (F32).
+     - Bench ``loop`` at every corner (F32).
+   * - A3
+     - The gap cascode's lead from a raised restore level is out of the NMOS restore switch's
+       reach at ss_cold.
+     - high
+     - To be taken with Rank-2's single close edge: GD's lead from its swing (k of 0.88 or
+       more), F29's restore-gate race first. Not built.
+     - Record at every corner, once built.
+   * - A4
+     - Degeneration took both tails toward triode at ss_cold (Rank-1's low-side source falls
+       about 44 mV at the trough; Rank-2's tail follows Rank-1's lower output common mode).
+     - high
+     - The degenerated core of F31 keeps each tail 65 mV over its vdsat at ss_cold on the
+       schematic, and bench ``r1_hd3`` there prints the held transfer and each tail's least
+       Vds. Not adopted in this tree (F31).
+     - Bench ``r1_hd3`` at every corner on the degenerated core (F31); the mismatch deck
+       prints each tail's least Vds.
+   * - A5
+     - A slow servo breaks the CI budget: a 10 MHz loop adds about 75 ns to every
+       whole-circuit run.
+     - medium
+     - The clocked servo was compensated for a 34 to 43 MHz crossover; it still took 32 ns to
+       settle after reset at tt against about 23 ns today (F32). CI's time is an open item
+       (F27).
+     - ``.ci/run`` prints each bench's runs, core-minutes and longest run.
+
+The review's state of two earlier findings after this work: F-A (one stop a rank) is replaced
+by the held-gain budget, each rank's held gain within 3 % of its 27 C, 1.2 V value, which is
+open with the held-gain servo; F-F (stress) is out of reach in the locked limits while the logic
+is hardened in the kit's cells, and its row stays printed and pending.

@@ -509,3 +509,50 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   tt (2.56 before) and 1.77 GHz at ss_hot (1.62 before).
 - Open: the bench takes 13 to 15 CPU-minutes a corner (Rank-1 2.5 to 4, Rank-2 4.5 to 5.5, the
   whole circuit 5.5 to 6.5), about twice its aim of 8.
+
+## F31 Rank-1's pair degenerated and redrawn (ibacs_r1, open, not adopted)
+- Seen: the record at tt on this tree reads Rank-1's tracked gain at 0.578, its held gain at
+  0.743, its held transfer's HD3 at -39.2 dBc and its hold increment at 22.7 % of the held
+  signal with -42.2 dBc of HD3 (ibacs.record's Rank-1 figures), against a chain SFDR of
+  38.92 dBc. The increment through the close carries the square-law pair's compression.
+- Attempt 1 (schematic, bench r1_hd3 with the held transfer read in each hold): split tails
+  2 x 8u/0.5u with a 1.3 kohm rppd between them, pair 16u/0.13u in 4u fingers, sample and dummy
+  cascodes 16u, loads 2 x 6u/0.13u with a 212 ohm series rppd a side. Tracked and held HD3 -54.4
+  to -63.3 dBc at the five corners, each tail 65 mV over its vdsat at ss_cold, bench bw
+  2.57 GHz at ss_hot. The wider loads held VBL1 at 0.44 V (tt) to 0.66 V (ff_hot), where the
+  servo's second stage left saturation and it rested 5 to 9 % under its target.
+- Attempt 2 (schematic): loads 2 x 4u/0.13u with a 147 ohm series rppd a side, the rest as
+  attempt 1. VBL1 0.16 to 0.58 V; tracked HD3 -54.9 to -63.0 dBc and held HD3 -55.2 to
+  -64.5 dBc at the five corners. The servo's static replica was degenerated alike (pair 4u, rppd
+  2 x 2u/20u, series load 1u/2u, loads 1.65u) and its Miller capacitor taken to 15u, for 74 to
+  89 deg on the loop bench.
+- Drawn (attempt 1's sizes): tails ABBA, the rppd across the axis, pair ABBA in 4u fingers,
+  cascodes in eight split fingers, series rppd over the loads; mirrored pairs share track levels
+  so TAILA and TAILB carry 15.0 and 15.6 fF, D1 and D2 11.1 fF each. DRC, LVS (66 devices, the
+  rppd's size compared) and capacitance extraction pass, r1_hold reads -61.2 to -68.6 dB at the
+  five corners and bench bw 2.33 GHz at ss_hot. Cell 53.60 x 125.59 um against 45.0 x 96.6 um.
+- Cause of the open state: GC's and GL's gate loads grew about fourfold and threefold, while
+  the two boosted drivers keep sizes made for the old core, and the wiring on GC and GL grew
+  from 20.6 and 12.8 fF to 33.0 and 20.0 fF. Extracted at ss_hot, GL's hold level stands 40 mV
+  under VDD (1.6 mV under on the schematic), GC's track level is 1.23 V against 1.35 V, and the
+  mismatch deck at tt (no mismatch) reads the chain's gain at 0.351 against 0.666 today.
+- Next: the drivers resized for the new gate loads (coupling capacitor and cap driver), then
+  the whole circuit rerun extracted. Until then the undegenerated core stays in this tree.
+
+## F32 Rank-1's servo on the held gain (ibacs_bias, open, not adopted)
+- Built as a separate cell beside the core: a quarter of Rank-1 (split tails, pair, sample
+  cascodes on GC, dummies and loads on GL, hold capacitance scaled with the current) fed a DC
+  step made from IREF through rppd and centred on Rank-1's own input common mode; its held
+  step sampled late in each hold by CMOS transmission gates from CKB and CKP (which ibacs_r1
+  now exports, with GC and GL), through timing replicas of the two drivers, gated off in reset
+  with the sampled nodes tied to the reference; the reference a resistor ratio of 0.7.
+- Loop bench (the .ac margin less 180 fc/fs for the zero-order hold and 360 fc Td for the
+  restore-to-sample delay, Td 0.94 to 0.97 ns, with a step of the reference through the
+  clocked loop): crossover 33.7 MHz and 64.6 deg sampled (82.2 deg continuous) at tt, 43.2 MHz
+  and 58.4 deg (81.2 deg continuous) at ff_cold, under the 60 deg row; the step overshot 8.8 %
+  (tt) and 15.6 % (ff_cold). VBL1 took 32 ns (tt) and 23 ns (ff_cold) to settle after reset,
+  against about 23 ns for today's servo, so every whole-circuit bench would need a longer
+  settle (review finding A5).
+- Not adopted: the row stability would be missed at ff_cold, and the slower settle adds to CI's
+  time (F27). The plan's fallback, today's fast tracked-gain loop with a slow outer held-level
+  trim, is the next attempt, to be taken with F31's core.

@@ -76,6 +76,13 @@ current's.
 | Rank-1 | 1.6 | -4.3 | -19.8 | -2.1 | -7.2 |
 | Rank-2, branch 0 | 7.3 | 13.8 | 10.4 | 3.8 | 5.8 |
 
+The record also reads Rank-1 before and after each close. At tt (`signoff sim` of the record on
+commit f6524b8, Rank-1 extracted) Rank-1 tracks at 0.578 and holds at 0.743 of its input; its
+held transfer has -39.2 dBc of HD3, and the increment through the close is 22.7 % of the held
+signal with -42.2 dBc of HD3 of its own, so the close sets the chain's SFDR. A degenerated
+Rank-1, redrawn, and a servo on a clocked replica's held gain were built and measured but are
+not adopted yet (doc/failures.md F31 and F32).
+
 Four planted faults are caught: a servo Miller capacitor a hundredth of its size (row
 stability), the servo's follower sink a tenth of its width (row stability; it moves the model's
 Rank-1 gain from 0.766 to 5.40 at tt), a phase ring that never sheds a doubled bit (row

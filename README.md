@@ -93,8 +93,11 @@ The blocks' short benches at eight crossed corners (`make crossed`, commit ac840
 and meet their rows there (doc/failures.md F25).
 
 That CI run took 73 minutes on 8 cores and 521 core-minutes (mismatch 202, record 113, model 79,
-drift 58, stress 38; longest run 23.3 minutes), over the 200 core-minute aim. `.ci/run` prints
-each bench's runs, core-minutes and longest run after each verdict.
+drift 58, stress 38; longest run 23.3 minutes), over the 200 core-minute aim. The clean-clone run
+of `.ci/run` on commit dcfd76a, whose circuits are those of f274460, gave every row's figure
+unchanged and the same verdicts; it took 83 minutes and 619 core-minutes, with other simulations
+sharing the machine for its first 45 minutes, so its times are not a measure of CI's own.
+`.ci/run` prints each bench's runs, core-minutes and longest run after each verdict.
 
 ## 3. Rank-1 layout
 

@@ -553,6 +553,14 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   (tt) and 15.6 % (ff_cold). VBL1 took 32 ns (tt) and 23 ns (ff_cold) to settle after reset,
   against about 23 ns for today's servo, so every whole-circuit bench would need a longer
   settle (review finding A5).
+- Cause: the plant gain, the sampled held step per volt of VBL1, spreads 4 to 6 times over
+  the corners (0.14 at ff_hot, 0.27 at tt, 0.42 at ss_hot, 0.60 to 0.86 at ss_cold; bench loop
+  on the degenerated core of F31, schematic). With a 67 fF Miller capacitor the sampled margin
+  was 70.5, 68.5, 21.3, 75.5 and 82.3 deg (tt, ss_hot, ss_cold, ff_cold, ff_hot) at 28, 28,
+  101, 24 and 13 MHz; with 0.12 pF, 81.2 deg at 17 MHz (tt) and 63.2 deg at 56 MHz (ss_cold)
+  with a 39.5 % step overshoot, and VBL1 took 42 ns (tt) to settle within 0.2 %. On the drift
+  bench at ss_hot Rank-1's held gain moved -1.8 % (0.528 to 0.519) against +21 % with today's
+  servo, and gain_drift fell to 9.4 %, then set by Rank-2 (+11.4 %).
 - Not adopted: the row stability would be missed at ff_cold, and the slower settle adds to CI's
   time (F27). The plan's fallback, today's fast tracked-gain loop with a slow outer held-level
   trim, is the next attempt, to be taken with F31's core.

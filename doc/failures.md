@@ -536,6 +536,10 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   from 20.6 and 12.8 fF to 33.0 and 20.0 fF. Extracted at ss_hot, GL's hold level stands 40 mV
   under VDD (1.6 mV under on the schematic), GC's track level is 1.23 V against 1.35 V, and the
   mismatch deck at tt (no mismatch) reads the chain's gain at 0.351 against 0.666 today.
+- Schematic record at tt with attempt 2's core (signoff sim --schematic): sfdr 50.14 dBc,
+  max_err 0.180 LSB, chain gain 0.494; Rank-1 held gain 0.30 (ss_cold) to 0.63 (ff_hot) in
+  r1_hd3. Rank-2's tail keeps only 0.145 V against 0.207 V vdsat at ss_cold (0.156 V with
+  today's core), set by Rank-2's own pair.
 - Next: the drivers resized for the new gate loads (coupling capacitor and cap driver), then
   the whole circuit rerun extracted. Until then the undegenerated core stays in this tree.
 

@@ -519,7 +519,7 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   2 x 8u/0.5u with a 1.3 kohm rppd between them, pair 16u/0.13u in 4u fingers, sample and dummy
   cascodes 16u, loads 2 x 6u/0.13u with a 212 ohm series rppd a side. Tracked and held HD3 -54.4
   to -63.3 dBc at the five corners, each tail 65 mV over its vdsat at ss_cold, bench bw
-  2.57 GHz at ss_hot. The wider loads held VBL1 at 0.44 V (tt) to 0.66 V (ff_hot), where the
+  1.83 GHz at ss_hot. The wider loads held VBL1 at 0.44 V (tt) to 0.66 V (ff_hot), where the
   servo's second stage left saturation and it rested 5 to 9 % under its target.
 - Attempt 2 (schematic): loads 2 x 4u/0.13u with a 147 ohm series rppd a side, the rest as
   attempt 1. VBL1 0.16 to 0.58 V; tracked HD3 -54.9 to -63.0 dBc and held HD3 -55.2 to

@@ -41,8 +41,7 @@ def run(name, head, codes):
         body = ngspice.bench_body(ROOT, "mismatch.sp")
         if "ibacs_phase.so" not in body:
             fail("the mismatch deck no longer includes the cosim view as expected")
-        body = ngspice.with_params(body, {f"t{k}{b}": f"{{vdd*{(codes[k] >> b) & 1}}}"
-                                          for k in range(4) for b in range(5)})
+        body = ngspice.with_params(body, ngspice.trim_params(codes))
         log = ngspice.run_bench(folder / f"drift_{name}.sp", f"drift {name}", head,
                                 os.environ["SIGNOFF_NETLIST"], stdcell, body)
         values = ngspice.last_values(log, names)

@@ -2,8 +2,9 @@
 #-------------------------------------------------------------------------------------------
 # model.py                  Model parameters from block runs, against transistors
 #-------------------------------------------------------------------------------------------
-"""Rows model_gain and model_sndr. Figures: gain_err_pct, sndr_480_db, model_gain<k>,
-circuit_gain<k> and every key of the model's parameter file."""
+"""Rows model_gain, model_trim and model_sndr. Figures: gain_err_pct, trim_err_pct,
+sndr_480_db, model_gain<k>, circuit_gain<k>, model_gain0_code<c>, circuit_gain0_code<c> and
+every key of the model's parameter file."""
 
 import math
 import os
@@ -28,6 +29,7 @@ RECORD = 1024                # samples in the model's tone record
 CYCLES = 491                 # coherent: 479.49 MHz, prime to the record
 SETTLE = 30e-9
 SEED = 1
+TRIM_CODES = (0, 31)         # branch 0's codes for row model_trim, the others at 16
 # The mismatch deck's own 4 ps step limit, checked: with 20 ps its gains read 1.9 % high at tt.
 STEP_LIMIT = "tran 20p 47n 0 4p"
 SOURCES = ["model/ibacs_model.sv", "rtl/ibacs_phase.sv", "benches/model_tb.sv"]
@@ -54,7 +56,8 @@ def simulate(run, name, params=None, names=()):
     try:
         body = ngspice.bench_body(ROOT, name)
         if params:
-            body = ngspice.with_params(body, {key: f"{value:.9g}" for key, value in params.items()})
+            body = ngspice.with_params(body, {key: value if isinstance(value, str) else f"{value:.9g}"
+                                              for key, value in params.items()})
         log = ngspice.run_bench(folder / f"model_{run}.sp", f"model {run}", header,
                                 os.environ["SIGNOFF_NETLIST"], stdcell, body)
         values = ngspice.last_values(log, names)
@@ -123,10 +126,11 @@ def noise():
 
 
 #---- whole circuit -------------------------------------------------------------------------
-def circuit():
+def circuit(codes=(16, 16, 16, 16)):
     if not re.search(rf"(?m)^{re.escape(STEP_LIMIT)}$", (ROOT / "benches/mismatch.sp").read_text()):
         fail(f"benches/mismatch.sp has no line '{STEP_LIMIT}'")
-    v = simulate("circuit", "mismatch.sp", None, [f"gain{k}" for k in range(4)])
+    run = "circuit" if codes == (16, 16, 16, 16) else "circuit_" + "_".join(map(str, codes))
+    v = simulate(run, "mismatch.sp", ngspice.trim_params(codes), [f"gain{k}" for k in range(4)])
     return [v[f"gain{k}"] for k in range(4)]
 
 
@@ -170,8 +174,8 @@ def held(image, params_path, *args):
     return reads
 
 
-def model_gains(image, params_path):
-    reads = held(image, params_path, "+stop=47")
+def model_gains(image, params_path, codes=(16, 16, 16, 16)):
+    reads = held(image, params_path, "+stop=47", *(f"+trim{k}={code}" for k, code in enumerate(codes)))
     return [(model_fit.first_after(reads, k, READ_HI) - model_fit.first_after(reads, k, READ_LO)) / STEP
             for k in range(4)]
 
@@ -211,6 +215,11 @@ def main():
     model = model_gains(image, quiet_path)
     fin, sndr = model_sndr(image, params_path)
     circuit_gains = circuit()
+    trim_model, trim_circuit = [], []
+    for code in TRIM_CODES:
+        codes = (code, 16, 16, 16)
+        trim_model.append(model_gains(image, quiet_path, codes)[0])
+        trim_circuit.append(circuit(codes)[0])
 
     for key in model_params.KEYS:
         print(f"{key} = {params[key]:.6g}")
@@ -220,6 +229,10 @@ def main():
     print(f"fin_hz = {fin:.9g}")
     print(f"sndr_480_db = {sndr:.4g}")
     print(f"gain_err_pct = {model_fit.worst_error_pct(model, circuit_gains):.4g}")
+    for code, model_gain, circuit_gain in zip(TRIM_CODES, trim_model, trim_circuit):
+        print(f"model_gain0_code{code} = {model_gain:.6g}")
+        print(f"circuit_gain0_code{code} = {circuit_gain:.6g}")
+    print(f"trim_err_pct = {model_fit.worst_error_pct(trim_model, trim_circuit):.4g}")
 
 
 if __name__ == "__main__":

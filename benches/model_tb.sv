@@ -43,7 +43,16 @@ module model_tb;
     #5025 rst_n = 1'b1;
   end
 
-  initial trim = {4{5'd16}};
+  // +trimK=code sets branch K's code, 16 unless given
+  initial begin
+    int code;
+    trim = {4{5'd16}};
+    for (int k = 0; k < 4; k++)
+      if ($value$plusargs($sformatf("trim%0d=%%d", k), code)) begin
+        if (code < 0 || code > 31) $fatal(1, "model_tb: trim%0d=%0d is outside 0 to 31", k, code);
+        trim[5*k +: 5] = 5'(code);
+      end
+  end
 
   //---- input -------------------------------------------------------------------------------
   // DC: +100 mV differential, -100 mV from 35.025 ns. Tone: amplitude sin(2 pi fin t).

@@ -44,6 +44,13 @@ def with_params(body, params):
     return body.replace(".control", f"{line}\n.control", 1)
 
 
+# The decks' trim-pin parameters t<branch><bit> for four branch codes (bit 0 least significant).
+def trim_params(codes):
+    if len(codes) != 4 or not all(0 <= code <= 31 for code in codes):
+        raise MeasureError(f"four trim codes from 0 to 31 expected, got {list(codes)}")
+    return {f"t{k}{b}": f"{{vdd*{(codes[k] >> b) & 1}}}" for k in range(4) for b in range(5)}
+
+
 def run_bench(deck, title, header, netlist, stdcell, body):
     deck = pathlib.Path(deck)
     deck.write_text(f"* {title}\n{header}\n.include {netlist}\n.include {stdcell}\n{body}")

@@ -60,3 +60,18 @@ def test_bench_body_reads_the_cosim_view_in(tmp_path):
     body = ngspice.bench_body(tmp_path, "a.sp")
     assert body == f".model m d_cosim(simulation=\"{tmp_path}/x.so\")\n\n.include {tmp_path}/y.sp\n"
     assert "$ROOT" not in body and "* title" not in body
+
+
+def test_trim_params_set_each_bit_least_significant_first():
+    params = ngspice.trim_params((0, 31, 16, 5))
+    assert len(params) == 20
+    assert [params[f"t0{b}"] for b in range(5)] == ["{vdd*0}"] * 5
+    assert [params[f"t1{b}"] for b in range(5)] == ["{vdd*1}"] * 5
+    assert [params[f"t2{b}"] for b in range(5)] == ["{vdd*0}"] * 4 + ["{vdd*1}"]
+    assert [params[f"t3{b}"] for b in range(5)] == ["{vdd*1}", "{vdd*0}", "{vdd*1}", "{vdd*0}", "{vdd*0}"]
+
+
+@pytest.mark.parametrize("codes", [(16, 16, 16), (16, 16, 16, 32), (-1, 16, 16, 16)])
+def test_trim_params_refuse_a_wrong_code(codes):
+    with pytest.raises(MeasureError, match="trim codes"):
+        ngspice.trim_params(codes)

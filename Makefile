@@ -14,7 +14,7 @@ LOGIC     := build/logic
 RTL       := rtl/ibacs_phase.sv
 RTL_COSIM := rtl/ibacs_phase_cosim.sv
 
-.PHONY: setup logic layout plots datasheet-plots clean record test unit signoff crossed
+.PHONY: setup logic layout plots datasheet-plots clean record test unit signoff crossed trim-seeds
 .PHONY: model-linearity model-spectrum model-trim
 
 #---- Python packages ----------------------------------------------------------------------
@@ -135,6 +135,11 @@ signoff: logic layout
 	exit $$status
 
 test: setup unit signoff
+
+# The trim procedure (bench drift at tt) on three fixed mismatch seeds; recorded in the
+# datasheet, not in CI.
+trim-seeds: setup logic layout
+	signoff sim -j 3 signoff/trim/ibacs_trim.toml drift --corner tt --samples 3
 
 # Each block's short bench at the crossed corners; recorded in doc/failures.md, not in CI.
 CROSSED := ss_cold_hv,ss_hot_hv,ff_hot_lv,ff_cold_lv,ss_passives_bcs,ff_passives_wcs,sf,fs

@@ -89,6 +89,7 @@ def main():
         print(f"skew_ref{k}_ps = {skew_ref[k]:.6g}")
     drift = max(abs(g / g_ref - 1) for g, g_ref in zip(gains, gains_ref)) * 100
     print(f"gain_drift_pct = {drift:.6g}")
+    print(f"trim_spread_pct = {100 * (max(gains_ref) - min(gains_ref)) / (sum(gains_ref) / 4):.6g}")
 
 
 if __name__ == "__main__":

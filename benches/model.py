@@ -30,6 +30,7 @@ CYCLES = 491                 # coherent: 479.49 MHz, prime to the record
 SETTLE = 30e-9
 SEED = 1
 TRIM_CODES = (0, 31)         # branch 0's codes for row model_trim, the others at 16
+STEP_CODE = 20               # the trim procedure's second read
 # The mismatch deck's own 4 ps step limit, checked: with 20 ps its gains read 1.9 % high at tt.
 STEP_LIMIT = "tran 20p 47n 0 4p"
 SOURCES = ["model/ibacs_model.sv", "rtl/ibacs_phase.sv", "benches/model_tb.sv"]
@@ -82,7 +83,7 @@ def rank1():
             "r1_feedthrough": v["r1_feedthrough"], "r1_cm_v": v["r1_cm_v"]}, v
 
 
-#---- track mode: poles, Rank-2 transfer and trim step --------------------------------------
+#---- track mode: poles and Rank-2 transfer ------------------------------------------------
 def transfer(path):
     """Branch 0's output against Rank-1's output, from the track-mode sweep."""
     data = np.loadtxt(path, skiprows=1, ndmin=2)
@@ -92,31 +93,37 @@ def transfer(path):
 
 
 def track(r1):
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    for stale in ("model_r2_code16.txt", "model_r2_code17.txt"):
-        (folder / stale).unlink(missing_ok=True)
+    sweep = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "model_r2_code16.txt"
+    sweep.unlink(missing_ok=True)
     full_scale = abs(r1["r1_gain"] * (VD2 - r1["r1_a3"] * VD2 ** 3))
     v = simulate("track", "model_track.sp", {"xa": full_scale}, ["r1_tau_ps", "r2_tau_ps"])
-    g16, a3 = transfer(folder / "model_r2_code16.txt")
-    g17, _ = transfer(folder / "model_r2_code17.txt")
-    step = 100 * (g17 / g16 - 1)
-    if not step > 0:
-        fail(f"one more trim code does not raise the gain: step {step} %")
-    return {"r1_tau_ps": v["r1_tau_ps"], "r2_tau_ps": v["r2_tau_ps"], "r2_a3": a3, "r2_trim_step_pct": step}
+    _, a3 = transfer(sweep)
+    return {"r1_tau_ps": v["r1_tau_ps"], "r2_tau_ps": v["r2_tau_ps"], "r2_a3": a3}
 
 
-#---- Rank-2 held gains ---------------------------------------------------------------------
+#---- Rank-2 held gains and trim step -------------------------------------------------------
+def held_rank2(run, code, names):
+    return simulate(run, "model_r2.sp", ngspice.trim_params((code,) * 4), names)
+
+
 def rank2(levels, a3):
-    """Each branch at code 16, fed with Rank-1's output; gains against Rank-1's held levels."""
+    """Each branch fed with Rank-1's output: held gains at code 16 against Rank-1's held levels,
+    and the trim step read again at code 20, as the trim procedure reads it."""
     vhi, vlo = levels["y_p1"], levels["y_m1"]
-    names = [f"y{k}_{side}" for k in range(4) for side in ("hi", "lo")] + [f"r2_cm{k}" for k in range(4)]
-    v = simulate("r2", "model_r2.sp", None, names)
-    params = {}
+    names = [f"y{k}_{side}" for k in range(4) for side in ("hi", "lo")]
+    v = held_rank2("r2", 16, names + [f"r2_cm{k}" for k in range(4)])
+    v20 = held_rank2("r2_code20", STEP_CODE, names)
+    params, steps = {}, []
     for k in range(4):
         gain, offset = model_fit.held_gain(v[f"y{k}_hi"], v[f"y{k}_lo"], vhi, vlo, a3)
+        gain20, _ = model_fit.held_gain(v20[f"y{k}_hi"], v20[f"y{k}_lo"], vhi, vlo, a3)
         params[f"r2_gain{k}"] = gain
         params[f"r2_offset{k}_mv"] = 1e3 * offset
+        steps.append(100 * (gain20 / gain - 1) / (STEP_CODE - 16))
+    if not all(step > 0 for step in steps):
+        fail(f"a higher trim code does not raise the held gain: steps {steps} %")
     params["r2_cm_v"] = sum(v[f"r2_cm{k}"] for k in range(4)) / 4
+    params["r2_trim_step_pct"] = sum(steps) / 4
     return params
 
 

@@ -1,11 +1,11 @@
 *-------------------------------------------------------------------------------------------
-* model_track.sp            Track-mode poles, Rank-2 transfer and trim step
+* model_track.sp            Track-mode poles and Rank-2 transfer
 *-------------------------------------------------------------------------------------------
 * The noise deck's track state: CK held high, Rank-1's sample cascode gate held at
 * VBC1 + 0.87 VDD (a boosted level has no DC state; 0.87 is the boost ratio of the tt record),
 * Rank-2's branch 0 open with G0 at VBC2 + 0.87 VDD and GL0 at VBL2, loaded by a sub-ADC. The
-* input is swept until Rank-1's output spans Rank-2's full-scale held input (xa) at code 16
-* and code 17; the poles come from .ac at zero input.
+* input is swept until Rank-1's output spans Rank-2's full-scale held input (xa) at code 16;
+* the poles come from .ac at zero input.
 .param xa=0.15 kboost=0.87
 
 *---- supplies and stimulus ------------------------------------------------------------------
@@ -20,14 +20,13 @@ en     inn0   CM     DN  0  -0.5
 rsp    inp0   INP    25
 rsn    inn0   INN    25
 vxa    XA     0      {xa}
-vt00   T00    0      0
 
 *---- Rank-1 tracking into Rank-2's branch 0 ---------------------------------------------------
 xbias  VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
 xr1    VDD 0 INP INN CK RSTN V1P V1N VBL1 VBC1 NB1 GC GL CKB CKP ibacs_r1
 vgc    GC     VBC1   {kboost*vdd}
 xr2    VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N G0 VBC2 VBC2 VBC2 VBL2 GOFF GOFF GOFF VBC2 NB2
-+      T00 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD VDD 0 0 0 ibacs_r2
++      0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD 0 0 0 0 VDD VDD 0 0 0 ibacs_r2
 vg0    G0     VBC2   {kboost*vdd}
 vgoff  GOFF   0      {vdd+0.1}
 xl0    O0P O0N 0 ibacs_cload
@@ -36,9 +35,7 @@ xl0    O0P O0N 0 ibacs_cload
 set wr_singlescale
 set wr_vecnames
 op
-let vdd_level = v(vdd)
 let xa_level = v(xa)
-set vdd_level = $&vdd_level
 set xa_level = $&xa_level
 ac lin 1 1meg 1meg
 let track_gain = mag(v(v1p) - v(v1n))
@@ -49,17 +46,11 @@ set span = $&span
 set span_neg = $&span_neg
 set span_step = $&span_step
 
-*---- Rank-2 transfer at code 16, then 17 ------------------------------------------------------
+*---- Rank-2 transfer at code 16 --------------------------------------------------------------
 dc vd $span_neg $span $span_step
 let x = v(v1p) - v(v1n)
 let y = v(o0p) - v(o0n)
 wrdata model_r2_code16.txt x y
-alter vt00 dc = $vdd_level
-dc vd $span_neg $span $span_step
-let x = v(v1p) - v(v1n)
-let y = v(o0p) - v(o0n)
-wrdata model_r2_code17.txt x y
-alter vt00 dc = 0
 
 *---- poles at zero input ----------------------------------------------------------------------
 ac dec 40 10meg 100g

@@ -35,7 +35,8 @@ Ven2   en2    0   pulse(0 {vdd} 7.775n 50p 50p 950p 4n)
 Ven3   en3    0   pulse(0 {vdd} 8.775n 50p 50p 950p 4n)
 
 *---- driver and its loads -----------------------------------------------------------------
-xdut   vdd 0 ck rstn en0 en1 en2 en3 g0 g1 g2 g3 gl0 gl1 gl2 gl3 gd vbl2 vbc2 ph0 ph1 ph2 ph3 ibacs_r2_drv
+xdut   vdd 0 ck rstn en0 en1 en2 en3 g0 g1 g2 g3 gl0 gl1 gl2 gl3 gd vbl2 vbc2 ph0 ph1 ph2 ph3 tr0 tr1 tr2 tr3
++      ibacs_r2_drv
 Cg0    g0     0   30f
 Cg1    g1     0   30f
 Cg2    g2     0   30f
@@ -49,6 +50,10 @@ Cp0    ph0    0   30f
 Cp1    ph1    0   30f
 Cp2    ph2    0   30f
 Cp3    ph3    0   30f
+Ct0    tr0    0   2f   $ a trim DAC's enable buffer
+Ct1    tr1    0   2f
+Ct2    tr2    0   2f
+Ct3    tr3    0   2f
 
 *---- Rank-1 on the same CK and RSTN -------------------------------------------------------
 * Own supply, tail off (NB1 = 0): only its clock path and boosted drivers matter here, so its

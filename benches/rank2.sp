@@ -25,9 +25,9 @@ rin    vin0  VIN   300
 xbias  VDD 0 IREF VHI NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
 xph    VDD 0 CK RSTN EN0 EN1 EN2 EN3 ibacs_phase
 xdrv   VDD 0 CK RSTN EN0 EN1 EN2 EN3 G0 G1 G2 G3 GL0 GL1 GL2 GL3 GD VBL2 VBC2 PH0 PH1 PH2 PH3
-+      ibacs_r2_drv
++      TR0 TR1 TR2 TR3 ibacs_r2_drv
 xr2    VDD 0 VIP VIN OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N G0 G1 G2 G3 GL0 GL1 GL2 GL3
-+      GD NB2 0 0 0 0 VHI 0 0 0 0 VHI 0 0 0 0 VHI 0 0 0 0 VHI PH0 PH1 PH2 PH3 ibacs_r2
++      GD NB2 0 0 0 0 VHI 0 0 0 0 VHI 0 0 0 0 VHI 0 0 0 0 VHI TR0 TR1 TR2 TR3 ibacs_r2
 xl0    OUT0P  OUT0N  0    ibacs_cload
 xl1    OUT1P  OUT1N  0    ibacs_cload
 xl2    OUT2P  OUT2N  0    ibacs_cload

@@ -34,10 +34,10 @@ XCin   VIN    0      cap_cmim  w=6u  l=6u
 xbias  VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
 xph    VDD 0 CK RSTN EN0 EN1 EN2 EN3 ibacs_phase
 xdrv   VDD 0 CK RSTN EN0 EN1 EN2 EN3 G0 G1 G2 G3 GL0 GL1 GL2 GL3 GD VBL2 VBC2 PH0 PH1 PH2 PH3
-+      ibacs_r2_drv
++      TR0 TR1 TR2 TR3 ibacs_r2_drv
 xr2    VDD 0 VIP VIN OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N G0 G1 G2 G3 GL0 GL1 GL2 GL3
 +      GD NB2 T00 T01 T02 T03 T04 T10 T11 T12 T13 T14 T20 T21 T22 T23 T24 T30 T31 T32 T33 T34
-+      PH0 PH1 PH2 PH3 ibacs_r2
++      TR0 TR1 TR2 TR3 ibacs_r2
 xl0    OUT0P  OUT0N  0    ibacs_cload
 xl1    OUT1P  OUT1N  0    ibacs_cload
 xl2    OUT2P  OUT2N  0    ibacs_cload
@@ -76,7 +76,7 @@ vt34   T34    0      {t34}
 
 .control
 save v(vdd) v(ph0) v(ph1) v(ph2) v(ph3) v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n)
-+ v(out3p) v(out3n) v(vip0) v(vin0) v(nb2) v(xr2.tail) v(xr2.xt0.nbg) v(xr2.xt0.ug0) v(xr2.xt0.ug4)
++ v(out3p) v(out3n) v(vip0) v(vin0) v(nb2) v(xr2.tail) v(xr2.taila)
 tran 20p 47n 0 4p
 let ph_mid = 0.5*v(vdd)[0]
 
@@ -99,12 +99,11 @@ foreach k 0 1 2 3
 end
 print gain0 gain1 gain2 gain3
 
-*---- bias at branch 0's close -------------------------------------------------------------
-meas tran tclose when v(ph0)=$&ph_mid fall=1 td=41n
-meas tran nb2_close find v(nb2) at=tclose
-meas tran nb2_min min v(nb2) from=36n to=45n
-meas tran ug4_close find v(xr2.xt0.ug4) at=tclose
-let ug4_short_mv = 1e3 * (nb2_close - ug4_close)
-print nb2_close nb2_min ug4_short_mv
+*---- bias and headroom -------------------------------------------------------------------
+meas tran nb2_mean avg v(nb2) from=36n to=44n
+meas tran nb2_min min v(nb2) from=36n to=44n
+meas tran tail_min min v(xr2.tail) from=36n to=44n
+meas tran taila_min min v(xr2.taila) from=36n to=44n
+print nb2_mean nb2_min tail_min taila_min
 .endc
 .end

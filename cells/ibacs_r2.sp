@@ -3,11 +3,12 @@
 *-------------------------------------------------------------------------------------------
 .subckt ibacs_r2 VDD VSS VIP VIN OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N G0 G1 G2 G3 GL0 GL1 GL2 GL3 GD NB2
 + TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM0_4 TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4
-+ TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 PH0 PH1 PH2 PH3
++ TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 TR0 TR1 TR2 TR3
 
 *---- tail and input pair ------------------------------------------------------------------
-* One device under the pair in any path: headroom at ss_cold. The tail is split so no DC
-* current crosses the degeneration rppd; the trim units join at its midpoint TAIL.
+* One saturated device under the pair in any path: headroom at ss_cold. The tail is split so no
+* DC current crosses the degeneration rppd; the trim units join at its midpoint TAIL, their
+* source switches within 15 mV of VSS.
 XMta    TAILA  NB2    VSS    VSS  sg13_lv_nmos  w=13.7u  l=0.5u   ng=4  ad=2.603p  as=3.288p  pd=15.22u  ps=20.08u  $ 0.34 mA a side; 0.4 mA at code 16
 XMtb    TAILB  NB2    VSS    VSS  sg13_lv_nmos  w=13.7u  l=0.5u   ng=4  ad=2.603p  as=3.288p  pd=15.22u  ps=20.08u
 XM1     D1     VIP    TAILA  VSS  sg13_lv_nmos  w=6.5u   l=0.13u  ng=2  ad=1.105p  as=2.21p   pd=7.26u   ps=14.36u  $ gm*R about 0.8
@@ -31,7 +32,7 @@ XMl02a  LD0P   GL0    VDD    VDD  sg13_lv_pmos  w=7u     l=0.2u   ng=1  ad=2.38p
 XMl02b  LD0P   GL0    VDD    VDD  sg13_lv_pmos  w=7u     l=0.2u   ng=1  ad=2.38p   as=2.38p   pd=14.7u   ps=14.7u
 XRs01   LD0N   OUT0N  VSS    rppd  w=4u  l=1.8u  $ series load, 134 ohm
 XRs02   LD0P   OUT0P  VSS    rppd  w=4u  l=1.8u
-Xt0     VDD    VSS    TAIL   NB2    PH0    TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM0_4 ibacs_r2_trim  $ gain trim, code 16 nominal
+Xt0     VDD    VSS    TAIL   NB2    TR0    TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM0_4 ibacs_r2_trim  $ gain trim, code 16 nominal
 
 *---- branch 1 -----------------------------------------------------------------------------
 XMc11   OUT1N  G1     D1     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p   as=2.12p   pd=9.52u   ps=14.12u
@@ -42,7 +43,7 @@ XMl12a  LD1P   GL1    VDD    VDD  sg13_lv_pmos  w=7u     l=0.2u   ng=1  ad=2.38p
 XMl12b  LD1P   GL1    VDD    VDD  sg13_lv_pmos  w=7u     l=0.2u   ng=1  ad=2.38p   as=2.38p   pd=14.7u   ps=14.7u
 XRs11   LD1N   OUT1N  VSS    rppd  w=4u  l=1.8u  $ series load, 134 ohm
 XRs12   LD1P   OUT1P  VSS    rppd  w=4u  l=1.8u
-Xt1     VDD    VSS    TAIL   NB2    PH1    TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 ibacs_r2_trim
+Xt1     VDD    VSS    TAIL   NB2    TR1    TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4 ibacs_r2_trim
 
 *---- branch 2 -----------------------------------------------------------------------------
 XMc21   OUT2N  G2     D1     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p   as=2.12p   pd=9.52u   ps=14.12u
@@ -53,7 +54,7 @@ XMl22a  LD2P   GL2    VDD    VDD  sg13_lv_pmos  w=7u     l=0.2u   ng=1  ad=2.38p
 XMl22b  LD2P   GL2    VDD    VDD  sg13_lv_pmos  w=7u     l=0.2u   ng=1  ad=2.38p   as=2.38p   pd=14.7u   ps=14.7u
 XRs21   LD2N   OUT2N  VSS    rppd  w=4u  l=1.8u  $ series load, 134 ohm
 XRs22   LD2P   OUT2P  VSS    rppd  w=4u  l=1.8u
-Xt2     VDD    VSS    TAIL   NB2    PH2    TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 ibacs_r2_trim
+Xt2     VDD    VSS    TAIL   NB2    TR2    TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4 ibacs_r2_trim
 
 *---- branch 3 -----------------------------------------------------------------------------
 XMc31   OUT3N  G3     D1     VSS  sg13_lv_nmos  w=8u     l=0.13u  ng=4  ad=1.52p   as=2.12p   pd=9.52u   ps=14.12u
@@ -64,7 +65,7 @@ XMl32a  LD3P   GL3    VDD    VDD  sg13_lv_pmos  w=7u     l=0.2u   ng=1  ad=2.38p
 XMl32b  LD3P   GL3    VDD    VDD  sg13_lv_pmos  w=7u     l=0.2u   ng=1  ad=2.38p   as=2.38p   pd=14.7u   ps=14.7u
 XRs31   LD3N   OUT3N  VSS    rppd  w=4u  l=1.8u  $ series load, 134 ohm
 XRs32   LD3P   OUT3P  VSS    rppd  w=4u  l=1.8u
-Xt3     VDD    VSS    TAIL   NB2    PH3    TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 ibacs_r2_trim
+Xt3     VDD    VSS    TAIL   NB2    TR3    TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4 ibacs_r2_trim
 
 *---- estimated wire loads (schematic only) ------------------------------------------------
 XCw1    D1     VSS    cparasitic  c=5f   $ pair drain to five cascodes

@@ -2,6 +2,7 @@
 * ibacs_r2_drv.sp          Rank-2 retiming, blank, windows and boosted drivers
 *-----------------------------------------------------------------------------------------------
 .subckt ibacs_r2_drv VDD VSS CK RSTN EN0 EN1 EN2 EN3 G0 G1 G2 G3 GL0 GL1 GL2 GL3 GD VBL2 VBC2 PH0 PH1 PH2 PH3
++ TR0 TR1 TR2 TR3
 
 *---- local clock ------------------------------------------------------------------------------
 * CKL and CKN from one node: an inverter and an always-on pass gate.
@@ -121,6 +122,12 @@ XMp0h  PH0   PY0   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u ng=1  ad=0.544p  as=
 Xg0 VDD VSS WB0 RSTN G0 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
 Xl0 VDD VSS W0 RSTN GL0 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
 Xl0b VDD VSS W0 RSTN GL0 VBL2 ibacs_boost  $ second load boost: the 0.2 um loads' gate needs 300 fF for k near 0.8
+XMt0a  WT0   W0    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ W tap, minimum: W is the load boosts' edge (WA carries the same load)
+XMt0b  WT0   W0    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
+XMt0e  TR0   WT0   TN0   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ trim enable TR = W + !PY: on from the window's opening, off as PH falls
+XMt0f  TN0   PY0   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt0g  TR0   WT0   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt0h  TR0   PY0   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 
 *---- branch 1 ---------------------------------------------------------------------------------
 XMw1a  WP1   BLB   SF1   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u
@@ -141,6 +148,12 @@ XMp1h  PH1   PY1   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u ng=1  ad=0.544p  as=
 Xg1 VDD VSS WB1 RSTN G1 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
 Xl1 VDD VSS W1 RSTN GL1 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
 Xl1b VDD VSS W1 RSTN GL1 VBL2 ibacs_boost
+XMt1a  WT1   W1    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XMt1b  WT1   W1    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
+XMt1e  TR1   WT1   TN1   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt1f  TN1   PY1   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt1g  TR1   WT1   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt1h  TR1   PY1   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 
 *---- branch 2 ---------------------------------------------------------------------------------
 XMw2a  WP2   BLB   SF2   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u
@@ -161,6 +174,12 @@ XMp2h  PH2   PY2   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u ng=1  ad=0.544p  as=
 Xg2 VDD VSS WB2 RSTN G2 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
 Xl2 VDD VSS W2 RSTN GL2 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
 Xl2b VDD VSS W2 RSTN GL2 VBL2 ibacs_boost
+XMt2a  WT2   W2    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XMt2b  WT2   W2    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
+XMt2e  TR2   WT2   TN2   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt2f  TN2   PY2   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt2g  TR2   WT2   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt2h  TR2   PY2   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 
 *---- branch 3 ---------------------------------------------------------------------------------
 XMw3a  WP3   BLB   SF3   VSS  sg13_lv_nmos  w=1.8u  l=0.13u ng=1  ad=0.612p  as=0.612p  pd=4.28u  ps=4.28u
@@ -181,6 +200,12 @@ XMp3h  PH3   PY3   VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.13u ng=1  ad=0.544p  as=
 Xg3 VDD VSS WB3 RSTN G3 VBC2 ibacs_boost  $ cascode gate: VBC2 + k*VDD (on) while WB is low, VBC2 (off) otherwise
 Xl3 VDD VSS W3 RSTN GL3 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high, VBL2 + k*VDD (off) otherwise
 Xl3b VDD VSS W3 RSTN GL3 VBL2 ibacs_boost
+XMt3a  WT3   W3    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
+XMt3b  WT3   W3    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
+XMt3e  TR3   WT3   TN3   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt3f  TN3   PY3   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt3g  TR3   WT3   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt3h  TR3   PY3   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 
 *---- gap window -------------------------------------------------------------------------------
 * Any window open, built as a branch's stages: GD rises with GLk and crosses Gk at mid-swing.
@@ -208,6 +233,8 @@ XMba   VSS   WBA   VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p   as=
 XMbb   VDD   WBA   VDD   VDD  sg13_lv_pmos  w=1.5u  l=0.13u ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
 XMbc  VSS   WA    VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u ng=1  ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u  $ dummy boost input: WA loaded as W (two load boosts)
 XMbd  VDD   WA    VDD   VDD  sg13_lv_pmos  w=1.5u  l=0.13u ng=1  ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u
+XMbe   WTA   WA    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ dummy W tap: WA loaded as W
+XMbf   WTA   WA    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 
 *---- estimated wire loads (schematic only) ----------------------------------------------------
 XCw1   CKN   VSS   cparasitic c=3f  $ estimate: local clock to four flops, about 40 um of Metal1/Metal2

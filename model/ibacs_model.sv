@@ -17,7 +17,8 @@ module ibacs_model #(
   //---- parameters: defaults at tt ---------------------------------------------------------
   // Defaults from the tt sign-off runs: chain gain 0.66 (record), Rank-2 held gain 0.764 and
   // common modes (rank2, mismatch), bandwidth 2.56 GHz and feedthrough -60.4 dB (Rank-1
-  // extracted), HD3 -42.7 dBc (Rank-1 in track) and -60.4 dBc (r2_hd3), noise 1.34 mVrms.
+  // extracted), HD3 -42.7 dBc (Rank-1 in track) and -60.4 dBc (r2_hd3), noise 1.34 mVrms,
+  // trim step 0.53 % a code (held, codes 16 and 20, bench model).
   real vdd              = 1.2;
   real r1_gain          = 0.865;
   real r1_offset_mv     = 0.0;
@@ -29,7 +30,7 @@ module ibacs_model #(
   real r2_offset_mv [4] = '{0.0, 0.0, 0.0, 0.0};
   real r2_tau_ps        = 60.0;
   real r2_a3            = 0.095;
-  real r2_trim_step_pct = 0.6;
+  real r2_trim_step_pct = 0.53;
   real r2_cm_v          = 1.083;
   real noise_vin_rms_mv = 1.34;
   real seed             = 1.0;

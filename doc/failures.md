@@ -568,3 +568,42 @@ it. Figures are from the schematic at tt unless a note says otherwise.
 - Not adopted: the row stability would be missed at ff_cold, and the slower settle adds to CI's
   time (F27). The plan's fallback, today's fast tracked-gain loop with a slow outer held-level
   trim, is the next attempt, to be taken with F31's core.
+
+## F33 Gain trim's held response off the model's law (ibacs_r2_trim, ibacs_r2_drv)
+- Seen: bench model at tt on commit cec4af2 (whole circuit, Rank-1 extracted): branch 0's held
+  gain moved -5.92 % at code 0 and +3.15 % at code 31 from code 16, where the model's linear law
+  gave -8.52 % and +7.99 % (row model_trim 4.30 %). Bench trim (Rank-2 alone) gave -5.91 % and
+  +3.12 %, +1.28 % from 15 to 16 and +0.18 % from 16 to 17, and branch 0 at code 31 moved
+  branch 3 by +0.95 % and branch 2 by +0.57 %. At ss_cold the trim did not act in hold: code 0
+  read +0.44 % against code 16.
+- Cause: each unit's gate was charged at every window opening from NB2 through two pass gates,
+  the window gate onto NBG and then its bit's own. The charge grew with the code and with the
+  number of set bits, whose switches hung their junctions on NBG. NB2's dip took current from
+  the main tails in that window and, recovering over about 1.3 ns, in the next ones, and the
+  units' gates settled more slowly the more of them hung on NBG. At ss_cold a pass gate at
+  NB2's level barely conducts (about 140 kohm for 1 um a side at 1.08 V, -40 C), and the enable
+  came from PH, four gates after the window's opening. With the units' gates fed from an ideal
+  copy of NB2's static level (bench trim, tt) the other branches moved by 0.016 % at most,
+  while the steps stayed uneven (0.35 % for the LSB, 0.79 % from 15 to 16).
+- Attempt 1: a dummy unit beside each unit, switched while its bit is clear, and every switch
+  scaled with its bit, so that each window draws the same charge. Linear (0.30 % a code within
+  0.03 %), the others moved by 0.03 % at most, but NBG carried every switch's junctions, NB2
+  sank from 557 to 512 mV and the step with it (tt).
+- Attempt 2: the bit's selection moved ahead of the window switch and made static, the window
+  switches driven break-before-make from PH. tt: 0.465 % a code, linear within 0.05 %. At
+  ss_cold and ss_hot the trim did nothing: the pass gates did not conduct and the enable rose as
+  PH was falling.
+- Fix: every unit's gate stays on NB2 and its source is switched (a window switch, a static bit
+  select and a pull-up to VDD outside the window), with a dummy unit into VDD for each clear
+  unit; bit k is 2^k unit fingers. The enable TR = W + !PY comes from ibacs_r2_drv, on from the
+  window's opening until PH falls, with a tap on W that WA carries too. Bench trim, code 0 and
+  code 31 from code 16: tt -8.19 % and +8.16 %, ss_cold -4.86 % and +4.76 %, ss_hot -7.82 % and
+  +7.67 %, ff_cold -8.90 % and +9.00 %, ff_hot -11.26 % and +11.23 %. The other branches move by
+  0.11 % at most. At tt branch 1's cascode gate and GD stand 0.3 mV apart at its close between
+  codes 0 and 31, while the means of NB2 and VBL2 do not move. The model bench reads the step in hold at code 20, as the trim procedure does.
+- Open: the step moves with temperature, 0.30 to 0.32 % a code at ss_cold, 0.51 to 0.54 % at tt
+  and 0.70 to 0.75 % at ff_hot (below and above code 16), because the 0.15u/0.26u unit does not track the 13.7u/0.5u tail (its static ratio to
+  the tail runs from 0.54 to 1.54 of its tt value over the five corners). A 0.3u/1u unit held
+  that ratio within -10 % and +15 % and the held step at 0.42 to 0.51 % a code (ss_cold, tt,
+  ff_hot), but the next branches moved by up to 0.31 % (ss_cold) against 0.11 % with today's
+  unit. Not adopted.

@@ -9,12 +9,12 @@ XMin2  RB  RSTN  VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ad=0.204p  as=0.
 
 *---- reference mirrors --------------------------------------------------------------------
 * IREF (50 uA in) sets every current. NB1 is RC-filtered from the input diode; NB2 has its own
-* diode at 100 uA.
+* diode at 85 uA.
 XM0  IREF  IREF  VSS  VSS  sg13_lv_nmos  w=2u  l=0.5u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ input diode: the bias unit, 2u/0.5u at 50 uA (Vgs about 0.55 V at tt); tails are multiples of it
 XM1  PB    IREF  VSS  VSS  sg13_lv_nmos  w=2u  l=0.5u  ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ 50 uA into the PMOS diode
 XM2  PB    PB    VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u   $ PMOS bias diode, 50 uA; PMOS copies feed NB2, the VBC diodes and the servo output stages
-XM3  NB2   PB    VDD  VDD  sg13_lv_pmos  w=8u  l=0.5u  ng=2  ad=1.52p  as=2.72p  pd=8.76u  ps=17.36u  $ 100 uA into the Rank-2 diode
-XM4  NB2   NB2   VSS  VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u   $ Rank-2 reference diode at the unit's density; 100 uA so the trim units' gate charge moves NB2 little
+XM3  NB2   PB    VDD  VDD  sg13_lv_pmos  w=6.8u  l=0.5u  ng=2  ad=1.292p  as=2.312p  pd=7.56u  ps=14.96u  $ 85 uA into the Rank-2 diode: Rank-2's tails where its held HD3 offsets part of Rank-1's
+XM4  NB2   NB2   VSS  VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=2  ad=0.76p  as=1.36p  pd=4.76u  ps=9.36u   $ Rank-2 reference diode
 
 *---- Rank-2: cascode restore level and gain servo -----------------------------------------
 * A wide diode near threshold, so the on-level VBC2 + k*VDD follows Vth; it also sinks the
@@ -29,7 +29,7 @@ Xs2  VDD  VSS  IREF  NB2  RB  VBL2  VBL2  ibacs_servo  wpair=0.8125u  lpair=0.13
 *---- filters and reservoirs --------------------------------------------------------------
 XRf    IREF  NB1  VSS       rppd   w=0.5u  l=9.3u  $ 5 kohm: with XCnb1, a 3 ns filter between the input diode and the Rank-1 tail; 10 kohm held NB1, so VBL1, 30 ns off its final value after RSTN
 XCnb1  NB1   VSS  cap_cmim  w=20u  l=20u           $ 0.6 pF
-XCnb2  NB2   VSS  cap_cmim  w=30u  l=30u           $ 1.35 pF: absorbs the trim units' gate charge at each window
+XCnb2  NB2   VSS  cap_cmim  w=30u  l=30u           $ 1.35 pF: holds NB2 against the trim units' channel charge at each window
 XCbc2  VBC2  VSS  cap_cmim  w=20u  l=20u           $ 0.6 pF restore reservoir
 XCbl1  VBL1  VSS  cap_cmim  w=14u  l=14u           $ 0.3 pF: the servo follower's load (its pole above the loop's 26 to 122 MHz crossover), and the loads' restore reservoir
 XCbl2  VBL2  VSS  cap_cmim  w=14u  l=14u           $ 0.3 pF

@@ -9,7 +9,7 @@
 * One saturated device under the pair in any path: headroom at ss_cold. The tail is split so no
 * DC current crosses the degeneration rppd; the trim units join at its midpoint TAIL, their
 * source switches within 15 mV of VSS.
-XMta    TAILA  NB2    VSS    VSS  sg13_lv_nmos  w=13.7u  l=0.5u   ng=4  ad=2.603p  as=3.288p  pd=15.22u  ps=20.08u  $ 0.34 mA a side; 0.4 mA at code 16
+XMta    TAILA  NB2    VSS    VSS  sg13_lv_nmos  w=13.7u  l=0.5u   ng=4  ad=2.603p  as=3.288p  pd=15.22u  ps=20.08u  $ 0.28 mA a side at tt; code 16 adds 53 uA
 XMtb    TAILB  NB2    VSS    VSS  sg13_lv_nmos  w=13.7u  l=0.5u   ng=4  ad=2.603p  as=3.288p  pd=15.22u  ps=20.08u
 XM1     D1     VIP    TAILA  VSS  sg13_lv_nmos  w=6.5u   l=0.13u  ng=2  ad=1.105p  as=2.21p   pd=7.26u   ps=14.36u  $ gm*R about 0.8
 XM2     D2     VIN    TAILB  VSS  sg13_lv_nmos  w=6.5u   l=0.13u  ng=2  ad=1.105p  as=2.21p   pd=7.26u   ps=14.36u

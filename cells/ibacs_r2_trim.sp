@@ -19,7 +19,7 @@ XMe2p  PE    PEB  VDD  VDD  sg13_lv_pmos  w=8u     l=0.13u  ng=1   ad=2.72p  as=
 *---- bit 0 --------------------------------------------------------------------------------
 XMi0n  TB0   T0   VSS  VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1   ad=0.102p as=0.102p   pd=1.28u    ps=1.28u  $ bit inverter
 XMi0p  TB0   T0   VDD  VDD  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1   ad=0.204p as=0.204p   pd=1.88u    ps=1.88u
-XMu0   TAIL  NB2  SU0  VSS  sg13_lv_nmos  w=0.15u  l=0.26u  ng=1   ad=0.051p as=0.051p   pd=0.98u    ps=0.98u  $ unit, 3.7 uA at tt, gate on NB2; bit k is 2^k unit fingers
+XMu0   TAIL  NB2  SU0  VSS  sg13_lv_nmos  w=0.15u  l=0.26u  ng=1   ad=0.051p as=0.051p   pd=0.98u    ps=0.98u  $ unit, 3.3 uA at tt, gate on NB2; bit k is 2^k unit fingers
 XMw0   SU0   PE   MU0  VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1   ad=0.102p as=0.102p   pd=1.28u    ps=1.28u  $ window switch, 0.3 um a unit: source within 15 mV of VSS
 XMs0   MU0   T0   VSS  VSS  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1   ad=0.204p as=0.204p   pd=1.88u    ps=1.88u  $ bit select, static, 0.6 um a unit
 XMp0   SU0   PE   VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1   ad=0.051p as=0.051p   pd=0.98u    ps=0.98u  $ source held at VDD outside the window

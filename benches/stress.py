@@ -80,9 +80,10 @@ XCph1 PH1 0 cap_cmim w=4.5u l=4.5u
 XCph2 PH2 0 cap_cmim w=4.5u l=4.5u
 XCph3 PH3 0 cap_cmim w=4.5u l=4.5u
 .save {saves}
+* 4 ps step limit, as the other whole-circuit decks: at 20 ps a kicked inner node read 11 mV low
 .option reltol=1e-3
 .control
-tran 20p {end}n
+tran 20p {end}n 0 4p
 {chr(10).join(servo)}
 .endc
 .include {include}

@@ -124,8 +124,8 @@ Xl0 VDD VSS W0 RSTN GL0 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high
 Xl0b VDD VSS W0 RSTN GL0 VBL2 ibacs_boost  $ second load boost: the 0.2 um loads' gate needs 300 fF for k near 0.8
 XMt0a  WT0   W0    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u  $ W tap, minimum: W is the load boosts' edge (WA carries the same load)
 XMt0b  WT0   W0    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMt0e  TR0   WT0   TN0   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ trim enable TR = W + !PY: on from the window's opening, off as PH falls
-XMt0f  TN0   PY0   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt0e  TR0   PY0   TN0   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ trim enable TR = W + !PY: on from the window's opening, off as PH falls. PY, the later input, next to the output: in the window TN stays near VSS (-0.04 V at ss_cold), not kicked 0.25 V below it
+XMt0f  TN0   WT0   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMt0g  TR0   WT0   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMt0h  TR0   PY0   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 
@@ -150,8 +150,8 @@ Xl1 VDD VSS W1 RSTN GL1 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high
 Xl1b VDD VSS W1 RSTN GL1 VBL2 ibacs_boost
 XMt1a  WT1   W1    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XMt1b  WT1   W1    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMt1e  TR1   WT1   TN1   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
-XMt1f  TN1   PY1   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt1e  TR1   PY1   TN1   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt1f  TN1   WT1   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMt1g  TR1   WT1   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMt1h  TR1   PY1   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 
@@ -176,8 +176,8 @@ Xl2 VDD VSS W2 RSTN GL2 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high
 Xl2b VDD VSS W2 RSTN GL2 VBL2 ibacs_boost
 XMt2a  WT2   W2    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XMt2b  WT2   W2    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMt2e  TR2   WT2   TN2   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
-XMt2f  TN2   PY2   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt2e  TR2   PY2   TN2   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt2f  TN2   WT2   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMt2g  TR2   WT2   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMt2h  TR2   PY2   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 
@@ -202,8 +202,8 @@ Xl3 VDD VSS W3 RSTN GL3 VBL2 ibacs_boost  $ load gate: VBL2 (on) while W is high
 Xl3b VDD VSS W3 RSTN GL3 VBL2 ibacs_boost
 XMt3a  WT3   W3    VSS   VSS  sg13_lv_nmos  w=0.3u  l=0.13u ng=1  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XMt3b  WT3   W3    VDD   VDD  sg13_lv_pmos  w=0.6u  l=0.13u ng=1  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-XMt3e  TR3   WT3   TN3   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
-XMt3f  TN3   PY3   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt3e  TR3   PY3   TN3   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
+XMt3f  TN3   WT3   VSS   VSS  sg13_lv_nmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMt3g  TR3   WT3   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 XMt3h  TR3   PY3   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u ng=1  ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u
 

@@ -306,3 +306,30 @@ The review's state of two earlier findings after this work: F-A (one stop a rank
 by the held-gain budget, each rank's held gain within 3 % of its 27 C, 1.2 V value, which is
 open with the held-gain servo; F-F (stress) is out of reach in the locked limits while the logic
 is hardened in the kit's cells, and its row stays printed and pending.
+
+4. Findings after the corner work
+=================================
+
+Table 4 gives the findings on the gain trim and its enable.
+
+.. list-table:: Table 4. Findings after the corner work
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - T1
+     - Held trim uneven, moving other branches; the model missed code 31 by 4.3 %.
+     - high
+     - Units' gates on NB2, sources switched from the window's opening, dummies for clear
+       bits (F33).
+     - Row model_trim; bench ``trim``.
+   * - T2
+     - Trim enable's inner node kicked 0.25 V below VSS in each window: 1.325 V across
+       XMtke at ss_cold.
+     - medium
+     - NMOS stack swapped, PY next to the output (F34).
+     - Row stress_own; bench ``stress`` at a 4 ps step limit.

@@ -136,11 +136,13 @@ Table 3 lists the commands that are not part of CI.
 | `make model-linearity PARAMS=F` | the model's INL over a slow ramp through all four branches |
 | `make model-spectrum PARAMS=F` | the model's long coherent records near 240 MHz and at 480 MHz |
 | `make model-trim PARAMS=F` | each branch's gain over trim codes 0 to 31 on the model |
+| `make trim-seeds` | the trim procedure (bench drift at tt) on three fixed mismatch seeds, `signoff/trim/ibacs_trim.toml` |
 | `make datasheet-plots RUN=build/signoff/ibacs WORST=C` | the datasheet's curves from a finished sign-off run |
 | `python3 flow/run.py` | the logic's OpenROAD flow alone (into `build/flow`) |
 | `benches/logic_smoke.sh` | the phase logic in both views (d_cosim and standard-cell transistors), compared |
 | `ngspice benches/r2drv_tb.sp` | the Rank-2 driver's own timing bench |
 | `signoff sim signoff/ibacs.toml rank2`, `r2_hd3`, `r1_hd3` | Rank-2's stops and held gain, each rank's DC third harmonic |
+| `signoff sim signoff/ibacs.toml trim --at code0=0,16,31` | Rank-2's held branch gains at the trim codes given (`code0` to `code3`) |
 
 `PARAMS` is a parameter file of the model, as the bench `model` writes one for each corner into
 its run folder (`model_params.txt`).
@@ -171,5 +173,5 @@ The folders hold the following. The house style of every source and document is 
 | `layout/` | the script that draws the Rank-1 core, and its picture script |
 | `tests/` | unit tests of the measurement code; `tests/cases/` their inputs; `tests/faults/` the planted faults |
 | `tools/` | the generator of the logic's standard-cell netlist; the bench-time report |
-| `signoff/` | `ibacs.toml` and `ibacs_r1.toml` with the locked limits files copied unchanged, `pending`; `crossed/` |
+| `signoff/` | `ibacs.toml` and `ibacs_r1.toml` with the locked limits files copied unchanged, `pending`; `crossed/` and `trim/`, configurations run outside CI |
 | `doc/` | `datasheet.md`, `design_review.rst` (review findings and their runs), `failures.md` (design failures, cause and fix), `plots/` and their script |

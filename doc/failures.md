@@ -596,14 +596,45 @@ it. Figures are from the schematic at tt unless a note says otherwise.
 - Fix: every unit's gate stays on NB2 and its source is switched (a window switch, a static bit
   select and a pull-up to VDD outside the window), with a dummy unit into VDD for each clear
   unit; bit k is 2^k unit fingers. The enable TR = W + !PY comes from ibacs_r2_drv, on from the
-  window's opening until PH falls, with a tap on W that WA carries too. Bench trim, code 0 and
-  code 31 from code 16: tt -8.19 % and +8.16 %, ss_cold -4.86 % and +4.76 %, ss_hot -7.82 % and
-  +7.67 %, ff_cold -8.90 % and +9.00 %, ff_hot -11.26 % and +11.23 %. The other branches move by
-  0.11 % at most. At tt branch 1's cascode gate and GD stand 0.3 mV apart at its close between
-  codes 0 and 31, while the means of NB2 and VBL2 do not move. The model bench reads the step in hold at code 20, as the trim procedure does.
-- Open: the step moves with temperature, 0.30 to 0.32 % a code at ss_cold, 0.51 to 0.54 % at tt
-  and 0.70 to 0.75 % at ff_hot (below and above code 16), because the 0.15u/0.26u unit does not track the 13.7u/0.5u tail (its static ratio to
-  the tail runs from 0.54 to 1.54 of its tt value over the five corners). A 0.3u/1u unit held
-  that ratio within -10 % and +15 % and the held step at 0.42 to 0.51 % a code (ss_cold, tt,
-  ff_hot), but the next branches moved by up to 0.31 % (ss_cold) against 0.11 % with today's
-  unit. Not adopted.
+  window's opening until PH falls, with a tap on W that WA carries too. The model bench reads
+  the step in hold at code 20, as the trim procedure does.
+- Consequence: NB2 no longer sags at each window (it had stood about 13 mV under its static
+  level at tt), so Rank-2 ran at its mirror's full current, where its held HD3 no longer took
+  back part of Rank-1's: the record's sfdr at ss_hot fell from 42.13 to 40.85 dBc (CI run on
+  commit a066cae). NB2's mirror now gives 85 uA in place of 100 uA: record 39.27, 42.47, 42.39,
+  40.20 and 42.56 dBc (tt, ss_cold, ss_hot, ff_cold, ff_hot). The loads' series rppd at 100 ohm
+  gave 39.55, 42.98, 42.03, 40.96 and 43.39 dBc, and both changes 39.78, 43.96, 43.74, 40.80 and
+  43.08 dBc with a worst sample of 0.87 LSB at ss_cold; neither was adopted.
+- Now (bench trim, commit f52c0fc), code 0 and code 31 from code 16: tt -8.30 % and +8.34 %,
+  ss_cold -4.53 % and +4.42 %, ss_hot -7.60 % and +7.47 %, ff_cold -8.98 % and +9.09 %, ff_hot
+  -11.91 % and +12.20 %. The other branches move by 0.11 % at most and NB2's mean is the same at
+  every code. With the mirror at 100 uA, at tt, branch 1's cascode gate and GD stood 0.3 mV apart
+  at its close between codes 0 and 31, while the means of NB2 and VBL2 did not move.
+- Open: the step moves with temperature, 0.28 to 0.29 % a code at ss_cold, 0.52 to 0.56 % at tt
+  and 0.74 to 0.81 % at ff_hot (below and above code 16), because the 0.15u/0.26u unit does not
+  track the 13.7u/0.5u tail: its static ratio to the tail runs from 0.54 to 1.54 of its tt value
+  over the five corners. With the mirror at 100 uA a 0.3u/1u unit held that ratio within -10 %
+  and +15 % and the held step at 0.42 to 0.51 % a code (ss_cold, tt, ff_hot), but the next
+  branches moved by up to 0.31 % (ss_cold) against 0.11 % with today's unit. Not adopted.
+
+## F34 Trim enable's inner node kicked below VSS in every window (ibacs_r2_drv)
+- Seen: bench stress at ss_cold with a 4 ps step limit (Rank-1 extracted): XMtke of
+  ibacs_r2_drv reached |Vds| = 1.325 V in both power-up orders, against 1.32 V; it was the IP's
+  worst device. TNk fell to -0.248 V in each window while TRk stood at VDD (1.08 V). Without it
+  the IP's worst device was 1.292 V, in Rank-1.
+- Cause: the enable TR = NAND(WT, PY) had WT's NMOS next to the output and PY's at VSS. WT falls
+  first at the window's opening, cutting TN from TR while PY's NMOS still held it at VSS; PY's
+  fall about 0.1 ns later then pulled the isolated TN below VSS through that NMOS's gate, and TN
+  stayed there for the window.
+- Why it was missed: the stress row's figure includes the kit flip-flops, which set it at every
+  corner, and the IP's own figure was printed but judged by no row. The bench stepped at up to
+  20 ps, which read the enable at 1.314 V at ss_cold.
+- Fix: the two NMOS swapped, PY's next to the output. WT's fall now leaves TN joined to TR until
+  PY falls, and TN stays between -0.043 V and +0.25 V (ss_cold). TR rises 12 ps later and falls
+  8 ps earlier at ss_cold, the window being about 0.6 ns long. The stress bench steps at 4 ps at
+  most, as the other whole-circuit decks, and row stress_own judges the IP's own devices at
+  ss_cold and ss_hot: 1.2922 V at ss_cold, in Rank-1 (bench stress, Rank-1 extracted). With the
+  4 ps limit the kit cells' figure at ss_cold rose from 1.329 V to 1.363 V.
+- Trim after the fix (bench trim, Rank-2 alone), code 0 and code 31 from code 16: tt -8.28 % and
+  +8.31 %, ss_cold -4.46 % and +4.34 %, ss_hot -7.44 % and +7.28 %, ff_cold -8.97 % and +9.08 %,
+  ff_hot -11.90 % and +12.18 %; the other branches move by 0.11 % at most.

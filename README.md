@@ -38,50 +38,52 @@ OUTk holds its sample for 3 ns from the fall of PHk; a sub-ADC takes its strobe 
 
 Table 1 gives every row of the specification at the five corners (tt 1.2 V 27 C; ss 1.08 V
 -40 C and 105 C; ff 1.32 V -40 C and 105 C), from the clean-clone run of `.ci/run` on commit
-f274460 (`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`). Rank-1 is simulated
+d67cceb (`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`). Rank-1 is simulated
 from its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads. The whole-circuit benches run at reltol 1e-3 with a 4 ps step limit,
 within 0.1 % of reltol 1e-4 in every branch gain (doc/failures.md F30). The run ended SIGNOFF OPEN
 for `ibacs` (every failure on the pending list) and SIGNOFF PASS for `ibacs_r1`. The datasheet
 (`doc/datasheet.md`) gives the ports, timing, margins, gain trim, the model's parameters and the
-curves.
+curves. The rows model_trim and stress_own are the project's own.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
-| function_tt, worst of 128 samples (<= 1 LSB) | 0.41 | | | | | met |
-| function (<= 1 LSB) | 0.41 | 0.39 | 0.67 | 0.33 | 0.27 | met |
-| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 38.92 | 41.59 | 42.13 | 40.05 | 42.36 | open |
-| bandwidth, extracted Rank-1, 25 ohm (>= 1.0 GHz) | 2.58 | 2.39 | 1.77 | 3.43 | 2.86 | met |
-| feedthrough, 480 MHz, extracted Rank-1 (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.2 | -57.2 | met |
-| r1_feedthrough, Rank-1 alone, extracted (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.2 | -57.2 | met |
-| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | 4.0 | 20.7 | 10.0 | 11.8 | open |
-| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 3.87 | | | | | open |
-| device stress (<= 1.32 V) | 1.60 | 1.34 | 1.29 | 1.73 | 1.64 | open |
-| servo phase margin (>= 60 deg) | 79.6 | 81.1 | 82.0 | 73.3 | 73.3 | met |
-| power, clocks and logic cells included (<= 5 mW) | 4.45 mW | | | | | met |
-| model_gain, model against transistors (<= 2 %) | 0.38 | 0.05 | 0.47 | 0.32 | 0.24 | met |
+| function_tt, worst of 128 samples (<= 1 LSB) | 0.39 | | | | | met |
+| function (<= 1 LSB) | 0.39 | 0.65 | 0.57 | 0.33 | 0.26 | met |
+| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 39.26 | 42.45 | 42.36 | 40.20 | 42.59 | open |
+| bandwidth, extracted Rank-1, 25 ohm (>= 1.0 GHz) | 2.58 | 2.38 | 1.77 | 3.45 | 2.86 | met |
+| feedthrough, 480 MHz, extracted Rank-1 (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.3 | -57.2 | met |
+| r1_feedthrough, Rank-1 alone, extracted (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.3 | -57.2 | met |
+| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | 3.2 | 21.6 | 11.0 | 11.7 | open |
+| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 4.04 | | | | | open |
+| device stress (<= 1.32 V) | 1.58 | 1.36 | 1.31 | 1.71 | 1.62 | open |
+| stress_own, the IP's own devices, at 1.08 V (<= 1.32 V) | | 1.29 | 1.28 | | | met |
+| servo phase margin (>= 60 deg) | 76.6 | 77.2 | 79.7 | 72.5 | 73.3 | met |
+| power, clocks and logic cells included (<= 5 mW) | 4.63 mW | | | | | met |
+| model_gain, model against transistors (<= 2 %) | 0.33 | 0.07 | 0.54 | 0.27 | 0.17 | met |
+| model_trim, model against transistors at codes 0 and 31 (<= 2 %) | 0.78 | 0.28 | 0.71 | 0.97 | 1.05 | met |
 | logic_bench failures; logic_reset unknown outputs (0) | 0; 0 | | | | | met |
 | flow_setup, flow_hold slack (>= 0 ns); flow_route (0) | 0.082, 0.114; 0 | | | | | met |
-| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.34 | 1.08 | 1.47 | 1.22 | 1.73 | stretch, unmet |
-| model_sndr, 480 MHz (stretch, >= 33 dB) | 37.9 | 40.6 | 39.2 | 38.8 | 37.7 | stretch, met |
+| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.33 | 1.08 | 1.48 | 1.20 | 1.69 | stretch, unmet |
+| model_sndr, 480 MHz (stretch, >= 33 dB) | 38.2 | 40.0 | 39.0 | 39.3 | 37.9 | stretch, met |
 
-The stress bench splits its figure between the IP's own devices (1.39 V tt, 1.27 ss_cold, 1.26
-ss_hot, 1.50 ff_cold, 1.51 ff_hot) and the synthesised logic's kit flip-flops (1.60, 1.34, 1.29,
-1.73, 1.64 V). The record also prints each rank's two stops at one close, from probe devices
-that copy the cascode's and the load's terminal voltages. Table 2 gives the load's stop less the
-current's.
+The stress bench splits its figure between the IP's own devices (1.39 V tt, 1.29 ss_cold, 1.28
+ss_hot, 1.50 ff_cold, 1.51 ff_hot, in Rank-1 at every corner) and the synthesised logic's kit
+flip-flops (1.58, 1.36, 1.31, 1.71, 1.62 V); row stress_own judges the first at the two 1.08 V
+corners, where it is met. The record also prints each rank's two stops at one close, from probe
+devices that copy the cascode's and the load's terminal voltages. Table 2 gives the load's stop
+less the current's.
 
 | stop gap, load less current (ps) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Rank-1 | 1.6 | -4.3 | -19.8 | -2.1 | -7.2 |
-| Rank-2, branch 0 | 7.3 | 13.8 | 10.4 | 3.8 | 5.8 |
+| Rank-1 | 1.6 | -4.3 | -19.8 | -2.1 | -6.9 |
+| Rank-2, branch 0 | 9.2 | 15.5 | 12.7 | 5.5 | 7.2 |
 
-The record also reads Rank-1 before and after each close. At tt (`signoff sim` of the record on
-commit f6524b8, Rank-1 extracted) Rank-1 tracks at 0.578 and holds at 0.743 of its input; its
-held transfer has -39.2 dBc of HD3, and the increment through the close is 22.7 % of the held
-signal with -42.2 dBc of HD3 of its own, so the close sets the chain's SFDR. A degenerated
-Rank-1, redrawn, and a servo on a clocked replica's held gain were built and measured but are
-not adopted yet (doc/failures.md F31 and F32).
+The record also reads Rank-1 before and after each close. At tt (the same run) Rank-1 tracks at
+0.578 and holds at 0.742 of its input; its held transfer has -39.2 dBc of HD3, and the increment
+through the close is 22.7 % of the held signal with -42.2 dBc of HD3 of its own, so the close
+sets the chain's SFDR. A degenerated Rank-1, redrawn, and a servo on a clocked replica's held
+gain were built and measured but are not adopted yet (doc/failures.md F31 and F32).
 
 Four planted faults are caught: a servo Miller capacitor a hundredth of its size (row
 stability), the servo's follower sink a tenth of its width (row stability; it moves the model's
@@ -92,11 +94,9 @@ doc/failures.md. The review findings and the runs that cover them are in doc/des
 The blocks' short benches at eight crossed corners (`make crossed`, commit ac840ac) all run
 and meet their rows there (doc/failures.md F25).
 
-That CI run took 73 minutes on 8 cores and 521 core-minutes (mismatch 202, record 113, model 79,
-drift 58, stress 38; longest run 23.3 minutes), over the 200 core-minute aim. The clean-clone run
-of `.ci/run` on commit dcfd76a, whose circuits are those of f274460, gave every row's figure
-unchanged and the same verdicts; it took 83 minutes and 619 core-minutes, with other simulations
-sharing the machine for its first 45 minutes, so its times are not a measure of CI's own.
+That CI run took 66 minutes on 8 cores, alone on the machine, and 432 core-minutes (model 115,
+mismatch 115, record 77, stress 61, drift 39, Rank-1's configuration 8.5; longest run 23.9
+minutes), over the 200 core-minute aim and the 60-minute bound (`signoff/pending`, ci_time).
 `.ci/run` prints each bench's runs, core-minutes and longest run after each verdict.
 
 ## 3. Rank-1 layout

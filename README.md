@@ -96,7 +96,9 @@ and meet their rows there (doc/failures.md F25).
 
 That CI run took 66 minutes on 8 cores, alone on the machine, and 432 core-minutes (model 115,
 mismatch 115, record 77, stress 61, drift 39, Rank-1's configuration 8.5; longest run 23.9
-minutes), over the 200 core-minute aim and the 60-minute bound (`signoff/pending`, ci_time).
+minutes), over the 200 core-minute aim and the 60-minute bound (`signoff/pending`, ci_time). A
+second clean-clone run, on commit 1341d27 (same circuits), gave every figure unchanged and took
+66 minutes and 450 core-minutes.
 `.ci/run` prints each bench's runs, core-minutes and longest run after each verdict.
 
 ## 3. Rank-1 layout

@@ -12,7 +12,7 @@ vrst  RSTN  0     {vdd}
 xbias VDD 0 IREF RSTN NB1 NB2 VBL1 VBL2 VBC1 VBC2 ibacs_bias
 
 *---- Rank-1 servo, opened -----------------------------------------------------------------
-xs1   VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo wpair=0.75u lpair=0.13u wload=1.5u lload=0.13u smiller=14u
+xs1   VDD 0 IREF NB1 RB OUT1 FB1 ibacs_servo wpair=4u lpair=0.13u wload=1.65u lload=0.13u wdeg=2u ldeg=20u wfix=1u lfix=2u lra=10u smiller=15u
 XCl1  OUT1  0  cap_cmim  w=14u  l=14u  $ 0.3 pF, as on VBL1 in ibacs_bias
 lb1   OUT1  FB1   1G  $ DC loop closed
 ci1   FB1   inj1  1  $ test signal onto FB, the replica's gate side

@@ -86,8 +86,8 @@ end
 print skew0_ps skew1_ps skew2_ps skew3_ps
 
 *---- headroom (R5) ------------------------------------------------------------------------
-meas tran r1_tail_vds_min min v(xdut.xr1.tail) from=28n to=47n
-let r1p = v(xdut.xr1.d1) - v(xdut.xr1.tail)
+meas tran r1_tail_vds_min min v(xdut.xr1.taila) from=28n to=47n
+let r1p = v(xdut.xr1.d1) - v(xdut.xr1.taila)
 meas tran r1_pair_vds_min min r1p from=28n to=47n
 meas tran r2_tail_vds_min min v(xdut.xr2.taila) from=28n to=47n
 let r2p = v(xdut.xr2.d1) - v(xdut.xr2.taila)

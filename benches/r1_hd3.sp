@@ -42,9 +42,9 @@ xr2   VDD 0 V1P V1N O0P O0N O1P O1N O2P O2N O3P O3N VBC2 VBC2 VBC2 VBC2 VBL2 VBL
 
 *---- 64 points 1 ns apart, HD3 against the fundamental ------------------------------------
 .control
-save v(v1p) v(v1n) v(inp) v(inn) v(vbl1) v(gl) v(gc) v(xr1.tail)
+save v(v1p) v(v1n) v(inp) v(inn) v(vbl1) v(gl) v(gc) v(xr1.taila)
 tran 1n 104n 40n 0.1n
-linearize v(v1p) v(v1n) v(inp) v(inn) v(vbl1) v(gl) v(gc) v(xr1.tail)
+linearize v(v1p) v(v1n) v(inp) v(inn) v(vbl1) v(gl) v(gc) v(xr1.taila)
 let n = vector(64)
 let th = 2*pi*n/64
 let yall = v(v1p) - v(v1n)
@@ -63,7 +63,7 @@ let cm_v = mean(0.5*(v(v1p) + v(v1n)))
 let vbl1_v = mean(v(vbl1))
 let gl_v = mean(v(gl))
 let gc_v = mean(v(gc))
-let tail_v = mean(v(xr1.tail))
+let tail_v = mean(v(xr1.taila))
 print gain_dc hd3_dbc cm_v vbl1_v gl_v gc_v tail_v
 .endc
 .end

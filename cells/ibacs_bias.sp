@@ -42,12 +42,13 @@ XCw4  VBL2  VSS  cparasitic  c=20f  $ estimate
 XCw6  VBC2  VSS  cparasitic  c=20f  $ estimate
 
 *---- Rank-1: gain servo and cascode restore level ------------------------------------------
-* Replica at a quarter of Rank-1's current, loads 2 x 3u a side at a quarter; its pair is 1.5x
-* wider a unit current (0.75u), which holds Rank-1's DC HD3 below -50 dBc at all five corners
-* with its gain near 0.65. VBC1 is 20 uA into a kit rppd,
+* Replica at a quarter of Rank-1's current, degenerated alike: pair 4u, 2.6 kohm a side, series
+* load 590 ohm; loads 1.65u set its gain near Rank-1's tracked 0.62. VBC1 is 20 uA into a kit rppd,
 * about 0.27 V: the cascode on-level VBC1 + k*VDD keeps the pair saturated at ss_cold, and the
 * restore switch (gate at VDD) still reaches it there; a diode near threshold did not.
-Xs1    VDD   VSS   IREF  NB1  RB  VBL1  VBL1  ibacs_servo  wpair=0.75u  lpair=0.13u  wload=1.5u  lload=0.13u  smiller=14u
+* The degenerated replica's outputs sit about 30 mV under the old one's; at lra = 4.2u the
+* servo rested 3 to 5 % under its target, at 10u within 2 % at every corner.
+Xs1    VDD   VSS   IREF  NB1  RB  VBL1  VBL1  ibacs_servo  wpair=4u  lpair=0.13u  wload=1.65u  lload=0.13u  wdeg=2u  ldeg=20u  wfix=1u  lfix=2u  lra=10u  smiller=15u  $ a quarter of Rank-1
 XM5    VBC1  PB    VDD   VDD  sg13_lv_pmos  w=1.6u  l=0.5u  ng=1  ad=0.544p  as=0.544p  pd=3.88u  ps=3.88u  $ 20 uA
 XRbc1  VBC1  VSS   VSS   rppd  w=0.5u  l=26u                                                                 $ 13.5 kohm
 XCbc1  VBC1  VSS   cap_cmim  w=20u  l=20u                                                                    $ 0.6 pF restore reservoir

@@ -14,31 +14,34 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ibacs_r1.gds"
 
 #---- device table -------------------------------------------------------------------------
 # Sizes and nets as in cells/ibacs_r1.sp and cells/ibacs_boost.sp. units: drawn copies of
-# w/units each (common centroid); split: drain contacts on the top part of each finger,
-# source contacts on the bottom part.
+# w/units and ng/units each (common centroid); split: drain contacts on the top part of each
+# finger, source contacts on the bottom part.
 # Rows are listed bottom to top; devices left to right.
 #   name    type  w      l     ng  units  drain   gate    source  split  flip
 RANK1 = {
     "tail": [
-        ("Mt",   "n", 16.0,  0.50, 8,  1,  "TAIL", "NB1",  "VSS",  False, False),
+        ("Mta",  "n", 8.0,   0.50, 4,  2,  "TAILA", "NB1", "VSS",  False, False),
+        ("Mtb",  "n", 8.0,   0.50, 4,  2,  "TAILB", "NB1", "VSS",  False, False),
+        ("Mtb",  "n", 8.0,   0.50, 4,  2,  "TAILB", "NB1", "VSS",  False, True),
+        ("Mta",  "n", 8.0,   0.50, 4,  2,  "TAILA", "NB1", "VSS",  False, True),
     ],
     "pair": [
-        ("M1",   "n", 2.0,   0.13, 1,  2,  "D1",   "INP",  "TAIL", False, False),
-        ("M2",   "n", 2.0,   0.13, 1,  2,  "D2",   "INN",  "TAIL", False, False),
-        ("M2",   "n", 2.0,   0.13, 1,  2,  "D2",   "INN",  "TAIL", False, True),
-        ("M1",   "n", 2.0,   0.13, 1,  2,  "D1",   "INP",  "TAIL", False, True),
+        ("M1",   "n", 16.0,  0.13, 4,  2,  "D1",   "INP",  "TAILA", False, False),
+        ("M2",   "n", 16.0,  0.13, 4,  2,  "D2",   "INN",  "TAILB", False, False),
+        ("M2",   "n", 16.0,  0.13, 4,  2,  "D2",   "INN",  "TAILB", False, True),
+        ("M1",   "n", 16.0,  0.13, 4,  2,  "D1",   "INP",  "TAILA", False, True),
     ],
     "cascode": [
-        ("Mc1",  "n", 4.0,   0.13, 2,  1,  "VON",  "GC",   "D1",   True,  False),
-        ("Md1",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GL",   "D1",   True,  False),
-        ("Md2",  "n", 4.0,   0.13, 2,  1,  "VDD",  "GL",   "D2",   True,  True),
-        ("Mc2",  "n", 4.0,   0.13, 2,  1,  "VOP",  "GC",   "D2",   True,  True),
+        ("Mc1",  "n", 16.0,  0.13, 8,  1,  "VON",  "GC",   "D1",   True,  False),
+        ("Md1",  "n", 16.0,  0.13, 8,  1,  "VDD",  "GL",   "D1",   True,  False),
+        ("Md2",  "n", 16.0,  0.13, 8,  1,  "VDD",  "GL",   "D2",   True,  True),
+        ("Mc2",  "n", 16.0,  0.13, 8,  1,  "VOP",  "GC",   "D2",   True,  True),
     ],
     "load": [
-        ("Ml1a", "p", 3.0,   0.13, 1,  1,  "VON",  "GL",   "VDD",  False, False),
-        ("Ml1b", "p", 3.0,   0.13, 1,  1,  "VON",  "GL",   "VDD",  False, True),
-        ("Ml2b", "p", 3.0,   0.13, 1,  1,  "VOP",  "GL",   "VDD",  False, False),
-        ("Ml2a", "p", 3.0,   0.13, 1,  1,  "VOP",  "GL",   "VDD",  False, True),
+        ("Ml1a", "p", 4.0,   0.13, 1,  1,  "LD1",  "GL",   "VDD",  False, False),
+        ("Ml1b", "p", 4.0,   0.13, 1,  1,  "LD1",  "GL",   "VDD",  False, True),
+        ("Ml2b", "p", 4.0,   0.13, 1,  1,  "LD2",  "GL",   "VDD",  False, False),
+        ("Ml2a", "p", 4.0,   0.13, 1,  1,  "LD2",  "GL",   "VDD",  False, True),
     ],
     "clock_n": [
         ("Mi0",  "n", 0.6, 0.13, 1,  1,  "CKI",  "CK",   "VSS",  False, False),
@@ -85,27 +88,38 @@ BOOST = {
 }
 BOOST_CAP = ("Cc", "wcap", "wcap", "OUT", "d")  # cap_cmim w, l; top plate, bottom plate
 
+# Core resistors: rppd turned across its row, ends contacted on the left and right; index: its
+# place among the row's devices. The degeneration rppd sits on the axis between the tails'
+# halves, the series rppd mirrored under the loads.
+#   name   w     l     left     right    row       index
+RESISTORS = [
+    ("Rd",   2.0,  9.7,  "TAILA", "TAILB", "tail",   2),
+    ("Rs1",  4.0,  2.0,  "VON",   "LD1",   "series", 0),
+    ("Rs2",  4.0,  2.0,  "LD2",   "VOP",   "series", 1),
+]
+
 # Core capacitors: hold capacitors mirrored beside the core (side -1 left, +1 right), the
-# cascode gate's load match in the capacitor column, level with the tail (side 0).
+# cascode gate's load match in the capacitor column just above the core (side 0), so that its
+# straps cross no core net.
 #   name   w     l     top    bottom  side
 CORE_CAPS = [
     ("Co2",  6.0,  6.0,  "VON", "VSS",  -1),
     ("Co1",  6.0,  6.0,  "VOP", "VSS",  +1),
-    ("Cgm",  4.0,  4.0,  "GC",  "VSS",   0),
+    ("Cgm",  4.6,  4.6,  "GC",  "VSS",   0),
 ]
 
 #   instance  CLK    OUT   VREST   n row      p row      wcap  wdrive  wrsn  wrsp
 DRIVERS = [
-    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p", 14.0, 6.0,    6.0,  2.0),
-    ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p",  14.0, 6.0,    6.0,  2.0),
+    ("Xbc",   "CKB", "GC", "VBC1", "clock_n", "clock_p", 17.0, 9.0,    6.0,  2.0),
+    ("Xbl",   "CKP", "GL", "VBL1", "load_n",  "load_p",  17.0, 9.0,    6.0,  2.0),
 ]
 
-ROWS = ["tail", "pair", "cascode", "load", "load_n", "load_p", "clock_n", "clock_p"]
-CENTRED = {"tail", "pair", "cascode", "load"}
+ROWS = ["tail", "pair", "cascode", "series", "load", "load_n", "load_p", "clock_n", "clock_p"]
+CENTRED = {"tail", "pair", "cascode", "series", "load"}
 # Core nets get short spines beside the core, mirrored, so the outputs run clear of the
 # pair's drains and of each other. Slot: negative left of the core, positive right.
-LOCAL = {"D1": -1, "VON": -2, "TAIL": -3,
-         "D2": +1, "VOP": +2}
+LOCAL = {"D1": -1, "VON": -2, "TAILA": -3, "LD1": -4,
+         "D2": +1, "VOP": +2, "TAILB": +3, "LD2": +4}
 PORTS = ["VDD", "VSS", "INP", "INN", "CK", "RSTN", "VOP", "VON", "VBL1", "VBC1", "NB1", "GC", "GL", "CKB", "CKP"]
 
 #---- drawing rules (um) -------------------------------------------------------------------
@@ -113,6 +127,7 @@ GAP        = {"n": 0.60, "p": 0.70}   # active to active; PMOS for pSD.b
 TRACK      = 0.45   # Metal3 track pitch
 SPINE      = 0.60   # Metal4 spine pitch
 WIRE       = 0.20   # Metal2 to Metal4 width
+PAD        = 0.29   # via pad on Metal3 and Metal4
 SPLIT_KEEP = 0.40   # contacted part of a split finger
 TAP_PITCH  = 18.0   # latch-up: every active within 20 um of a tap
 
@@ -129,7 +144,7 @@ top = layout.create_cell("ibacs_r1")
 library = db.Library.library_by_name("SG13_dev")
 assert library is not None, "library SG13_dev not found"
 known = {}
-for name in ("nmos", "pmos", "cmim", "ptap1", "ntap1", "via_stack"):
+for name in ("nmos", "pmos", "rppd", "cmim", "ptap1", "ntap1", "via_stack"):
     declaration = library.layout().pcell_declaration(name)
     assert declaration is not None, f"PCell {name} not in SG13_dev"
     known[name] = {p.name for p in declaration.get_parameters()}
@@ -170,16 +185,44 @@ def shapes_of(cell, name):
 
 
 #---- devices ------------------------------------------------------------------------------
+TURN = db.DCplxTrans(1, 90, False, 0, 0)
+
+
+def transistor(entry):
+    name, kind, w, l, ng, units = entry[:6]
+    assert ng % units == 0, f"{name}: ng not a multiple of units"
+    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+    return pcell("nmos" if kind == "n" else "pmos", model=model, w=f"{w / units:.2f}u",
+                 l=f"{l:.2f}u", ng=str(ng // units))
+
+
+def resistor_cell(entry):
+    return pcell("rppd", w=f"{entry[2]:.2f}u", l=f"{entry[3]:.2f}u")
+
+
+def tap_cell(kind):
+    return pcell("ptap1", w="0.78u", l="1u") if kind == "n" else pcell("ntap1", w="1u", l="1u")
+
+
+def active_of(cell):
+    return db.Region(cell.begin_shapes_rec(layer("Activ"))).bbox().to_dtype(layout.dbu)
+
+
+def footprint(entry):
+    if entry[1] == "r":
+        return resistor_cell(entry).dbbox().transformed(TURN).width()
+    return active_of(transistor(entry)).width()
+
+
 # A device is placed with its active's lower left at (x, y). Its strips alternate source and
 # drain from the left (flip: from the right); each strip and the gate get a stub terminal.
 def device(entry, x, y):
     name, kind, w, l, ng, units, drain, gate, source, split, flip = entry
-    model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-    cell = pcell("nmos" if kind == "n" else "pmos", model=model, w=f"{w / units:.2f}u",
-                 l=f"{l:.2f}u", ng=str(ng))
+    cell = transistor(entry)
+    ng //= units
     strips = sorted(shapes_of(cell, "Metal1"), key=lambda b: b.left)
     gates = sorted(shapes_of(cell, "GatPoly"), key=lambda b: b.left)
-    active = db.Region(cell.begin_shapes_rec(layer("Activ"))).bbox().to_dtype(layout.dbu)
+    active = active_of(cell)
     finger = w / units / ng
     assert len(strips) == ng + 1 and len(gates) == ng, f"{name}: PCell drew no contacts"
 
@@ -221,9 +264,12 @@ def device(entry, x, y):
             terminals.append(("down", source, strip_x, via_y))
         via("Metal1", "Metal2", strip_x, via_y, rotate=True)
 
-    # Gate bar below the active, one contact and one via at its centre.
+    # Gate bar below the active, one contact and one via at its centre; where split sources
+    # leave downwards there, at the next drain strip towards the axis.
     bottom = gates[0].bottom
     centre = (gates[0].left + gates[-1].right) / 2
+    if split and not drains[ng // 2]:
+        centre = strips[ng // 2 + (-1 if flip else 1)].center().x
     left = min(gates[0].left, centre - 0.15)
     right = max(gates[-1].right, centre + 0.15)
     box("GatPoly", x + left, y + bottom - 0.38, x + right, y + bottom)
@@ -235,10 +281,27 @@ def device(entry, x, y):
     return active.width(), max(finger, 1.0), terminals
 
 
+# A resistor is turned across its row, its outline's left edge at x and its body's bottom at
+# y; each end's contact strip gets a stub terminal at its top.
+def resistor(entry, x, y):
+    name, _, w, _, left, right = entry
+    cell = resistor_cell(entry)
+    outline = cell.dbbox().transformed(TURN)
+    place(cell, x - outline.left, y, rotate=True)
+    strips = sorted((b.transformed(TURN) for b in shapes_of(cell, "Metal1")), key=lambda b: b.left)
+    assert len(strips) == 2, f"{name}: PCell drew no contacts"
+    terminals = []
+    for strip, net in zip(strips, (left, right)):
+        strip_x, via_y = x - outline.left + strip.center().x, y + strip.top - 0.2
+        via("Metal1", "Metal2", strip_x, via_y, rotate=True)
+        terminals.append(("up", net, strip_x, via_y))
+    return outline.width(), w, terminals
+
+
 def tap(kind, x, y):
-    cell = pcell("ptap1", w="0.78u", l="1u") if kind == "n" else pcell("ntap1", w="1u", l="1u")
+    cell = tap_cell(kind)
     place(cell, x, y)
-    active = db.Region(cell.begin_shapes_rec(layer("Activ"))).bbox().to_dtype(layout.dbu)
+    active = active_of(cell)
     metal = shapes_of(cell, "Metal1")[0]
     net = "VSS" if kind == "n" else "VDD"
     if kind == "n":
@@ -250,6 +313,8 @@ def tap(kind, x, y):
 
 #---- rows ---------------------------------------------------------------------------------
 rows = {name: list(RANK1.get(name, [])) for name in ROWS}
+for name, w, l, left, right, row, index in RESISTORS:
+    rows[row].insert(index, (name, "r", w, l, left, right))
 for instance, clock, out, restore, n_row, p_row, wcap, wdrive, wrsn, wrsp in DRIVERS:
     ports = {"CLK": clock, "OUT": out, "VREST": restore, "RSTN": "RSTN", "VDD": "VDD", "VSS": "VSS"}
     values = {"wcap": wcap, "wdrive": wdrive, "wrsn": wrsn, "wrsp": wrsp}
@@ -261,11 +326,12 @@ for instance, clock, out, restore, n_row, p_row, wcap, wdrive, wrsn, wrsp in DRI
                              + entry[9:])
 
 
+def row_kind(entries):
+    return "p" if any(entry[1] == "p" for entry in entries) else "n"
+
+
 def row_width(entries):
-    width = 0.0
-    for entry in entries:
-        width += (entry[4] * 0.51 + 0.3) + GAP[entry[1]]
-    return width
+    return sum(footprint(entry) + GAP[row_kind(entries)] for entry in entries)
 
 
 axis = max(row_width(rows[r]) for r in ROWS if r not in CENTRED) / 2 + 2.0
@@ -274,22 +340,27 @@ extent = {}              # row: (bottom, top)
 y = 0.0
 for row in ROWS:
     entries = rows[row]
-    kind = entries[0][1]
-    gate_nets = {e[7] for e in entries} | {e[8] for e in entries if e[9]}
+    kind = row_kind(entries)
+    devices = [e for e in entries if e[1] != "r"]
+    gate_nets = {e[7] for e in devices} | {e[8] for e in devices if e[9]}
     gate_channel = y + 0.4
-    base = gate_channel + (len(gate_nets) - 1) * TRACK + 1.4
-    x = axis - row_width(entries) / 2 - 1.8 if row in CENTRED else 0.0
+    base = gate_channel + (max(len(gate_nets), 1) - 1) * TRACK + 1.4
+    # Centred rows: the devices' span, less its last gap, centred on the axis.
+    x = 0.0 if row not in CENTRED else \
+        axis - (row_width(entries) - GAP[kind]) / 2 - active_of(tap_cell(kind)).width() - GAP[kind]
     start = last_tap = x
     width, terminals = tap(kind, x, base)
     x += width + GAP[kind]
     height = 1.0
-    for entry in entries:
-        if x - last_tap > TAP_PITCH:
+    for index, entry in enumerate(entries):
+        # A tap where the device is far from both the last tap and the row's end.
+        if x - last_tap > TAP_PITCH and row_width(entries[index:]) > TAP_PITCH:
             last_tap = x
             width, more = tap(kind, x, base)
             terminals += more
             x += width + GAP[kind]
-        active, finger, more = device(entry, x, base)
+        draw = resistor if entry[1] == "r" else device
+        active, finger, more = draw(entry, x, base)
         terminals += more
         height = max(height, finger)
         x += active + GAP[kind]
@@ -307,11 +378,28 @@ for row in ROWS:
     y = extent[row][1]
 
 #---- tracks -------------------------------------------------------------------------------
-# One Metal3 track a net in each channel, reached by Metal2 stubs from the terminals.
+# One Metal3 track a net in each channel, reached by Metal2 stubs from the terminals. In a
+# channel, two mirrored core nets whose tracks do not meet share a level, the lowest ones;
+# the other nets take levels in the order of their slots, so mirrored nets have mirrored
+# neighbours.
+core = [t[2] for _, terminals, row in channels if row in CENTRED for t in terminals]
+centre = (min(core) + max(core)) / 2
+spine_x = {net: (min(core) - 0.4 if side < 0 else max(core) + 0.4) + side * SPINE
+           for net, side in LOCAL.items()}
+mirror = {net: other for net in LOCAL for other in LOCAL if LOCAL[other] == -LOCAL[net]}
 tracks = []              # (net, y, terminals)
 for first, terminals, _ in channels:
-    for i, net in enumerate(sorted({t[1] for t in terminals})):
-        tracks.append((net, first + i * TRACK, [t for t in terminals if t[1] == net]))
+    nets = {t[1] for t in terminals}
+    span = {net: [t[2] for t in terminals if t[1] == net] + [spine_x[net]] for net in nets & set(mirror)}
+    shared = {net for net in span if LOCAL[net] < 0 and mirror[net] in span
+              and max(span[net]) + SPINE < min(span[mirror[net]])}
+    shared |= {mirror[net] for net in shared}
+    order = sorted((net for net in nets if net not in shared or LOCAL[net] < 0),
+                   key=lambda net: (0, -LOCAL[net], net) if net in shared else (1, LOCAL.get(net, 0), net))
+    level = {net: i for i, net in enumerate(order)}
+    level.update({net: level[mirror[net]] for net in shared if LOCAL[net] > 0})
+    for net in nets:
+        tracks.append((net, first + level[net] * TRACK, [t for t in terminals if t[1] == net]))
 
 #---- coupling capacitor places ------------------------------------------------------------
 # Each driver's cap sits right of its own rows; its plates meet their spines at two levels.
@@ -324,14 +412,13 @@ for instance, _, out, _, n_row, p_row, wcap, wdrive, _, _ in DRIVERS:
     cap_y = middle - cap_l / 2
     links.append((cap, f"{instance}_d", cap_y + 2.0, out, cap_y + cap_l - 2.5, cap_y))
 
-core = [t[2] for _, terminals, row in channels if row in CENTRED for t in terminals]
-centre = (min(core) + max(core)) / 2
 reach = (max(core) - min(core)) / 2 + 0.4 + max(abs(side) for side in LOCAL.values()) * SPINE
 hold = []                # (cell, x, y, w, top net, top level, bottom net, bottom level)
 for name, w, l, top_net, bottom_net, side in CORE_CAPS:
-    hold_y = (extent["cascode"][0] + extent["load"][1]) / 2 - l / 2 if side else extent["tail"][0] + 0.5
+    hold_y = (extent["cascode"][0] + extent["load"][1]) / 2 - l / 2 if side else extent["load"][1] + 0.5
     hold_x = centre + reach + 1.6 if side > 0 else centre - reach - 1.6 - w if side < 0 else None
     cell = pcell("cmim", w=f"{w:.2f}u", l=f"{l:.2f}u")
+    assert side or all(hold_y + l + 1.0 < cap_y for *_, cap_y in links), f"{name} meets a coupling capacitor"
     hold.append((cell, hold_x, hold_y, w, top_net, hold_y + l - 1.5, bottom_net, hold_y + 1.5))
 
 #---- spines -------------------------------------------------------------------------------
@@ -349,11 +436,7 @@ for _, _, _, _, top_net, top_y, bottom_net, bottom_y in hold:
     levels[top_net].append(top_y)
     levels[bottom_net].append(bottom_y)
 
-spine_x, taken = {}, []
-for net, side in LOCAL.items():
-    edge = min(core) - 0.4 if side < 0 else max(core) + 0.4
-    spine_x[net] = edge + side * SPINE
-    taken.append((spine_x[net], min(levels[net]) - 0.6, max(levels[net]) + 0.6))
+taken = [(spine_x[net], min(levels[net]) - 0.6, max(levels[net]) + 0.6) for net in LOCAL]
 for net in sorted(levels, key=lambda n: min(levels[n]) - max(levels[n])):
     if net in spine_x or len(levels[net]) < 2:
         continue
@@ -388,7 +471,11 @@ for net, track_y, terminals in tracks:
 assert labelled == set(PORTS), f"ports without a track: {set(PORTS) - labelled}"
 
 for net, x in spine_x.items():
-    box("Metal4", x - WIRE / 2, min(levels[net]) - 0.145, x + WIRE / 2, max(levels[net]) + 0.145)
+    ys = sorted(levels[net])
+    box("Metal4", x - WIRE / 2, ys[0] - 0.145, x + WIRE / 2, ys[-1] + 0.145)
+    for low, high in zip(ys, ys[1:]):
+        if high - low < PAD + 0.21:  # M4.b: two close pads would leave a notch
+            box("Metal4", x - PAD / 2, low, x + PAD / 2, high)
 
 #---- coupling capacitors ------------------------------------------------------------------
 # Bottom plate (Metal5) and top plate (TopMetal1) reach their spines by straight wires.

@@ -367,6 +367,14 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   -59.4 dB with the load's gate 39 mV (ss_passives_bcs) to 348 mV above VDD, and chain gain
   with no mismatch 0.573 (ss_cold_hv) to 0.725 (ff_hot_lv). Branch deviations are 0.23 % or
   less except at ss_hot_hv, 0.77 %. Nothing fails there.
+- Rerun on the degenerated Rank-1 (F31 attempt 3), commit 066033f (`make crossed`): every bench
+  runs at every crossing. Phase margin 70.0 deg (ff_cold_lv) to 87.2 deg, bandwidth 1.74 GHz
+  (ss_hot_hv) to 2.47 GHz, hold feedthrough -56.6 (ff_hot_lv) to -58.9 dB, and chain gain with
+  no mismatch 0.476 (ss_passives_bcs) to 0.556 (sf), branch deviations 0.81 % at ss_hot_hv and
+  0.12 % or less elsewhere. The load's gate stands only 3.6 mV above VDD in hold at
+  ss_passives_bcs (39 mV before), and the deck's least Vds of Rank-1's pair, read from 28 to
+  47 ns over track and hold alike, is 22 mV there (47 and 68 mV at ff_cold_lv and ff_hot_lv);
+  which phase sets it was not read. Nothing fails there.
 
 ## F26 Trim pins on a floating node in every whole-circuit bench (benches)
 - Seen: bench drift at ss_cold had no operating point at its corner run, while record ran
@@ -510,8 +518,8 @@ it. Figures are from the schematic at tt unless a note says otherwise.
 - Open: the bench takes 13 to 15 CPU-minutes a corner (Rank-1 2.5 to 4, Rank-2 4.5 to 5.5, the
   whole circuit 5.5 to 6.5), about twice its aim of 8.
 
-## F31 Rank-1's pair degenerated and redrawn (ibacs_r1, open, not adopted)
-- Seen: the record at tt on this tree reads Rank-1's tracked gain at 0.578, its held gain at
+## F31 Rank-1's pair degenerated and redrawn (ibacs_r1)
+- Seen: the record at tt on the undegenerated core (commit 2f77d46) reads Rank-1's tracked gain at 0.578, its held gain at
   0.743, its held transfer's HD3 at -39.2 dBc and its hold increment at 22.7 % of the held
   signal with -42.2 dBc of HD3 (ibacs.record's Rank-1 figures), against a chain SFDR of
   38.92 dBc. The increment through the close carries the square-law pair's compression.
@@ -531,17 +539,35 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   so TAILA and TAILB carry 15.0 and 15.6 fF, D1 and D2 11.1 fF each. DRC, LVS (66 devices, the
   rppd's size compared) and capacitance extraction pass, r1_hold reads -61.2 to -68.6 dB at the
   five corners and bench bw 2.33 GHz at ss_hot. Cell 53.60 x 125.59 um against 45.0 x 96.6 um.
-- Cause of the open state: GC's and GL's gate loads grew about fourfold and threefold, while
+- Why attempts 1 and 2 were not kept: GC's and GL's gate loads grew about fourfold and threefold, while
   the two boosted drivers keep sizes made for the old core, and the wiring on GC and GL grew
   from 20.6 and 12.8 fF to 33.0 and 20.0 fF. Extracted at ss_hot, GL's hold level stands 40 mV
   under VDD (1.6 mV under on the schematic), GC's track level is 1.23 V against 1.35 V, and the
-  mismatch deck at tt (no mismatch) reads the chain's gain at 0.351 against 0.666 today.
+  mismatch deck at tt (no mismatch) reads the chain's gain at 0.351 against 0.666 undegenerated.
 - Schematic record at tt with attempt 2's core (signoff sim --schematic): sfdr 50.14 dBc,
   max_err 0.180 LSB, chain gain 0.494; Rank-1 held gain 0.30 (ss_cold) to 0.63 (ff_hot) in
   r1_hd3. Rank-2's tail keeps only 0.145 V against 0.207 V vdsat at ss_cold (0.156 V with
-  today's core), set by Rank-2's own pair.
-- Next: the drivers resized for the new gate loads (coupling capacitor and cap driver), then
-  the whole circuit rerun extracted. Until then the undegenerated core stays in this tree.
+  the undegenerated core), set by Rank-2's own pair.
+- Attempt 3 (kept, commit 066033f): attempt 2's core with both drivers at wcap 17u and wdrive
+  9u (430 fF, k 0.89 to 0.93 at ss_cold), the cap of the gate-load match 4.6u for the wider
+  loads, the servo's replica degenerated as in attempt 2, and the core redrawn (cell 56.94 x
+  115.90 um). Read on Rank-1 with its bias and Rank-2's static input as load, the clock
+  running and the 15.6 MHz sine held in each hold (schematic, the r1_hd3 circuit): held HD3
+  -60.2 dBc at tt, -67.5 at ss_cold, -59.1 at ff_cold and -73.3 at ff_hot, against -42.7,
+  -51.9, -42.0 and -45.7 dBc for the undegenerated core in the same deck. With the old drivers
+  (14u, 6u) the degenerated core held -46.2 dBc at ss_cold, its GL 1.08 V in hold.
+- The wider replica's outputs sit about 30 mV under the old one's, and with the old reference
+  common mode (lra 4.2u) the servo rested 3.0 to 4.7 % under its target at all five corners
+  (servo alone, settled levels); the stress bench's power-up check failed at ss_cold. lra 10u
+  brings it to within 2 % (0.980 to 1.001), as the old replica's 0.982 to 1.008.
+- Rank-1's stops still part with the corner. In the same deck the current stops first at
+  ss_cold: the pair drain, loaded by two 16u cascodes and the pair, cannot follow GC's fall,
+  so the cascode current ends at the top of GC's edge while the loads stay on until GL nears
+  VDD - |Vtp|; the held gain is 0.38 against 0.62 tracked there (0.35 against 0.68 for the
+  undegenerated core, so the effect is not new). The drift bench, Rank-1 extracted, gave
+  gain_drift 0 / 6.9 / 13.7 / 10.1 / 6.5 % (tt, ss_cold, ss_hot, ff_cold, ff_hot) against
+  0 / 3.2 / 21.6 / 11.0 / 11.7 % with the undegenerated core: the held-gain servo (F32) is
+  still what the row needs.
 
 ## F32 Rank-1's servo on the held gain (ibacs_bias, open, not adopted)
 - Built as a separate cell beside the core: a quarter of Rank-1 (split tails, pair, sample

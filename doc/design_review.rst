@@ -288,11 +288,14 @@ notes of Design failures.
      - Degeneration took both tails toward triode at ss_cold (Rank-1's low-side source falls
        about 44 mV at the trough; Rank-2's tail follows Rank-1's lower output common mode).
      - high
-     - The degenerated core of F31 keeps each tail 65 mV over its vdsat at ss_cold on the
-       schematic, and bench ``r1_hd3`` there prints the held transfer and each tail's least
-       Vds. Not adopted in this tree (F31).
-     - Bench ``r1_hd3`` at every corner on the degenerated core (F31); the mismatch deck
-       prints each tail's least Vds.
+     - Adopted with F31's attempt 3 (commit 066033f): split tails of 8u/0.5u each, so no DC
+       current crosses the degeneration. Bench ``r1_hd3`` prints Rank-1's mean tail level,
+       0.33 V at ss_cold on the schematic; the mismatch deck's least over 30 seeds at tt is
+       0.359 V for Rank-1's tail and 0.250 V for Rank-2's, and 0.30 V for Rank-1's at the
+       crossed corners ss_cold_hv and ss_passives_bcs (F25). The least Vds at ss_cold itself
+       is not printed by a bench.
+     - Bench ``r1_hd3`` at every corner; the mismatch deck prints each tail's least Vds;
+       ``make crossed``.
    * - A5
      - A slow servo breaks the CI budget: a 10 MHz loop adds about 75 ns to every
        whole-circuit run.
@@ -310,7 +313,7 @@ is hardened in the kit's cells, and its row stays printed and pending.
 4. Findings after the corner work
 =================================
 
-Table 4 gives the findings on the gain trim and its enable.
+Table 4 gives the findings on the gain trim and its enable, and on the degenerated Rank-1.
 
 .. list-table:: Table 4. Findings after the corner work
    :header-rows: 1
@@ -333,3 +336,16 @@ Table 4 gives the findings on the gain trim and its enable.
      - medium
      - NMOS stack swapped, PY next to the output (F34).
      - Row stress_own; bench ``stress`` at a 4 ps step limit.
+   * - D1
+     - The degenerated core's wider gates on the old drivers (14u, 6u): GL reached only
+       1.08 V in hold at ss_cold and Rank-1's held HD3 was -46.2 dBc there (schematic).
+     - high
+     - Both drivers at wcap 17u and wdrive 9u, k 0.89 to 0.93 at ss_cold (F31).
+     - Row held_hd3 and sfdr in bench ``record``; bench ``hold`` prints the load's off level
+       above VDD.
+   * - D2
+     - The degenerated replica's outputs sit about 30 mV lower, and the servo rested 3.0 to
+       4.7 % under its target at every corner.
+     - medium
+     - Reference common mode re-centred, lra 10u: within 2 % (F31).
+     - The stress bench's power-up check (each servo within 3 % of its target).

@@ -39,37 +39,39 @@ OUTk holds its sample for 3 ns from the fall of PHk; a sub-ADC takes its strobe 
 
 Table 1 gives every row of the specification at the five corners (tt 1.2 V 27 C; ss 1.08 V
 -40 C and 105 C; ff 1.32 V -40 C and 105 C), from the clean-clone run of `.ci/run` on commit
-d67cceb (`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`). Rank-1 is simulated
+005afde (`signoff run` on `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`). Rank-1 is simulated
 from its extracted layout (capacitance only) and every other block from its schematic with
 estimated wire loads. The whole-circuit benches run at reltol 1e-3 with a 4 ps step limit,
 within 0.1 % of reltol 1e-4 in every branch gain (doc/failures.md F30). The run ended SIGNOFF OPEN
 for `ibacs` (every failure on the pending list) and SIGNOFF PASS for `ibacs_r1`. The datasheet
 (`doc/datasheet.md`) gives the ports, timing, margins, gain trim, the model's parameters and the
-curves. The rows model_trim and stress_own are the project's own.
+curves. The rows model_trim, stress_own and held_hd3 are the project's own.
 
 | row (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|
-| function_tt, worst of 128 samples (<= 1 LSB) | 0.39 | | | | | met |
-| function (<= 1 LSB) | 0.39 | 0.65 | 0.57 | 0.33 | 0.26 | met |
-| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 39.26 | 42.45 | 42.36 | 40.20 | 42.59 | open |
-| bandwidth, extracted Rank-1, 25 ohm (>= 1.0 GHz) | 2.58 | 2.38 | 1.77 | 3.45 | 2.86 | met |
-| feedthrough, 480 MHz, extracted Rank-1 (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.3 | -57.2 | met |
-| r1_feedthrough, Rank-1 alone, extracted (<= -40 dB) | -60.4 | -65.6 | -64.9 | -57.3 | -57.2 | met |
-| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | 3.2 | 21.6 | 11.0 | 11.7 | open |
-| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 4.04 | | | | | open |
+| function_tt, worst of 128 samples (<= 1 LSB) | 0.17 | | | | | met |
+| function (<= 1 LSB) | 0.17 | 0.59 | 0.47 | 0.09 | 0.09 | met |
+| sfdr, 4 branches, 242 MHz (>= 42 dBc) | 48.90 | 45.48 | 46.40 | 52.81 | 52.85 | met |
+| held_hd3, Rank-1's held samples in the record (<= -50 dBc) | -50.85 | -42.67 | -43.61 | -52.73 | -53.41 | open |
+| bandwidth, extracted Rank-1, 25 ohm (>= 1.0 GHz) | 2.11 | 1.95 | 1.59 | 2.84 | 2.37 | met |
+| feedthrough, 480 MHz, extracted Rank-1 (<= -40 dB) | -57.3 | -63.4 | -62.1 | -54.0 | -54.0 | met |
+| r1_feedthrough, Rank-1 alone, extracted (<= -40 dB) | -57.3 | -63.4 | -62.1 | -54.0 | -54.0 | met |
+| gain drift from 27 C, 1.2 V (<= 6 %) | 0 | 6.9 | 13.7 | 10.1 | 6.5 | open |
+| branch gain mismatch sigma, 30 seeds (<= 1.5 %) | 4.46 | | | | | open |
 | device stress (<= 1.32 V) | 1.58 | 1.36 | 1.31 | 1.71 | 1.62 | open |
-| stress_own, the IP's own devices, at 1.08 V (<= 1.32 V) | | 1.29 | 1.28 | | | met |
-| servo phase margin (>= 60 deg) | 76.6 | 77.2 | 79.7 | 72.5 | 73.3 | met |
-| power, clocks and logic cells included (<= 5 mW) | 4.63 mW | | | | | met |
-| model_gain, model against transistors (<= 2 %) | 0.33 | 0.07 | 0.54 | 0.27 | 0.17 | met |
-| model_trim, model against transistors at codes 0 and 31 (<= 2 %) | 0.78 | 0.28 | 0.71 | 0.97 | 1.05 | met |
+| stress_own, the IP's own devices, at 1.08 V (<= 1.32 V) | | 1.28 | 1.27 | | | met |
+| servo phase margin (>= 60 deg) | 76.6 | 77.2 | 79.7 | 72.5 | 73.9 | met |
+| power, clocks and logic cells included (<= 5 mW) | 4.89 mW | | | | | met |
+| model_gain, model against transistors (<= 2 %) | 0.11 | 0.34 | 0.17 | 0.20 | 0.05 | met |
+| model_trim, model against transistors at codes 0 and 31 (<= 2 %) | 0.38 | 0.35 | 0.35 | 0.50 | 0.94 | met |
 | logic_bench failures; logic_reset unknown outputs (0) | 0; 0 | | | | | met |
 | flow_setup, flow_hold slack (>= 0 ns); flow_route (0) | 0.082, 0.114; 0 | | | | | met |
-| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.33 | 1.08 | 1.48 | 1.20 | 1.69 | stretch, unmet |
-| model_sndr, 480 MHz (stretch, >= 33 dB) | 38.2 | 40.0 | 39.0 | 39.3 | 37.9 | stretch, met |
+| noise, track-mode estimate (stretch, <= 0.8 mVrms) | 1.22 | 1.02 | 1.32 | 1.16 | 1.51 | stretch, unmet |
+| model_sndr, 480 MHz (stretch, >= 33 dB) | 40.7 | 41.4 | 40.2 | 41.4 | 39.1 | stretch, met |
 
-The stress bench splits its figure between the IP's own devices (1.39 V tt, 1.29 ss_cold, 1.28
-ss_hot, 1.50 ff_cold, 1.51 ff_hot, in Rank-1 at every corner) and the synthesised logic's kit
+The stress bench splits its figure between the IP's own devices (1.38 V tt, 1.28 ss_cold, 1.27
+ss_hot, 1.49 ff_cold, 1.51 ff_hot, in Rank-1 at every corner but ss_cold, where a Rank-2 trim
+unit reads 1.282 V and Rank-1 1.281 V) and the synthesised logic's kit
 flip-flops (1.58, 1.36, 1.31, 1.71, 1.62 V); row stress_own judges the first at the two 1.08 V
 corners, where it is met. The record also prints each rank's two stops at one close, from probe
 devices that copy the cascode's and the load's terminal voltages. Table 2 gives the load's stop
@@ -77,29 +79,34 @@ less the current's.
 
 | stop gap, load less current (ps) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Rank-1 | 1.6 | -4.3 | -19.8 | -2.1 | -6.9 |
-| Rank-2, branch 0 | 9.2 | 15.5 | 12.7 | 5.5 | 7.2 |
+| Rank-1 | 13.9 | 31.2 | 25.9 | 6.3 | 5.5 |
+| Rank-2, branch 0 | 9.8 | 16.8 | 15.0 | 5.7 | 7.4 |
 
-The record also reads Rank-1 before and after each close. At tt (the same run) Rank-1 tracks at
-0.578 and holds at 0.742 of its input; its held transfer has -39.2 dBc of HD3, and the increment
-through the close is 22.7 % of the held signal with -42.2 dBc of HD3 of its own, so the close
-sets the chain's SFDR. A degenerated Rank-1, redrawn, and a servo on a clocked replica's held
-gain were built and measured but are not adopted yet (doc/failures.md F31 and F32).
+The record also reads Rank-1 before and after each close. Its pair is degenerated (doc/failures.md
+F31), so the current integrated through the close follows a linear pair: at tt (the same run)
+Rank-1 tracks at 0.615 and holds at 0.586 of its input, its held transfer has -50.8 dBc of HD3,
+and the increment through the close is 6.2 % of the held signal with -60.2 dBc of its own.
+The chain's SFDR went from 39.3 to 48.9 dBc at tt, and is met at every corner. At the 1.08 V
+corners the load stops 26 to 31 ps after the current, the held gain falls to 0.44 (ss_cold)
+against 0.60 tracked, and the held transfer reads -42.7 and -43.6 dBc (row held_hd3, open),
+while the increment through the close carries only -60.4 dBc at ss_cold: there the tracked
+part at 242 MHz sets it. The stop order sets gain_drift; a servo on a clocked replica's held gain was built and
+measured but is not adopted yet (F32).
 
 Four planted faults are caught: a servo Miller capacitor a hundredth of its size (row
-stability), the servo's follower sink a tenth of its width (row stability; it moves the model's
-Rank-1 gain from 0.766 to 5.40 at tt), a phase ring that never sheds a doubled bit (row
+stability), the servo's follower sink a tenth of its width (row
+stability, 57.2 deg at ss_cold), a phase ring that never sheds a doubled bit (row
 logic_bench) and a pair unit drawn with the other side's nets (the layout's LVS). The rows still
 open, each with its analysis and recorded attempts, are in `signoff/pending` and
 doc/failures.md. The review findings and the runs that cover them are in doc/design_review.rst.
-The blocks' short benches at eight crossed corners (`make crossed`, commit ac840ac) all run
-and meet their rows there (doc/failures.md F25).
+The blocks' short benches at eight crossed corners (`make crossed`, commit 066033f, the same
+circuits) all run and meet their rows there (doc/failures.md F25).
 
-That CI run took 66 minutes on 8 cores, alone on the machine, and 432 core-minutes (model 115,
-mismatch 115, record 77, stress 61, drift 39, Rank-1's configuration 8.5; longest run 23.9
-minutes), over the 200 core-minute aim and the 60-minute bound (`signoff/pending`, ci_time). A
-second clean-clone run, on commit 1341d27 (same circuits), gave every figure unchanged and took
-66 minutes and 450 core-minutes.
+That CI run took 46.8 minutes on 8 cores, alone on the machine, and 318 core-minutes (model 73,
+mismatch 88, record 60, stress 45, drift 31, Rank-1's configuration 6.7; longest run 15.3
+minutes), within the 60-minute bound but over the 200 core-minute aim (`signoff/pending`,
+ci_time). Two clean-clone runs of the undegenerated core (commits d67cceb and 1341d27) had taken
+66 minutes and 432 and 450 core-minutes; what made this run shorter was not isolated.
 `.ci/run` prints each bench's runs, core-minutes and longest run after each verdict.
 
 ## 3. Rank-1 layout

@@ -55,16 +55,16 @@ Table 2 gives the timing margins that the record bench prints at the transistor 
 
 | margin | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| smallest gap between two windows (ps) | 312 | 491 | 487 | 208 | 232 |
-| window close to Rank-1's return to track (ps) | 189 | 320 | 314 | 119 | 136 |
-| Rank-1, load stop less current stop (ps) | 1.6 | -4.3 | -19.8 | -2.1 | -6.9 |
-| Rank-2 branch 0, load stop less current stop (ps) | 9.2 | 15.5 | 12.7 | 5.5 | 7.2 |
+| smallest gap between two windows (ps) | 312 | 491 | 488 | 208 | 232 |
+| window close to Rank-1's return to track (ps) | 191 | 323 | 319 | 117 | 130 |
+| Rank-1, load stop less current stop (ps) | 13.9 | 31.2 | 25.9 | 6.3 | 5.5 |
+| Rank-2 branch 0, load stop less current stop (ps) | 9.8 | 16.8 | 15.0 | 5.7 | 7.4 |
 
 Both ranks' stops are measured at the first close past 100 ns from probe devices that copy the
 cascode's and the load's terminal voltages (10 % of their track levels). The specification's
 aim of one stop a rank (within 2 ps) is not met at every corner; the held-gain budget that
 replaces it is open (`signoff/pending`, held_gain_budget). All figures in this table come from
-bench `record` in the clean-clone run of `.ci/run` on commit d67cceb (`signoff run` on
+bench `record` in the clean-clone run of `.ci/run` on commit 005afde (`signoff run` on
 `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`, which ended SIGNOFF OPEN and SIGNOFF PASS).
 
 ## 4. Operating corners
@@ -72,13 +72,13 @@ bench `record` in the clean-clone run of `.ci/run` on commit d67cceb (`signoff r
 The specification's five corners are used throughout: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 -40 C, passives wcs), ss_hot (ss, 1.08 V, 105 C, wcs), ff_cold (ff, 1.32 V, -40 C, bcs) and ff_hot
 (ff, 1.32 V, 105 C, bcs). The blocks' short benches were also run at eight crossings of process,
-supply, temperature and passives (`make crossed`, outside CI, on commit ac840ac), where each ran
-and met its rows (doc/failures.md F25).
+supply, temperature and passives (`make crossed`, outside CI, on commit 066033f, the same
+circuits), where each ran and met its rows (doc/failures.md F25).
 
 ## 5. Characteristics
 
-Table 3 gives every row of the specification, and the project's rows model_trim and stress_own,
-at the five corners, from the clean-clone run of `.ci/run` on commit d67cceb (`signoff run` on
+Table 3 gives every row of the specification, and the project's rows model_trim, stress_own and
+held_hd3, at the five corners, from the clean-clone run of `.ci/run` on commit 005afde (`signoff run` on
 `signoff/ibacs.toml` and `signoff/ibacs_r1.toml`, which ended SIGNOFF OPEN and SIGNOFF PASS).
 Rank-1 is simulated from its extracted layout (capacitance only) and every other block from its
 schematic with estimated wire loads. The model rows compare the real-number model, its
@@ -86,41 +86,42 @@ parameters taken from block runs at the same corner, with the transistors.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| function, tt only (function_tt) | <= 1 LSB | 0.39 |  |  |  |  | schematic, Rank-1 extracted |
-| function, worst of 128 samples (function) | <= 1 LSB | 0.39 | 0.65 | 0.57 | 0.33 | 0.26 | schematic, Rank-1 extracted |
-| SFDR, 4 branches, 242 MHz, 400 mVpp (sfdr) | >= 42 dBc | 39.26 | 42.45 | 42.36 | 40.20 | 42.59 | schematic, Rank-1 extracted |
-| tracking bandwidth, 25 ohm source (bandwidth) | >= 1.0 GHz | 2.58 | 2.38 | 1.77 | 3.45 | 2.86 | Rank-1 extracted |
-| hold feedthrough, 480 MHz (feedthrough) | <= -40 dB | -60.4 | -65.6 | -64.9 | -57.3 | -57.2 | Rank-1 extracted |
-| hold feedthrough, Rank-1 alone (r1_feedthrough) | <= -40 dB | -60.4 | -65.6 | -64.9 | -57.3 | -57.2 | Rank-1 extracted |
-| gain drift from 27 C, 1.2 V (gain_drift) | <= 6 % | 0.0 | 3.2 | 21.6 | 11.0 | 11.7 | schematic, Rank-1 extracted |
-| branch gain mismatch sigma, 30 seeds (gain_mismatch) | <= 1.5 % | 4.04 |  |  |  |  | schematic, Rank-1 extracted |
+| function, tt only (function_tt) | <= 1 LSB | 0.17 |  |  |  |  | schematic, Rank-1 extracted |
+| function, worst of 128 samples (function) | <= 1 LSB | 0.17 | 0.59 | 0.47 | 0.09 | 0.09 | schematic, Rank-1 extracted |
+| SFDR, 4 branches, 242 MHz, 400 mVpp (sfdr) | >= 42 dBc | 48.90 | 45.48 | 46.40 | 52.81 | 52.85 | schematic, Rank-1 extracted |
+| Rank-1's held samples, HD3 (held_hd3) | <= -50 dBc | -50.85 | -42.67 | -43.61 | -52.73 | -53.41 | schematic, Rank-1 extracted |
+| tracking bandwidth, 25 ohm source (bandwidth) | >= 1.0 GHz | 2.11 | 1.95 | 1.59 | 2.84 | 2.37 | Rank-1 extracted |
+| hold feedthrough, 480 MHz (feedthrough) | <= -40 dB | -57.3 | -63.4 | -62.1 | -54.0 | -54.0 | Rank-1 extracted |
+| hold feedthrough, Rank-1 alone (r1_feedthrough) | <= -40 dB | -57.3 | -63.4 | -62.1 | -54.0 | -54.0 | Rank-1 extracted |
+| gain drift from 27 C, 1.2 V (gain_drift) | <= 6 % | 0.0 | 6.9 | 13.7 | 10.1 | 6.5 | schematic, Rank-1 extracted |
+| branch gain mismatch sigma, 30 seeds (gain_mismatch) | <= 1.5 % | 4.46 |  |  |  |  | schematic, Rank-1 extracted |
 | largest device voltage (stress) | <= 1.32 V | 1.58 | 1.36 | 1.31 | 1.71 | 1.62 | schematic, Rank-1 extracted |
-| largest voltage of the IP's own devices, 1.08 V corners (stress_own) | <= 1.32 V |  | 1.29 | 1.28 |  |  | schematic, Rank-1 extracted |
-| gain-servo phase margin (stability) | >= 60 deg | 76.6 | 77.2 | 79.7 | 72.5 | 73.3 | schematic |
-| power, clocks and logic cells included (power) | <= 5 mW | 4.63 |  |  |  |  | schematic, Rank-1 extracted |
-| model against transistors, worst branch gain (model_gain) | <= 2 % | 0.33 | 0.07 | 0.54 | 0.27 | 0.17 | model against schematic, Rank-1 extracted |
-| model against transistors, branch 0 at trim codes 0 and 31 (model_trim) | <= 2 % | 0.78 | 0.28 | 0.71 | 0.97 | 1.05 | model against schematic, Rank-1 extracted |
-| input-referred noise, estimate (stretch) (noise) | <= 0.8 mVrms | 1.33 | 1.08 | 1.48 | 1.20 | 1.69 | schematic, Rank-1 extracted |
-| model SNDR at 480 MHz (stretch) (model_sndr) | >= 33 dB | 38.2 | 40.0 | 39.0 | 39.3 | 37.9 | model |
+| largest voltage of the IP's own devices, 1.08 V corners (stress_own) | <= 1.32 V |  | 1.28 | 1.27 |  |  | schematic, Rank-1 extracted |
+| gain-servo phase margin (stability) | >= 60 deg | 76.6 | 77.2 | 79.7 | 72.5 | 73.9 | schematic |
+| power, clocks and logic cells included (power) | <= 5 mW | 4.89 |  |  |  |  | schematic, Rank-1 extracted |
+| model against transistors, worst branch gain (model_gain) | <= 2 % | 0.11 | 0.34 | 0.17 | 0.20 | 0.05 | model against schematic, Rank-1 extracted |
+| model against transistors, branch 0 at trim codes 0 and 31 (model_trim) | <= 2 % | 0.38 | 0.35 | 0.35 | 0.50 | 0.94 | model against schematic, Rank-1 extracted |
+| input-referred noise, estimate (stretch) (noise) | <= 0.8 mVrms | 1.22 | 1.02 | 1.32 | 1.16 | 1.51 | schematic, Rank-1 extracted |
+| model SNDR at 480 MHz (stretch) (model_sndr) | >= 33 dB | 40.7 | 41.4 | 40.2 | 41.4 | 39.1 | model |
 
-Four rows are not met: sfdr at tt and ff_cold, gain_drift at ss_hot, ff_cold and ff_hot,
+Four rows are not met: held_hd3 at ss_cold and ss_hot, gain_drift at every corner but tt,
 gain_mismatch, and stress at every corner but ss_hot. Each stands in `signoff/pending` with its
-analysis and recorded attempts (failure notes F15, F20, F21 and F24). The stress figure is set
-by the kit's flip-flops in the synthesised logic (1.71 V at ff_cold). The IP's own devices,
-whose worst is in Rank-1 at every corner, reach 1.39 V at tt, 1.29 V at ss_cold, 1.28 V at
-ss_hot, 1.50 V at ff_cold and 1.51 V at ff_hot; the project's row stress_own holds them to
-1.32 V at the two 1.08 V corners.
+analysis and recorded attempts (failure notes F15, F21, F24 and F31). The stress figure is set
+by the kit's flip-flops in the synthesised logic (1.71 V at ff_cold). The IP's own devices reach
+1.38 V at tt, 1.28 V at ss_cold, 1.27 V at ss_hot, 1.49 V at ff_cold and 1.51 V at ff_hot, their
+worst in Rank-1 at every corner but ss_cold (a Rank-2 trim unit at 1.282 V, Rank-1 at 1.281 V);
+the project's row stress_own holds them to 1.32 V at the two 1.08 V corners.
 
 ## 6. Power, noise and area
 
-Table 4 gives the held chain gain and the SNDR of the same records. Power is 4.63 mW at tt
+Table 4 gives the held chain gain and the SNDR of the same records. Power is 4.89 mW at tt
 (bench power, clocks and the logic's standard cells included, mean over whole 4 ns frames), and
 the drawn Rank-1 core takes 6599 um2 (Section 10).
 
 | quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
-| chain gain, held, 242 MHz | 0.651 | 0.555 | 0.687 | 0.635 | 0.633 | schematic, Rank-1 extracted |
-| SNDR, 128 samples, 242 MHz (dB) | 39.2 | 42.1 | 41.7 | 40.2 | 42.5 | schematic, Rank-1 extracted |
+| chain gain, held, 242 MHz | 0.527 | 0.464 | 0.556 | 0.486 | 0.506 | schematic, Rank-1 extracted |
+| SNDR, 128 samples, 242 MHz (dB) | 48.8 | 44.7 | 44.7 | 52.7 | 52.4 | schematic, Rank-1 extracted |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench integrates
 the output noise of each rank from .noise in track mode and refers it to the input through the
@@ -148,29 +149,31 @@ and temperature:
 3. Set code k to 16 + round((mean - gain k) / step k), limited to 0..31, and check with a third
    read.
 
-Because the step changes little with the code, one pass leaves each branch within about half a
-step of the mean. On three fixed mismatch seeds at tt the branches stood 0.56, 0.47 and 0.62 %
-apart (largest less smallest) after it, with codes 18/16/13/17, 20/25/17/3 and 15/20/20/10 and
-steps of 0.44 to 0.58 % (`make trim-seeds` on commit d67cceb, Rank-1 extracted, the rest
-schematic). A branch whose gain lies beyond the trim's range stops at code 0 or 31.
+Where a branch's code stays near 16, one pass leaves it within about half a step of the mean.
+On three fixed mismatch seeds at tt the branches stood 0.28, 0.99 and 1.51 % apart (largest
+less smallest) after it, with codes 17/15/17/16, 28/14/16/7 and 16/7/19/23 and steps of 0.47
+to 0.62 % (`make trim-seeds` on the circuits of commit 005afde, Rank-1 extracted, the rest
+schematic). On the third seed the branches stood 10 % apart before trim, and branch 1's step
+below code 16 was about a fifth smaller than the step read above it, so nine codes down left it
+1.2 % above the mean; a second pass is then needed (doc/failures.md F35, open). A branch whose gain lies beyond the trim's range stops at code 0 or 31.
 
 The drift bench runs exactly this procedure at every corner's process and then measures the
 gains at the corner's supply and temperature (row gain_drift). Table 5 gives the step and the
 range at each corner, the codes found and the drift, from the clean-clone run on commit
-d67cceb. With no mismatch every branch keeps code 16, so the drift in the table is the drift of
+005afde. With no mismatch every branch keeps code 16, so the drift in the table is the drift of
 the trimmed part.
 
 | quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|
-| trim step, branch 0, code 16 to 20, a code (%) | 0.535 | 0.292 | 0.454 | 0.589 | 0.739 | bench model, schematic, Rank-1 extracted |
-| branch 0 at code 0, from code 16 (%) | -8.13 | -4.46 | -7.10 | -8.79 | -11.03 | bench model, schematic, Rank-1 extracted |
-| branch 0 at code 31, from code 16 (%) | +8.13 | +4.31 | +6.85 | +8.95 | +11.25 | bench model, schematic, Rank-1 extracted |
-| model against circuit at codes 0 and 31, the worse (%) | 0.78 | 0.28 | 0.71 | 0.97 | 1.05 | bench model (row model_trim) |
+| trim step, branch 0, code 16 to 20, a code (%) | 0.548 | 0.297 | 0.441 | 0.603 | 0.784 | bench model, schematic, Rank-1 extracted |
+| branch 0 at code 0, from code 16 (%) | -8.31 | -4.55 | -6.89 | -9.01 | -11.69 | bench model, schematic, Rank-1 extracted |
+| branch 0 at code 31, from code 16 (%) | +8.34 | +4.39 | +6.67 | +9.17 | +12.05 | bench model, schematic, Rank-1 extracted |
+| model against circuit at codes 0 and 31, the worse (%) | 0.38 | 0.35 | 0.35 | 0.50 | 0.94 | bench model (row model_trim) |
 | codes found at 27 C, 1.2 V, branches 0 to 3 | 16/16/16/16 | 16/16/16/16 | 16/16/16/16 | 16/16/16/16 | 16/16/16/16 | bench drift, no mismatch |
-| gain drift after trim (%) | 0.0 | 3.2 | 21.6 | 11.0 | 11.7 | bench drift, schematic, Rank-1 extracted |
+| gain drift after trim (%) | 0.0 | 6.9 | 13.7 | 10.1 | 6.5 | bench drift, schematic, Rank-1 extracted |
 
-The step is read in hold as step 2 reads it. It moves with the corner, from 0.29 % a code at
-ss_cold to 0.74 % at ff_hot (0.54 % at tt), because the 0.15u/0.26u unit does not track the
+The step is read in hold as step 2 reads it. It moves with the corner, from 0.30 % a code at
+ss_cold to 0.78 % at ff_hot (0.55 % at tt), because the 0.15u/0.26u unit does not track the
 13.7u/0.5u tail (doc/failures.md F33). A part trimmed n codes from 16 at 27 C and 1.2 V therefore
 carries an extra gain change of n times the step's change at another supply and temperature.
 
@@ -183,28 +186,29 @@ from a file that the model bench writes from block runs at each corner. Records 
 run on the model as make targets (`make model-linearity`, `model-spectrum`, `model-trim`).
 
 Table 6 gives the model's parameters as the bench `model` extracted them at each corner in the
-same run (Rank-1 extracted, the rest schematic). The model's worst branch gain is within 0.07 to
-0.54 % of the transistors (Table 3, row model_gain).
+same run (Rank-1 extracted, the rest schematic). The model's worst branch gain is within 0.05 to
+0.34 % of the transistors (Table 3, row model_gain).
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Rank-1 held gain (r1_gain) | 0.766 | 0.632 | 0.778 | 0.769 | 0.803 |
-| Rank-1 time constant (ps) (r1_tau_ps) | 57 | 66 | 78 | 47 | 55 |
-| Rank-1 cubic term (1/V2) (r1_a3) | 0.99 | 0.99 | 0.51 | 0.92 | 0.60 |
-| Rank-1 feedthrough (r1_feedthrough) | 7.81e-04 | 4.87e-04 | 4.92e-04 | 9.83e-04 | 9.70e-04 |
-| Rank-2 branch 0 held gain (r2_gain0) | 0.877 | 0.894 | 0.902 | 0.846 | 0.802 |
-| Rank-2 time constant (ps) (r2_tau_ps) | 120 | 151 | 170 | 95 | 107 |
-| Rank-2 cubic term (1/V2) (r2_a3) | -0.383 | -1.420 | -0.405 | -0.515 | -0.633 |
-| Rank-2 trim step, a code (%) (r2_trim_step_pct) | 0.535 | 0.292 | 0.454 | 0.589 | 0.739 |
-| input-referred noise (mVrms) (noise_vin_rms_mv) | 1.33 | 1.08 | 1.48 | 1.20 | 1.69 |
+| Rank-1 held gain (r1_gain) | 0.589 | 0.455 | 0.566 | 0.566 | 0.600 |
+| Rank-1 time constant (ps) (r1_tau_ps) | 74 | 78 | 88 | 60 | 69 |
+| Rank-1 cubic term (1/V2) (r1_a3) | -0.16 | 0.37 | 0.14 | 0.11 | -0.11 |
+| Rank-1 feedthrough (r1_feedthrough) | 1.12e-03 | 6.60e-04 | 6.89e-04 | 1.38e-03 | 1.39e-03 |
+| Rank-2 branch 0 held gain (r2_gain0) | 0.901 | 1.031 | 1.005 | 0.866 | 0.847 |
+| Rank-2 time constant (ps) (r2_tau_ps) | 120 | 149 | 165 | 94 | 106 |
+| Rank-2 cubic term (1/V2) (r2_a3) | -0.326 | -1.294 | -0.377 | -0.360 | -0.213 |
+| Rank-2 trim step, a code (%) (r2_trim_step_pct) | 0.548 | 0.297 | 0.441 | 0.603 | 0.784 |
+| input-referred noise (mVrms) (noise_vin_rms_mv) | 1.22 | 1.02 | 1.32 | 1.16 | 1.51 |
 
 The long records on the model, with the tt parameter file of the same run, give an INL of
-0.47 LSB on each branch and 0.48 LSB interleaved (`make model-linearity`), and an SNDR of 38.1 dB
-with an SFDR of 42.1 dBc at 240 MHz and 38.4 dB and 43.0 dBc at 480 MHz over 4096 samples
-(`make model-spectrum`). The model's SFDR at 240 MHz is 2.8 dB above the transistors' (39.3 dBc),
-because its cubic terms come from static sweeps and miss the held transfer's dynamic part. Its
-trim spans -8.56 % (code 0) to +8.03 % (code 31) around code 16 on each branch, 0.535 % a code
-(`make model-trim`), against -8.13 % and +8.13 % on the whole circuit (Table 5).
+0.16 LSB on each branch and 0.18 LSB interleaved (`make model-linearity`), and an SNDR of 41.0 dB
+with an SFDR of 51.5 dBc at 240 MHz and 40.9 dB and 52.2 dBc at 480 MHz over 4096 samples
+(`make model-spectrum`). The model's SFDR at 240 MHz is 2.6 dB above the transistors' (48.9 dBc
+at 242 MHz), because its cubic terms come from static sweeps and miss the held transfer's
+dynamic part. Its trim spans -8.76 % (code 0) to +8.21 % (code 31) around code 16 on each
+branch, 0.548 % a code (`make model-trim`), against -8.31 % and +8.34 % on the whole circuit
+(Table 5).
 
 ## 9. Phase logic
 
@@ -244,18 +248,18 @@ DRC with zero errors and LVS against `cells/ibacs_r1.sp`, the rppd sizes compare
 
 ## 11. Plots
 
-The curves come from the same run (`make datasheet-plots RUN=... WORST=ff_cold`). The
+The curves come from the same run (`make datasheet-plots RUN=... WORST=ss_cold`). The
 tracking response is the held samples' amplitude at the five tones of bench bw, relative to its
 one-pole fit at DC.
 
 ![Tracking response](plots/tracking.png)
 
-The held-sample spectra are the 128 samples of bench record at tt, the worst corner for sfdr,
-and at ff_cold, the worst of the others.
+The held-sample spectra are the 128 samples of bench record at tt and at ss_cold, the worst
+corner for sfdr.
 
 ![Spectrum at tt](plots/spectrum_tt.png)
 
-![Spectrum at ff_cold](plots/spectrum_ff_cold.png)
+![Spectrum at ss_cold](plots/spectrum_ss_cold.png)
 
 The branch gains over the 30 mismatch seeds of bench mismatch are shown before trim, each less
 its seed's four-branch mean.

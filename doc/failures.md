@@ -229,7 +229,7 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   0.958 to 1.064 at the five corners (bench rank2). reltol 1e-3 moves the branch gains 0.43 %
   against 1e-4.
 
-## F20 Rank-2's third harmonic null moves with the corner (ibacs_r2, open)
+## F20 Rank-2's third harmonic null moves with the corner (ibacs_r2)
 - Seen: DC transfer of branch 0 (bench r2_hd3). Wider loads alone (6.5u/0.2u) gave -31.3 dBc
   at ss_cold and -37.7 dBc at ss_hot.
 - Cause: a lower load overdrive expands more, and at ss_cold the tail sits at 0.12 V, so the
@@ -258,6 +258,9 @@ it. Figures are from the schematic at tt unless a note says otherwise.
 - Attempt 5: Rank-1 degenerated as Rank-2 (schematic only). The chain gave -43.3 dBc against
   -40.8 undegenerated, with DC -49.1 dBc at ss_cold and a 65 mV lower output common mode. Not
   drawn.
+- Closed with F31: Rank-1 degenerated, its drivers resized and redrawn. The record's sfdr is
+  met at every corner (45.48 dBc at ss_cold the least, commit 005afde); Rank-1's held transfer
+  at 1.08 V is still over the -50 dBc budget (row held_hd3).
 
 ## F21 Branch spread set by the boosted drivers' timing mismatch (ibacs_boost, open)
 - Seen: bench rank2 at tt with one group of devices mismatched at a time (one to three seeds
@@ -568,6 +571,15 @@ it. Figures are from the schematic at tt unless a note says otherwise.
   gain_drift 0 / 6.9 / 13.7 / 10.1 / 6.5 % (tt, ss_cold, ss_hot, ff_cold, ff_hot) against
   0 / 3.2 / 21.6 / 11.0 / 11.7 % with the undegenerated core: the held-gain servo (F32) is
   still what the row needs.
+- Whole circuit, clean-clone run of `.ci/run` on commit 005afde (Rank-1 extracted): sfdr
+  48.90 / 45.48 / 46.40 / 52.81 / 52.85 dBc (tt, ss_cold, ss_hot, ff_cold, ff_hot), met at every
+  corner, against 39.26 / 42.45 / 42.36 / 40.20 / 42.59 before. Rank-1's held samples read
+  -50.85 / -42.67 / -43.61 / -52.73 / -53.41 dBc of HD3 (row held_hd3, open at 1.08 V), their
+  increment 6.2 % of the held signal at tt and 34.6 % at ss_cold, where the load stops 31 ps
+  after the current and the held gain is 0.44 against 0.60 tracked; the increment's own HD3
+  there is -60.4 dBc against the held fundamental, so the tracked part at 242 MHz sets the
+  held transfer's HD3 at 1.08 V. gain_mismatch 4.46 %
+  (4.04 % before, other draws), power 4.89 mW (4.63 mW), bandwidth 1.59 GHz at ss_hot.
 
 ## F32 Rank-1's servo on the held gain (ibacs_bias, open, not adopted)
 - Built as a separate cell beside the core: a quarter of Rank-1 (split tails, pair, sample
@@ -664,3 +676,17 @@ it. Figures are from the schematic at tt unless a note says otherwise.
 - Trim after the fix (bench trim, Rank-2 alone), code 0 and code 31 from code 16: tt -8.28 % and
   +8.31 %, ss_cold -4.46 % and +4.34 %, ss_hot -7.44 % and +7.28 %, ff_cold -8.97 % and +9.08 %,
   ff_hot -11.90 % and +12.18 %; the other branches move by 0.11 % at most.
+
+## F35 One trim pass leaves a seed 1.5 % apart (trim procedure, open)
+- Seen: `make trim-seeds` on the circuits of commit 005afde (Rank-1 degenerated, three fixed
+  mismatch seeds at tt, the datasheet's procedure in bench drift): branches 0.28, 0.99 and
+  1.51 % apart after trim (row trim_spread of signoff/trim/ibacs_trim.toml, at most 1 %),
+  against 0.56, 0.47 and 0.62 % on commit d67cceb. The new core draws every seed anew.
+- Cause (seed 3): the branches stood 10 % apart at code 16 (0.5653 to 0.6243). Branch 1's step,
+  read from code 16 to 20, was 0.618 % a code; its code went to 7, and nine codes down moved its
+  gain 4.45 % against 5.56 % predicted, so it stayed 1.2 % above the mean. The step below code
+  16 is smaller than the step above it by about a fifth there, against 3 to 9 % on the mean
+  steps at no mismatch.
+- Not mended here: the next attempt is a second pass, its step read on the side the code
+  moves, before the check read of the procedure's step 3.
+

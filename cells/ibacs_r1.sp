@@ -24,9 +24,10 @@ XMk9   CKP   VDD   K3    VSS  sg13_lv_nmos  w=2u    l=0.16u  ng=1  ad=0.68p   as
 XMk10  CKP   VSS   K3    VDD  sg13_lv_pmos  w=4u    l=0.16u  ng=1  ad=1.36p   as=1.36p   pd=8.68u   ps=8.68u
 
 *---- boosted drivers ----------------------------------------------------------------------
-* One edge on GL turns the loads off and the dummies on, so the tail current leaves the
-* sample cascodes as the loads stop; GC falls on the complementary edge. Both drivers are alike
-* so their delays track; 430 fF keeps k near 0.9 with the degenerated core's gates.
+* GL turns the loads off and the dummies on; GC falls on the complementary edge. The wide pair
+* drain cannot follow GC's fall, so the current stops at the top of GC's edge, 6 to 31 ps
+* before the loads (F31). Both drivers are alike so their delays track; 430 fF keeps k near
+* 0.9 with the degenerated core's gates.
 Xbc    VDD   VSS   CKB   RSTN  GC    VBC1  ibacs_boost  wcap=17u  wdrive=9u  wrsn=6u  wrsp=2u  $ sample cascodes, on in track
 Xbl    VDD   VSS   CKP   RSTN  GL    VBL1  ibacs_boost  wcap=17u  wdrive=9u  wrsn=6u  wrsp=2u  $ 4 loads, 2 dummies
 
